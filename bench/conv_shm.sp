@@ -1,0 +1,16 @@
+FIGDUO subharmonic conversion
+* RF -40 dBm at 24.1 GHz, LO -3 dBm at 12 GHz, 40 ns from the operating point
+
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=6.325m frf=24.1e9
+.include ../circuit/figduo.spice
+.include surroundings.inc
+.include testbench.inc
+vdd vdd 0 {vdd}
+
+.control
+set num_threads=1
+save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)
+tran 1p 40n 19.5n 1p
+write conv_shm.raw
+.endc
+.end

@@ -1,0 +1,28 @@
+* FIGDUO with the LO frozen at one phase
+* Set before including: agate (gate swing, peak per side) and phase (degrees).
+* The LO hybrid is replaced by gate drives held at their value at that phase.
+* The p-side buffer loop (fbp to outp) and the common-mode loop (vcma to vcm)
+* are left open here, for the bench to close or break.
+
+* RF port terminated
+rrf rf 0 50
+xrfbalun rf rfp rfn 0 figduo_rfbalun
+
+* frozen gate drives, through the balun winding resistance
+bip loip_s 0 v = v(vg1) + agate*cos(phase*pi/180)
+bin loin_s 0 v = v(vg1) - agate*cos(phase*pi/180)
+bqp loqp_s 0 v = v(va) + agate*sin(phase*pi/180)
+bqn loqn_s 0 v = v(va) - agate*sin(phase*pi/180)
+rip loip_s loip 5
+rin loin_s loin 5
+rqp loqp_s loqp 5
+rqn loqn_s loqn 5
+
+* blocks of the top level
+xbias vdd 0 ibias bias_en vg1 vg2 ibcm figduo_bias
+xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode
+vcore vdd vddcore 0
+xcore vddcore 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core
+xbufp vdd 0 outp if_p fbp figduo_tia
+xbufn vdd 0 outn if_n outn figduo_tia
+xcmfb vdd 0 cms vcma ibcm figduo_cmfb

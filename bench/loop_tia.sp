@@ -1,0 +1,72 @@
+FIGDUO IF buffer loop gain
+* Double injection at the p-side feedback resistor, at LO phases 0, 45 and 90 deg
+* and with the LO off, in both modes. The common-mode loop stays closed.
+
+.param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
+.include ../circuit/figduo.spice
+.include surroundings.inc
+.include frozen.inc
+vdd vdd 0 {vdd}
+
+* break at the feedback resistor
+vinj outp fbp dc 0 ac 0
+iinj 0 fbp dc 0 ac 0
+izt 0 outp dc 0 ac 0
+vcmclose vcm vcma 0
+
+.control
+set num_threads=1
+set appendwrite
+* mode 1 is subharmonic, 0 fundamental; phase -1 is the LO off
+foreach mode 1 0
+  foreach state 0 45 90 -1
+    * set mode and LO phase
+    if $mode = 1
+      alterparam en_shm=1
+      alterparam en_fm=0
+      set tag = shm
+    else
+      alterparam en_shm=0
+      alterparam en_fm=1
+      set tag = fm
+    end
+    if $state < 0
+      alterparam agate=0
+      alterparam phase=0
+      set phasetag = off
+    else
+      alterparam agate=0.45
+      alterparam phase=$state
+      set phasetag = $state
+    end
+    reset
+    set out = loop_tia_{$tag}_{$phasetag}.raw
+    shell rm -f $out
+
+    op
+    write $out i(vcore)
+
+    * inject voltage
+    alter @vinj[acmag]=1
+    alter @iinj[acmag]=0
+    alter @izt[acmag]=0
+    ac dec 20 1e4 1e11
+    write $out v(fbp) v(outp)
+
+    * inject current
+    alter @vinj[acmag]=0
+    alter @iinj[acmag]=1
+    ac dec 20 1e4 1e11
+    write $out i(vinj)
+
+    * transimpedance into 50 ohm
+    alter @iinj[acmag]=0
+    alter @izt[acmag]=1
+    ac dec 20 1e4 1e11
+    write $out v(loadp)
+    alter @izt[acmag]=0
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+FIGDUO start-up
+* Supply ramp 0 to vdd in 100 ns with the LO off; IF common mode against time
+
+.param en_bias=1 en_shm=1 en_fm=0 alo=0 arf=0 frf=24.1e9
+.include ../circuit/figduo.spice
+.include surroundings.inc
+.include testbench.inc
+vdd vdd 0 pwl(0 0 100n {vdd})
+
+.control
+set num_threads=1
+save v(if_p) v(if_n)
+tran 0.2n 1100n 0 0.2n
+write startup.raw
+.endc
+.end

@@ -1,0 +1,53 @@
+* FIGDUO replica bias
+.subckt figduo_bias vdd vss ibias bias_en vg1 vg2 ibcm
+
+* Invert the enable
+* 135 ps delay at slow_cold, it drives only the two pull-down gates
+Xinvp bias_enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.3u
+Xinvn bias_enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u
+
+* Take the reference
+* 50 uA at VGS 0.56 V at slow_cold, so the pin stays 0.52 V below vdd
+* Keep the pair narrow. At 10u it sat in weak inversion and the copy read 58 uA at fast_cold.
+Xref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+* 1:1 copy, 48 uA at slow_cold and 54 uA at fast_cold
+Xsink sink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+* series enable, 0.10 V drop at slow_cold
+Xsinken pgate bias_en sink vss sg13_lv_nmos w=4u l=0.3u
+
+* Mirror to the replicas and the common-mode amplifier
+* 80u per 50 uA gives VDSAT 0.124 V against 0.225 V of VSD on the top branch at slow_cold
+Xpdiode pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20
+* holds pgate at vdd while disabled, leaving 2 nA of supply current at slow_cold
+Xpoff pgate bias_en vdd vdd sg13_lv_pmos w=1u l=0.3u
+* 20 uA into the bottom replica
+Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* 100 uA into the top stack, doubled from 50 uA to bring va within 5 mV in 204 ns instead of 303 ns
+Xptop top pgate vdd vdd sg13_lv_pmos w=160u l=1u ng=40
+* 19.5 uA at slow_cold, 22.6 uA at fast_cold
+Xpcm ibcm pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+
+* Set vg1 from the bottom-quad replica
+* The width sets the current density (20 uA / 10 um = 2 uA/um), giving 0.445 V at typical and 0.537 V at slow_cold.
+Xrepbottom bottom bottom vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+
+* Set vg2 from the top-quad replica stack
+* 12.5 uA/um, VGS 0.655 V at slow_cold
+Xreptop top top drop vss sg13_lv_nmos w=8u l=0.13u ng=4
+* 2.03 kOhm at typical (257 ohm/sq), 0.206 V drop at typical and 0.201 V at slow_cold
+Xrdrop drop vss vss rppd w=2u l=15.3u
+
+* Filter the outputs
+* 5.2 kOhm and 1 pF, vg1 within 5 mV 222 ns after bias_en at slow_cold with 3 pF on the pin
+Xrfilt1 bottom vg1 vss rppd w=0.5u l=9.5u
+Xcfilt1 vg1 vss cap_cmim w=26u l=26u
+* 2.0 kOhm only, because va charges from vg2 through the mode switch
+Xrfilt2 top vg2 vss rppd w=0.5u l=3.75u
+Xcfilt2 vg2 vss cap_cmim w=26u l=26u
+
+* Pull the outputs down when disabled
+* 3 pF below 10 mV in 12 ns (vg1) and 15 ns (vg2) at slow_cold
+Xpd1 vg1 bias_enb vss vss sg13_lv_nmos w=2u l=0.3u
+Xpd2 vg2 bias_enb vss vss sg13_lv_nmos w=2u l=0.3u
+
+.ends figduo_bias

@@ -1,0 +1,49 @@
+* FIGDUO LO hybrid and baluns
+.subckt figduo_lohybrid lo loip loin loqp loqn vg1 va vss
+
+* lumped branch-line coupler
+LA1 lo na1 0.469n
+RA1 na1 thru 3.54
+LA2 iso na2 0.469n
+RA2 na2 cpl 3.54
+LB1 lo nb1 0.663n
+RB1 nb1 iso 5.0
+LB2 thru nb2 0.663n
+RB2 nb2 cpl 5.0
+XCN1 lo vss cap_cmim w=20.6u l=20.6u
+XCN2 thru vss cap_cmim w=20.6u l=20.6u
+XCN3 cpl vss cap_cmim w=20.6u l=20.6u
+XCN4 iso vss cap_cmim w=20.6u l=20.6u
+XRISO iso vss vss rppd w=6u l=0.88u b=0
+
+* LO-I balun
+LPI thru npi 0.355n
+RPI npi vss 2.68
+LSI1 loip nsi1 1.893n
+RSI1 nsi1 vg1 14.27
+LSI2 vg1 nsi2 1.893n
+RSI2 nsi2 loin 14.27
+KI1 LPI LSI1 0.617
+KI2 LPI LSI2 0.617
+KIS LSI1 LSI2 0.844
+XCPI thru vss cap_cmim w=12.6u l=12.6u
+
+* LO-Q balun
+LPQ cpl npq 0.271n
+RPQ npq vss 2.04
+LSQ1 loqp nsq1 1.996n
+RSQ1 nsq1 va 15.05
+LSQ2 va nsq2 1.996n
+RSQ2 nsq2 loqn 15.05
+KQ1 LPQ LSQ1 0.753
+KQ2 LPQ LSQ2 0.753
+KQS LSQ1 LSQ2 0.871
+XCPQ cpl vss cap_cmim w=15.92u l=15.92u
+
+* centre-tap bypass
+XC1 vg1 vss cap_cmim w=36.5u l=36.5u
+XC2 vg1 vss cap_cmim w=36.5u l=36.5u
+XC3 va vss cap_cmim w=36.5u l=36.5u
+XC4 va vss cap_cmim w=36.5u l=36.5u
+
+.ends figduo_lohybrid

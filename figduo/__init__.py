@@ -1,0 +1,1 @@
+"""FIGDUO measurement code: ngspice raw files, tone amplitudes and bench figures."""

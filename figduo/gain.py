@@ -1,0 +1,62 @@
+"""Conversion gain from the IF voltages across the two load resistors"""
+
+import math
+
+import numpy as np
+
+
+def available_power(source_amplitude, source_resistance):
+    """Available power of a sine source of peak open-circuit amplitude."""
+    return source_amplitude ** 2 / (8.0 * source_resistance)
+
+
+def source_amplitude(power_dbm, source_resistance):
+    """Peak open-circuit amplitude that makes power_dbm available."""
+    return math.sqrt(8.0 * source_resistance * 1e-3 * 10 ** (power_dbm / 10.0))
+
+
+def differential_power(tone_p, tone_n, load_resistance):
+    """IF power of the differential part of two side tones in two equal loads."""
+    differential = (tone_p - tone_n) / 2.0
+    return 2.0 * abs(differential) ** 2 / (2.0 * load_resistance)
+
+
+def common_power(tone_p, tone_n, load_resistance):
+    """IF power of the common-mode part of two side tones in two equal loads."""
+    common = (tone_p + tone_n) / 2.0
+    return 2.0 * abs(common) ** 2 / (2.0 * load_resistance)
+
+
+def db(ratio):
+    """Power ratio in dB, with -inf kept finite for printing."""
+    return 10.0 * math.log10(max(ratio, 1e-30))
+
+
+def conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm):
+    """Differential IF power over available RF power, in dB."""
+    available = 1e-3 * 10 ** (power_dbm / 10.0)
+    return db(differential_power(tone_p, tone_n, load_resistance) / available)
+
+
+def settle_time(time, values, average, band, start):
+    """Time after start from which the running average over one window stays within band of its final value."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time[-1] - start < 3 * average:
+        raise ValueError("waveform is shorter than three averaging windows after the start")
+
+    # Integrate exactly so the average sees no aliasing of the LO ripple
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    step = average / 50.0
+    grid = np.arange(max(start, time[0] + average), time[-1] + step / 2, step)
+    grid = grid[grid <= time[-1]]
+    smooth = (np.interp(grid, time, integral) - np.interp(grid - average, time, integral)) / average
+
+    final = smooth[-1]
+    outside = np.nonzero(np.abs(smooth - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = grid[outside[-1]]
+    if time[-1] - last < 2 * average:
+        raise ValueError("the average does not stay inside the band for two windows at the end")
+    return last + step - start

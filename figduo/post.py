@@ -1,0 +1,217 @@
+"""Bench figures from the raw files that the FIGDUO benches write"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import gain, loop, raw, spectrum
+
+
+def _say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def _path(arguments, name):
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR") or "."
+    return os.path.join(folder, name)
+
+
+def conversion(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    stop = time[-1]
+    window = 1.0 / arguments.f_if
+
+    def gain_over(end):
+        tone_p = spectrum.tone(time, plot["v(loadp)"], arguments.f_if, end - window, end)
+        tone_n = spectrum.tone(time, plot["v(loadn)"], arguments.f_if, end - window, end)
+        return gain.conversion_gain_db(tone_p, tone_n, arguments.rl, arguments.prf_dbm)
+
+    last = gain_over(stop)
+    before = gain_over(stop - window)
+
+    offsets = []
+    for side in ("p", "n"):
+        output = spectrum.mean(time, plot[f"v(if_{side})"], stop - window, stop)
+        buffer_input = spectrum.mean(time, plot[f"v(x1.out{side})"], stop - window, stop)
+        offsets.append(abs(output - buffer_input))
+
+    # Print only once every figure is computed
+    _say("gain_db", last)
+    _say("buffer_offset_mv", 1e3 * max(offsets))
+    _say("settle_db", abs(last - before))
+
+
+def leakage(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    stop = time[-1]
+    across = plot["v(rf)"] - plot["v(rfsrc)"]
+    amplitude = spectrum.tone(time, across, arguments.f_tone, stop - arguments.window, stop)
+    power = abs(amplitude) ** 2 / (2.0 * arguments.rs)
+    _say("rf_dbm", 10.0 * np.log10(max(power, 1e-30) / 1e-3))
+
+
+def supply(arguments):
+    powers = []
+    for name in arguments.raw:
+        plot = raw.read_one(_path(arguments, name))
+        time = plot["time"]
+        stop = time[-1]
+        current = -spectrum.mean(time, plot["i(vdd)"], stop - arguments.window, stop)
+        supply = spectrum.mean(time, plot["v(vdd)"], stop - arguments.window, stop)
+        power = supply * (current - arguments.reference)
+        powers.append(power)
+        print(f"  {name}: {1e3 * power:.3f} mW", file=sys.stderr)
+    _say("supply_mw", 1e3 * max(powers))
+
+
+def startup(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    common = (plot["v(if_p)"] + plot["v(if_n)"]) / 2.0
+    settle = gain.settle_time(time, common, arguments.average, arguments.band, arguments.ramp_end)
+    _say("settle_ns", 1e9 * settle)
+
+
+def operating_point(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    last = time >= time[-1] - arguments.window
+    vg2 = float(np.mean(plot["v(x1.vg2)"][last]))
+    headroom = float(np.min(plot["v(vdd)"][last] - plot["v(x1.vg2)"][last]))
+    lowest = float(min(np.min(plot["v(x1.xcore.x)"][last]), np.min(plot["v(x1.xcore.y)"][last])))
+    peak = float(max(np.max(plot["v(x1.loqp)"][last]), np.max(plot["v(x1.loqn)"][last])))
+    _say("vg1_v", float(np.mean(plot["v(x1.vg1)"][last])))
+    _say("vg2_v", vg2)
+    _say("headroom_v", headroom)
+    _say("xy_min_v", lowest)
+    _say("gate_peak_v", peak)
+
+
+def passive_models(arguments):
+    available = 1.0 / (8.0 * 50.0)
+    losses = []
+    for plot in raw.read(_path(arguments, arguments.balun)):
+        frequency = float(np.real(plot["frequency"][0]))
+        across = plot["v(balp)"][0] - plot["v(baln)"][0]
+        delivered = abs(across) ** 2 / (2.0 * arguments.rquad)
+        losses.append((frequency, -10.0 * np.log10(delivered / available)))
+    expected = [11e9, 12.1e9, 24.1e9, 25e9]
+    if [round(frequency / 1e8) for frequency, _ in losses] != [round(value / 1e8) for value in expected]:
+        raise raw.RawError(f"balun runs at {[f for f, _ in losses]} Hz, expected {expected}")
+
+    swing = raw.read_one(_path(arguments, arguments.swing))
+    time = swing["time"]
+    last = time >= time[-1] - arguments.window
+    swing_i = float(np.max(np.abs(swing["v(x1.loip)"][last] - swing["v(x1.loin)"][last])))
+    swing_q = float(np.max(np.abs(swing["v(x1.loqp)"][last] - swing["v(x1.loqn)"][last])))
+
+    for (frequency, loss), label in zip(losses, ("11g", "12g1", "24g1", "25g")):
+        _say(f"balun_loss_{label}_db", loss)
+    _say("lo_swing_i_v", swing_i)
+    _say("lo_swing_q_v", swing_q)
+
+
+LOOP_STATES = [(mode, phase) for mode in ("shm", "fm") for phase in ("0", "45", "90", "off")]
+
+
+def loop_gain(arguments):
+    margins, impedances, currents = [], [], {}
+    for mode, phase in LOOP_STATES:
+        name = f"{arguments.prefix}_{mode}_{phase}.raw"
+        plots = raw.read(_path(arguments, name))
+        expected = 4 if arguments.zt else 3
+        if len(plots) != expected:
+            raise raw.RawError(f"{name} holds {len(plots)} plots where {expected} were expected")
+        operating, voltage_run, current_run = plots[:3]
+
+        frequency = np.real(voltage_run["frequency"])
+        voltage_ratio = -voltage_run[f"v({arguments.driver})"] / voltage_run[f"v({arguments.load})"]
+        load_current = -current_run["i(vinj)"]
+        current_ratio = -(load_current - 1.0) / load_current
+        loop_gain_values = loop.middlebrook(voltage_ratio, current_ratio)
+        unity, _ = loop.crossover(frequency, loop_gain_values)
+        margin = loop.phase_margin(frequency, loop_gain_values)
+        margins.append(margin)
+        currents[(mode, phase)] = 1e3 * float(np.real(operating["i(vcore)"][0]))
+        line = f"  {mode} {phase}: margin {margin:.1f} deg at {unity / 1e6:.1f} MHz, core {currents[(mode, phase)]:.3f} mA"
+
+        if arguments.zt:
+            transfer = plots[3]
+            at_if = np.interp(arguments.f_if, np.real(transfer["frequency"]), np.abs(transfer["v(loadp)"]))
+            impedances.append(at_if)
+            line += f", transimpedance {at_if:.1f} ohm"
+        print(line, file=sys.stderr)
+
+    _say("pm_deg", min(margins))
+    if arguments.zt:
+        _say("zt_ohm", min(impedances))
+    _say("core_ma", currents[("shm", "45")])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m figduo.post")
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("conversion")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--f-if", type=float, default=100e6)
+    command.add_argument("--prf-dbm", type=float, default=-40.0)
+    command.add_argument("--rl", type=float, default=50.0)
+    command.set_defaults(run=conversion)
+
+    command = commands.add_parser("leakage")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--f-tone", type=float, default=24e9)
+    command.add_argument("--window", type=float, default=2e-9)
+    command.add_argument("--rs", type=float, default=50.0)
+    command.set_defaults(run=leakage)
+
+    command = commands.add_parser("supply")
+    command.add_argument("--raw", nargs="+", required=True)
+    command.add_argument("--reference", type=float, default=50e-6, help="bench mirror reference branch, A")
+    command.add_argument("--window", type=float, default=10e-9)
+    command.set_defaults(run=supply)
+
+    command = commands.add_parser("startup")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--ramp-end", type=float, default=100e-9)
+    command.add_argument("--average", type=float, default=1e-9)
+    command.add_argument("--band", type=float, default=10e-3)
+    command.set_defaults(run=startup)
+
+    command = commands.add_parser("op")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--window", type=float, default=1e-9)
+    command.set_defaults(run=operating_point)
+
+    command = commands.add_parser("passives")
+    command.add_argument("--balun", required=True)
+    command.add_argument("--swing", required=True)
+    command.add_argument("--rquad", type=float, required=True)
+    command.add_argument("--window", type=float, default=1e-9)
+    command.set_defaults(run=passive_models)
+
+    command = commands.add_parser("loop")
+    command.add_argument("--prefix", required=True)
+    command.add_argument("--driver", required=True, help="node on the driving side of the break")
+    command.add_argument("--load", required=True, help="node on the loaded side of the break")
+    command.add_argument("--zt", action="store_true", help="also read the transimpedance run")
+    command.add_argument("--f-if", type=float, default=100e6)
+    command.set_defaults(run=loop_gain)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (raw.RawError, spectrum.WindowError, loop.LoopError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

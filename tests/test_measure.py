@@ -1,0 +1,172 @@
+"""Measurement code tests"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from figduo import gain, loop, raw, spectrum
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+F_IF = 100e6
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def post(*arguments):
+    command = [sys.executable, "-m", "figduo.post", "--dir", CASES, *arguments]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("name", ["tone_known.raw", "tone_known_ascii.raw"])
+def test_tone_of_known_amplitude(name):
+    plot = raw.read_one(case(name))
+    time = plot["time"]
+    amplitude = spectrum.tone(time, plot["v(loadp)"], F_IF, 10e-9, 20e-9)
+    assert abs(abs(amplitude) - 0.010) < 0.0002
+    assert abs(np.angle(amplitude) - 0.3) < 0.02
+
+
+def test_gain_of_known_tone():
+    # 10 mV per side differential in 50 ohm against -40 dBm available
+    expected = 10 * math.log10(2 * 0.010 ** 2 / (2 * 50) / 1e-7)
+    result = post("conversion", "--raw", "tone_known.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["gain_db"] - expected) < 0.05
+    assert abs(values["buffer_offset_mv"] - 50.0) < 0.5
+    assert values["settle_db"] < 0.01
+
+
+def test_swapped_side_reads_as_common_mode():
+    plot = raw.read_one(case("if_swapped.raw"))
+    time = plot["time"]
+    tone_p = spectrum.tone(time, plot["v(loadp)"], F_IF, 10e-9, 20e-9)
+    tone_n = spectrum.tone(time, plot["v(loadn)"], F_IF, 10e-9, 20e-9)
+    assert gain.differential_power(tone_p, tone_n, 50.0) < 1e-6 * gain.common_power(tone_p, tone_n, 50.0)
+    assert gain.conversion_gain_db(tone_p, tone_n, 50.0, -40.0) < -60.0
+
+
+def test_buffer_offset_takes_the_worse_side_in_both_orders():
+    # 20 mV and 50 mV offsets, n side worse in one case and p side in the other
+    for name in ("tone_known.raw", "if_swapped.raw"):
+        result = post("conversion", "--raw", name)
+        assert result.returncode == 0, result.stderr
+        assert abs(figures(result.stdout)["buffer_offset_mv"] - 50.0) < 0.5
+
+
+def test_window_of_partial_periods_fails():
+    plot = raw.read_one(case("tone_known.raw"))
+    with pytest.raises(spectrum.WindowError):
+        spectrum.tone(plot["time"], plot["v(loadp)"], F_IF, 9.5e-9, 20e-9)
+
+
+def test_window_outside_waveform_fails():
+    plot = raw.read_one(case("tone_known.raw"))
+    with pytest.raises(spectrum.WindowError):
+        spectrum.tone(plot["time"], plot["v(loadp)"], F_IF, 15e-9, 25e-9)
+
+
+def test_truncated_raw_file_fails():
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read_one(case("truncated.raw"))
+    result = post("conversion", "--raw", "truncated.raw")
+    assert result.returncode != 0
+    assert "gain_db" not in result.stdout
+
+
+def test_missing_raw_file_fails():
+    with pytest.raises(raw.RawError, match="missing"):
+        raw.read_one(case("no_such_file.raw"))
+    result = post("startup", "--raw", "no_such_file.raw")
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
+
+
+def test_garbled_header_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(b"Title: x\nPlotname: Transient\nNo. Variables: two\n")
+    with pytest.raises((raw.RawError, ValueError)):
+        raw.read(str(garbled))
+
+
+def test_settling_of_exponential_under_ripple():
+    # 100 mV step decaying with 30 ns, 20 mV of 24 GHz ripple, 10 mV band
+    plot = raw.read_one(case("settle_exponential.raw"))
+    settle = gain.settle_time(plot["time"], plot["v(if_p)"], 1e-9, 10e-3, 100e-9)
+    expected = 30e-9 * math.log(10)
+    assert abs(settle - expected) < 2e-9
+
+
+def test_ripple_alone_is_settled():
+    plot = raw.read_one(case("settle_ripple.raw"))
+    assert gain.settle_time(plot["time"], plot["v(if_p)"], 1e-9, 10e-3, 100e-9) < 1e-9
+
+
+def test_startup_figure_from_file():
+    result = post("startup", "--raw", "settle_exponential.raw")
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["settle_ns"] - 69.1) < 2.0
+
+
+def test_double_injection_recovers_known_loop():
+    # Amplifier of gain 10 into Zi = 2 kOhm from Zo = 1 kOhm: T = 10 * 2/3
+    gain_factor, load, source = 10.0, 2000.0, 1000.0
+    tv = gain_factor + source / load
+    ti = (gain_factor + 1.0) * load / source
+    assert abs(loop.middlebrook(tv, ti) - gain_factor * load / (load + source)) < 1e-9
+    # The same with the values of the two impedances swapped
+    tv = gain_factor + load / source
+    ti = (gain_factor + 1.0) * source / load
+    assert abs(loop.middlebrook(tv, ti) - gain_factor * source / (load + source)) < 1e-9
+
+
+def test_phase_margin_of_two_pole_loop():
+    # T = 100 / ((1 + s/1 MHz)(1 + s/50 MHz)), margin from the exact crossover
+    frequency = np.logspace(3, 10, 701)
+    s = 1j * frequency
+    loop_gain = 100.0 / ((1 + s / 1e6) * (1 + s / 50e6))
+    magnitude = lambda f: 100.0 / abs((1 + 1j * f / 1e6) * (1 + 1j * f / 50e6))
+    low, high = 1e6, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    expected = 180.0 - math.degrees(math.atan(low / 1e6) + math.atan(low / 50e6))
+    assert abs(loop.phase_margin(frequency, loop_gain) - expected) < 0.5
+    # An inverted break reads as a failure, not a margin
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, -loop_gain)
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, np.full(31, 0.5 + 0j))
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, np.full(31, 50.0 + 0j))
+
+
+def test_margin_taken_at_last_crossing():
+    # Gain 0.8 at low frequency, held back by a slower loop, 2 above 2.5 MHz, pole at 300 MHz
+    response = lambda f: 0.8 * (1 + 1j * f / 1e6) / ((1 + 1j * f / 2.5e6) * (1 + 1j * f / 3e8))
+    frequency = np.logspace(4, 11, 281)
+    unity, _ = loop.crossover(frequency, response(frequency))
+    fine = np.logspace(8, 10, 200001)
+    exact = fine[np.argmin(np.abs(np.abs(response(fine)) - 1.0))]
+    assert abs(unity / exact - 1.0) < 0.02
+    expected = 180.0 + np.degrees(np.angle(response(exact)))
+    assert abs(loop.phase_margin(frequency, response(frequency)) - expected) < 0.5
