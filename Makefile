@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: sim test pytest signoff gm_map crossings clean
+.PHONY: sim test pytest signoff gm_map clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -38,10 +38,6 @@ gm_map:
 	         /_v = / { print }' build/signoff/figduo.sim.gm_map/spec/gm_map/$$corner/run.log; \
 	  } > doc/gm_map/$$corner.txt; \
 	done
-
-# Shortest benches at the crossings that the ranges allow, outside CI
-crossings:
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build .pytest_cache

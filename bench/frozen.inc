@@ -1,7 +1,7 @@
 * FIGDUO with the LO frozen at one phase
 * Set before including: agate (gate swing, peak per side) and phase (degrees).
 * The LO hybrid is replaced by gate drives held at their value at that phase.
-* The p-side buffer loop (fbp to outp) and the common-mode loop (vcma to vcm)
+* The buffer loops (fbp to outp, fbn to outn) and the common-mode loop (vcma to vcm)
 * are left open here, for the bench to close or break.
 
 * RF port terminated
@@ -24,5 +24,5 @@ xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode
 vcore vdd vddcore 0
 xcore vddcore 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core
 xbufp vdd 0 outp if_p fbp figduo_tia
-xbufn vdd 0 outn if_n outn figduo_tia
+xbufn vdd 0 outn if_n fbn figduo_tia
 xcmfb vdd 0 cms vcma ibcm figduo_cmfb

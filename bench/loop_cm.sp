@@ -11,7 +11,8 @@ vdd vdd 0 {vdd}
 * break between amplifier output and load gates
 vinj vcm vcma dc 0 ac 0
 iinj 0 vcma dc 0 ac 0
-vtiaclose outp fbp 0
+vtiaclosep outp fbp 0
+vtiaclosen outn fbn 0
 
 .control
 set num_threads=1

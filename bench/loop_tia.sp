@@ -1,6 +1,7 @@
 FIGDUO IF buffer loop gain
-* Double injection at the p-side feedback resistor, at LO phases 0, 45 and 90 deg
-* and with the LO off, in both modes. The common-mode loop stays closed.
+* Double injection at both feedback resistors in antisymmetric pairs, so the loop
+* is the differential buffer loop, at LO phases 0, 45 and 90 deg and with the LO off,
+* in both modes. The common-mode loop stays closed and is measured in loop_cm.
 
 .param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
 .include ../circuit/figduo.spice
@@ -8,10 +9,13 @@ FIGDUO IF buffer loop gain
 .include frozen.inc
 vdd vdd 0 {vdd}
 
-* break at the feedback resistor
+* break at the feedback resistors, n side in opposite sense
 vinj outp fbp dc 0 ac 0
+vinjn fbn outn dc 0 ac 0
 iinj 0 fbp dc 0 ac 0
+iinjn fbn 0 dc 0 ac 0
 izt 0 outp dc 0 ac 0
+iztn outn 0 dc 0 ac 0
 vcmclose vcm vcma 0
 
 .control
@@ -48,23 +52,31 @@ foreach mode 1 0
 
     * inject voltage
     alter @vinj[acmag]=1
+    alter @vinjn[acmag]=1
     alter @iinj[acmag]=0
+    alter @iinjn[acmag]=0
     alter @izt[acmag]=0
+    alter @iztn[acmag]=0
     ac dec 20 1e4 1e11
     write $out v(fbp) v(outp)
 
     * inject current
     alter @vinj[acmag]=0
+    alter @vinjn[acmag]=0
     alter @iinj[acmag]=1
+    alter @iinjn[acmag]=1
     ac dec 20 1e4 1e11
     write $out i(vinj)
 
-    * transimpedance into 50 ohm
+    * differential transimpedance into 50 ohm per side
     alter @iinj[acmag]=0
+    alter @iinjn[acmag]=0
     alter @izt[acmag]=1
+    alter @iztn[acmag]=1
     ac dec 20 1e4 1e11
     write $out v(loadp)
     alter @izt[acmag]=0
+    alter @iztn[acmag]=0
     destroy all
   end
 end

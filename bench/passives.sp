@@ -2,18 +2,20 @@ FIGDUO passive models
 * RF balun insertion loss into a resistive stand-in for the quad input, and the
 * LO swing at the quad gates with the core in place (subharmonic mode, no RF)
 
-.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=0 frf=24.1e9 rquad=100
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=0 frf=24.1e9 rquad=280
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc
 vdd vdd 0 {vdd}
 
-* balun alone, 50 ohm source, quad stand-in split about the centre tap
+* balun alone, 50 ohm source, quad stand-in (280 ohm and 26 fF differential, its LO-on input at typical)
 vbal balsrc 0 dc 0 ac 1
 rbal balsrc balin 50
 xbalun balin balp baln 0 figduo_rfbalun
 rbalp balp 0 {rquad/2}
 rbaln baln 0 {rquad/2}
+xcbalp balp 0 cparasitic c=52f
+xcbaln baln 0 cparasitic c=52f
 
 .control
 set num_threads=1

@@ -34,8 +34,8 @@ Xrepbottom bottom bottom vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 * Set vg2 from the top-quad replica stack
 * 12.5 uA/um, VGS 0.655 V at slow_cold
 Xreptop top top drop vss sg13_lv_nmos w=8u l=0.13u ng=4
-* 2.03 kOhm at typical (257 ohm/sq), 0.206 V drop at typical and 0.201 V at slow_cold
-Xrdrop drop vss vss rppd w=2u l=15.3u
+* 2.74 kOhm at typical (257 ohm/sq), 0.28 V drop, which holds the lowest x/y near 0.15 V at the peak quad current
+Xrdrop drop vss vss rppd w=2u l=20.8u
 
 * Filter the outputs
 * 5.2 kOhm and 1 pF, vg1 within 5 mV 222 ns after bias_en at slow_cold with 3 pF on the pin

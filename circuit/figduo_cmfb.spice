@@ -28,7 +28,7 @@ Xdiode mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u
 Xload vcm mirror vdd vdd sg13_lv_pmos w=4u l=1u
 
 * Compensate the loop
-* 1.35 pF, phase margin 77 deg at 14 MHz at slow_cold, 0.34 pF still gave 72 deg
-Xcomp vdd vcm cap_cmim w=30u l=30u
+* 0.34 pF keeps 72 deg at slow_cold and lets vcm slew 60 V/us when the LO turns on
+Xcomp vdd vcm cap_cmim w=15u l=15u
 
 .ends figduo_cmfb

@@ -1,7 +1,9 @@
 * FIGDUO LO hybrid and baluns
 .subckt figduo_lohybrid lo loip loin loqp loqn vg1 va vss
 
-* lumped branch-line coupler
+* Each L carries a series R for Q 10 at 12 GHz.
+
+* lumped branch-line coupler, 35 and 50 ohm arms
 LA1 lo na1 0.469n
 RA1 na1 thru 3.54
 LA2 iso na2 0.469n
@@ -14,9 +16,12 @@ XCN1 lo vss cap_cmim w=20.6u l=20.6u
 XCN2 thru vss cap_cmim w=20.6u l=20.6u
 XCN3 cpl vss cap_cmim w=20.6u l=20.6u
 XCN4 iso vss cap_cmim w=20.6u l=20.6u
+
+* isolated port termination, 50 ohm
 XRISO iso vss vss rppd w=6u l=0.88u b=0
 
 * LO-I balun
+* Tuned with 22 fF differential bottom-quad gate load, taken from the LO-on transient.
 LPI thru npi 0.355n
 RPI npi vss 2.68
 LSI1 loip nsi1 1.893n
@@ -29,6 +34,7 @@ KIS LSI1 LSI2 0.844
 XCPI thru vss cap_cmim w=12.6u l=12.6u
 
 * LO-Q balun
+* Tuned with 17 fF differential top-quad gate load in SHM. The load falls to 13 fF in FM.
 LPQ cpl npq 0.271n
 RPQ npq vss 2.04
 LSQ1 loqp nsq1 1.996n
@@ -40,7 +46,7 @@ KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871
 XCPQ cpl vss cap_cmim w=15.92u l=15.92u
 
-* centre-tap bypass
+* centre-tap bypass, 2 pF each
 XC1 vg1 vss cap_cmim w=36.5u l=36.5u
 XC2 vg1 vss cap_cmim w=36.5u l=36.5u
 XC3 va vss cap_cmim w=36.5u l=36.5u

@@ -100,7 +100,7 @@ of ``signoff/figduo.toml`` and its benches.
        increase, the PMOS mirror collapses at 1.08 V and x/y is aimed above the
        output level.
      - high
-     - vg2 is 0.2 V (an rppd drop) plus the VGS of a top-device replica,
+     - vg2 is 0.28 V (an rppd drop) plus the VGS of a top-device replica,
        referred to vss. vg1 and its diode are not in the stack.
      - op bench rows ``vg2_headroom`` and ``xy_headroom`` at slow_cold.
    * - R2-2

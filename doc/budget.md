@@ -1,0 +1,42 @@
+# FIGDUO sizing and gain budget
+
+The core runs from one 1.2 V rail with two NMOS quads stacked under a PMOS
+load. Each size below was read from the gm map (bench/gm_map.sp, tables in
+doc/gm_map, made by `make gm_map` at typical and slow_cold) and then checked in
+the benches named beside it. Figures are from the schematic.
+
+## Sizing
+
+| Block | Device | W / L (um) | Reason |
+|---|---|---|---|
+| figduo_core | M1-M4, bottom quad | 20 / 0.13 | 2.39 mA core mean with 0.99 V of LO-I at vg1 0.42 V, typical (op) |
+| figduo_core | M5-M8, top quad | 14 / 0.13 | 0.83 of the x/y current reaches the load at 12.1 GHz, against 0.76 at 20 um (conv_fm) |
+| figduo_core | M11-M12, common-gate pair | 10 / 0.13 | x/y stays at 0.178 V in the fundamental mode at typical; 6 um let it fall to 0.115 V |
+| figduo_core | M9-M10, PMOS load | 96 / 0.5 | 1.25 mA per side with vcm inside 0.25-0.85 V at every corner |
+| figduo_core | R1-R2, sense | rppd 1 / 57 | sense the buffer common mode with no DC in the feedback resistors |
+| figduo_tia | Xn | 152 / 0.3 | gm 26 mS at 0.90 mA at slow_cold (loop_tia zt 343 ohm) |
+| figduo_tia | Xp | 266 / 0.3 | P/N ratio 1.75 puts the trip point at 0.47-0.56 V |
+| figduo_cmfb | Xsense, Xref | 2 / 0.5 | narrow pair lets vcm reach 0.17 V |
+| figduo_cmfb | Xcomp | cap_cmim 15 x 15 | 0.34 pF, 70-81 deg over the corners with a settled conversion run |
+| figduo_bias | Xrepbottom | 10 / 0.13 | 2 uA/um, vg1 0.445 V at typical and 0.537 V at slow_cold |
+| figduo_bias | Xreptop | 8 / 0.13 | 12.5 uA/um, VGS 0.655 V at slow_cold |
+| figduo_bias | Xrdrop | rppd 2 / 20.8 | 0.28 V below the top replica source, which sets the x/y level |
+| figduo_mode | Xgaten, Xgatep | 4 / 0.3 | pass gate from vg2 to va, va settles in 204 ns at slow_cold |
+
+## Gain budget
+
+The RF balun loss comes from the passives bench. The core and buffer term is
+the measured conversion gain plus that loss. Every figure is from run 3, the
+`signoff run signoff/figduo.toml` of the first cut.
+
+| Corner | Balun, 24.1 GHz (dB) | Core and buffer, SHM (dB) | SHM gain (dB) | Balun, 12.1 GHz (dB) | Core and buffer, FM (dB) | FM gain (dB) |
+|---|---|---|---|---|---|---|
+| typical | -1.73 | 7.18 | 5.45 | -1.57 | 12.04 | 10.46 |
+| slow_cold | -1.98 | 4.72 | 2.74 | -1.49 | 9.83 | 8.34 |
+| slow_hot | -1.98 | 2.67 | 0.70 | -1.49 | 8.91 | 7.42 |
+| fast_cold | -1.50 | 9.15 | 7.64 | -1.68 | 13.67 | 11.99 |
+| fast_hot | -1.51 | 6.42 | 4.92 | -1.68 | 11.89 | 10.22 |
+
+Every corner clears the -8 dB and -4 dB rows by at least 8.7 dB and 11.4 dB.
+The subharmonic spread over the corners is 6.94 dB, above the 4 dB goal, and
+it is listed in signoff/pending.
