@@ -83,3 +83,15 @@ Run 3 took 2 min 8 s of wall time and 13 min 6 s of CPU time on 8 cores.
 
 | Bench | CPU time at typical (s) |
 |---|---|
+| conv_shm | 44 |
+| conv_fm | 45 |
+| lo2_leak, per mismatch sample | 12 |
+| loop_tia, eight frozen states | 5 |
+| loop_cm, eight frozen states | 5 |
+| startup | 6 |
+| power, both modes | 52 |
+| op | 17 |
+| passives | 14 |
+
+Each bench was timed once at typical with `signoff sim` on one core. CI
+(`.ci/run` on a clean clone, empty HOME) took 2 min 14 s of wall time.
