@@ -94,4 +94,4 @@ Run 3 took 2 min 8 s of wall time and 13 min 6 s of CPU time on 8 cores.
 | passives | 14 |
 
 Each bench was timed once at typical with `signoff sim` on one core. CI
-(`.ci/run` on a clean clone, empty HOME) took 2 min 14 s of wall time.
+(`.ci/run` on a clean clone, empty HOME) took 2 min 22 s of wall time.
