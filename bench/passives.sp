@@ -25,7 +25,8 @@ shell rm -f balun.raw
 * balun loss at the band edges and both RF frequencies
 foreach frequency 11e9 12.1e9 24.1e9 25e9
   ac lin 1 $frequency $frequency
-  write balun.raw v(balp) v(baln)
+  let rquad_ohm = @rbalp[resistance] + @rbaln[resistance]
+  write balun.raw v(balp) v(baln) rquad_ohm
 end
 
 * LO swing over the last periods

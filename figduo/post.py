@@ -97,7 +97,8 @@ def passive_models(arguments):
     for plot in raw.read(_path(arguments, arguments.balun)):
         frequency = float(np.real(plot["frequency"][0]))
         across = plot["v(balp)"][0] - plot["v(baln)"][0]
-        delivered = abs(across) ** 2 / (2.0 * arguments.rquad)
+        load = float(np.real(plot["rquad_ohm"][0]))
+        delivered = abs(across) ** 2 / (2.0 * load)
         losses.append((frequency, -10.0 * np.log10(delivered / available)))
     expected = [11e9, 12.1e9, 24.1e9, 25e9]
     if [round(frequency / 1e8) for frequency, _ in losses] != [round(value / 1e8) for value in expected]:
@@ -192,7 +193,6 @@ def main(argv=None):
     command = commands.add_parser("passives")
     command.add_argument("--balun", required=True)
     command.add_argument("--swing", required=True)
-    command.add_argument("--rquad", type=float, required=True)
     command.add_argument("--window", type=float, default=1e-9)
     command.set_defaults(run=passive_models)
 
