@@ -1,7 +1,7 @@
 FIGDUO subharmonic conversion
-* RF -40 dBm at 24.1 GHz, LO -3 dBm at 12 GHz, 40 ns from the operating point
+* RF -40 dBm at 24.1 GHz, LO -3 dBm at 12 GHz, LO ramped over 20 ns, 70 ns from the operating point
 
-.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=6.325m frf=24.1e9
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=20n arf=6.325m frf=24.1e9
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc
@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)
-tran 1p 40n 19.5n 1p
+tran 1p 70n 49.5n 1p
 write conv_shm.raw
 .endc
 .end

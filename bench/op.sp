@@ -1,7 +1,7 @@
 FIGDUO operating point and headroom
 * Subharmonic mode, LO on, no RF; bias levels and the stack over the last LO periods
 
-.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=0 frf=24.1e9
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc

@@ -2,7 +2,7 @@ FIGDUO passive models
 * RF balun insertion loss into a resistive stand-in for the quad input, and the
 * LO swing at the quad gates with the core in place (subharmonic mode, no RF)
 
-.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=0 frf=24.1e9 rquad=280
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9 rquad=280
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc

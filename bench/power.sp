@@ -1,7 +1,7 @@
 FIGDUO supply power
 * LO on, no RF, both modes; mean supply current over the last 10 ns of each run
 
-.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 arf=0 frf=24.1e9
+.param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc

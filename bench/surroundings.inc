@@ -5,7 +5,8 @@
 * The 50 uA reference scales with the supply, so it also follows the start-up ramp.
 gref refd 0 vdd 0 {50u/vdd}
 xrefd refd refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xrefo ibias refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xrefo ibias_m refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+vibias ibias_m ibias 0
 
 * enables at the supply level through 50 ohm
 eben ben_s 0 vdd 0 {en_bias}

@@ -1,10 +1,13 @@
 * FIGDUO mixer with LO and RF sources
-* Set before including: alo (LO open-circuit amplitude), arf and frf (RF amplitude and frequency).
+* Set before including: alo (LO open-circuit amplitude), ramp (LO envelope rise time, 0 for none),
+* arf and frf (RF amplitude and frequency).
 
 * LO and RF through 50 ohm
-vlo losrc 0 dc 0 sin(0 {alo} 12e9)
+blo losrc 0 v = alo * min(time / max(ramp, 1e-15), 1) * sin(2 * pi * 12e9 * time)
 rlo losrc lo 50
 vrf rfsrc 0 dc 0 sin(0 {arf} {frf})
 rrf rfsrc rf 50
 
-x1 vdd 0 rf lo if_p if_n ibias bias_en shm_en fm_en figduo
+* IP supply through a 0 V sense source
+vip vdd vdd_ip 0
+x1 vdd_ip 0 rf lo if_p if_n ibias bias_en shm_en fm_en figduo

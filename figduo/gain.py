@@ -27,6 +27,16 @@ def common_power(tone_p, tone_n, load_resistance):
     return 2.0 * abs(common) ** 2 / (2.0 * load_resistance)
 
 
+def tone_power(amplitude, load_resistance):
+    """Power of a tone of complex peak amplitude in one load."""
+    return abs(amplitude) ** 2 / (2.0 * load_resistance)
+
+
+def dbm(power):
+    """Power in dBm, with zero kept finite for printing."""
+    return 10.0 * math.log10(max(power, 1e-30) / 1e-3)
+
+
 def db(ratio):
     """Power ratio in dB, with -inf kept finite for printing."""
     return 10.0 * math.log10(max(ratio, 1e-30))

@@ -32,16 +32,23 @@ def conversion(arguments):
     last = gain_over(stop)
     before = gain_over(stop - window)
 
-    offsets = []
+    offsets, lo_powers, lo2_powers = [], [], []
     for side in ("p", "n"):
         output = spectrum.mean(time, plot[f"v(if_{side})"], stop - window, stop)
         buffer_input = spectrum.mean(time, plot[f"v(x1.out{side})"], stop - window, stop)
         offsets.append(abs(output - buffer_input))
 
+        # LO and 2LO in each load
+        load = plot[f"v(load{side})"]
+        lo_powers.append(gain.tone_power(spectrum.tone(time, load, arguments.f_lo, stop - window, stop), arguments.rl))
+        lo2_powers.append(gain.tone_power(spectrum.tone(time, load, 2 * arguments.f_lo, stop - window, stop), arguments.rl))
+
     # Print only once every figure is computed
     _say("gain_db", last)
     _say("buffer_offset_mv", 1e3 * max(offsets))
     _say("settle_db", abs(last - before))
+    _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
+    _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
 
 
 def leakage(arguments):
@@ -50,8 +57,7 @@ def leakage(arguments):
     stop = time[-1]
     across = plot["v(rf)"] - plot["v(rfsrc)"]
     amplitude = spectrum.tone(time, across, arguments.f_tone, stop - arguments.window, stop)
-    power = abs(amplitude) ** 2 / (2.0 * arguments.rs)
-    _say("rf_dbm", 10.0 * np.log10(max(power, 1e-30) / 1e-3))
+    _say("rf_dbm", gain.dbm(gain.tone_power(amplitude, arguments.rs)))
 
 
 def supply(arguments):
@@ -66,6 +72,19 @@ def supply(arguments):
         powers.append(power)
         print(f"  {name}: {1e3 * power:.3f} mW", file=sys.stderr)
     _say("supply_mw", 1e3 * max(powers))
+
+
+def standby(arguments):
+    supply_currents, bias_currents = [], []
+    for name in arguments.raw:
+        plot = raw.read_one(_path(arguments, name))
+        time = plot["time"]
+        stop = time[-1]
+        supply_currents.append(spectrum.mean(time, plot["i(vip)"], stop - arguments.window, stop))
+        bias_currents.append(spectrum.mean(time, plot["i(vibias)"], stop - arguments.window, stop))
+        print(f"  {name}: vdd {1e6 * supply_currents[-1]:.3f} uA, ibias {1e6 * bias_currents[-1]:.3f} uA", file=sys.stderr)
+    _say("vdd_ua", 1e6 * max(supply_currents))
+    _say("ibias_ua", 1e6 * max(bias_currents))
 
 
 def startup(arguments):
@@ -163,6 +182,7 @@ def main(argv=None):
     command.add_argument("--f-if", type=float, default=100e6)
     command.add_argument("--prf-dbm", type=float, default=-40.0)
     command.add_argument("--rl", type=float, default=50.0)
+    command.add_argument("--f-lo", type=float, default=12e9)
     command.set_defaults(run=conversion)
 
     command = commands.add_parser("leakage")
@@ -177,6 +197,11 @@ def main(argv=None):
     command.add_argument("--reference", type=float, default=50e-6, help="bench mirror reference branch, A")
     command.add_argument("--window", type=float, default=10e-9)
     command.set_defaults(run=supply)
+
+    command = commands.add_parser("standby")
+    command.add_argument("--raw", nargs="+", required=True)
+    command.add_argument("--window", type=float, default=8e-9)
+    command.set_defaults(run=standby)
 
     command = commands.add_parser("startup")
     command.add_argument("--raw", required=True)

@@ -11,16 +11,21 @@ import pytest
 from figduo import gain, loop, raw, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import make_cases  # noqa: E402
+
 F_IF = 100e6
 
 
-def case(name):
-    return os.path.join(CASES, name)
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    make_cases.write_all(str(folder))
+    return str(folder)
 
 
-def post(*arguments):
-    command = [sys.executable, "-m", "figduo.post", "--dir", CASES, *arguments]
+def post(cases, *arguments):
+    command = [sys.executable, "-m", "figduo.post", "--dir", cases, *arguments]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -33,18 +38,18 @@ def figures(text):
 
 
 @pytest.mark.parametrize("name", ["tone_known.raw", "tone_known_ascii.raw"])
-def test_tone_of_known_amplitude(name):
-    plot = raw.read_one(case(name))
+def test_tone_of_known_amplitude(name, cases):
+    plot = raw.read_one(os.path.join(cases, name))
     time = plot["time"]
     amplitude = spectrum.tone(time, plot["v(loadp)"], F_IF, 10e-9, 20e-9)
     assert abs(abs(amplitude) - 0.010) < 0.0002
     assert abs(np.angle(amplitude) - 0.3) < 0.02
 
 
-def test_gain_of_known_tone():
+def test_gain_of_known_tone(cases):
     # 10 mV per side differential in 50 ohm against -40 dBm available
     expected = 10 * math.log10(2 * 0.010 ** 2 / (2 * 50) / 1e-7)
-    result = post("conversion", "--raw", "tone_known.raw")
+    result = post(cases, "conversion", "--raw", "tone_known.raw")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert abs(values["gain_db"] - expected) < 0.05
@@ -52,8 +57,8 @@ def test_gain_of_known_tone():
     assert values["settle_db"] < 0.01
 
 
-def test_swapped_side_reads_as_common_mode():
-    plot = raw.read_one(case("if_swapped.raw"))
+def test_swapped_side_reads_as_common_mode(cases):
+    plot = raw.read_one(os.path.join(cases, "if_swapped.raw"))
     time = plot["time"]
     tone_p = spectrum.tone(time, plot["v(loadp)"], F_IF, 10e-9, 20e-9)
     tone_n = spectrum.tone(time, plot["v(loadn)"], F_IF, 10e-9, 20e-9)
@@ -61,38 +66,50 @@ def test_swapped_side_reads_as_common_mode():
     assert gain.conversion_gain_db(tone_p, tone_n, 50.0, -40.0) < -60.0
 
 
-def test_buffer_offset_takes_the_worse_side_in_both_orders():
+def test_buffer_offset_takes_the_worse_side_in_both_orders(cases):
     # 20 mV and 50 mV offsets, n side worse in one case and p side in the other
     for name in ("tone_known.raw", "if_swapped.raw"):
-        result = post("conversion", "--raw", name)
+        result = post(cases, "conversion", "--raw", name)
         assert result.returncode == 0, result.stderr
         assert abs(figures(result.stdout)["buffer_offset_mv"] - 50.0) < 0.5
 
 
-def test_window_of_partial_periods_fails():
-    plot = raw.read_one(case("tone_known.raw"))
+def test_lo_and_2lo_take_the_worse_load_in_both_orders(cases):
+    # 4 mV of LO on both loads, 2LO 6 mV on one load and 3 mV on the other
+    lo_dbm = 10 * math.log10(0.004 ** 2 / (2 * 50) / 1e-3)
+    lo2_dbm = 10 * math.log10(0.006 ** 2 / (2 * 50) / 1e-3)
+    for name in ("tone_known.raw", "if_swapped.raw"):
+        result = post(cases, "conversion", "--raw", name)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert abs(values["lo_at_if_dbm"] - lo_dbm) < 0.2
+        assert abs(values["lo2_at_if_dbm"] - lo2_dbm) < 0.2
+
+
+def test_window_of_partial_periods_fails(cases):
+    plot = raw.read_one(os.path.join(cases, "tone_known.raw"))
     with pytest.raises(spectrum.WindowError):
         spectrum.tone(plot["time"], plot["v(loadp)"], F_IF, 9.5e-9, 20e-9)
 
 
-def test_window_outside_waveform_fails():
-    plot = raw.read_one(case("tone_known.raw"))
+def test_window_outside_waveform_fails(cases):
+    plot = raw.read_one(os.path.join(cases, "tone_known.raw"))
     with pytest.raises(spectrum.WindowError):
         spectrum.tone(plot["time"], plot["v(loadp)"], F_IF, 15e-9, 25e-9)
 
 
-def test_truncated_raw_file_fails():
+def test_truncated_raw_file_fails(cases):
     with pytest.raises(raw.RawError, match="truncated"):
-        raw.read_one(case("truncated.raw"))
-    result = post("conversion", "--raw", "truncated.raw")
+        raw.read_one(os.path.join(cases, "truncated.raw"))
+    result = post(cases, "conversion", "--raw", "truncated.raw")
     assert result.returncode != 0
     assert "gain_db" not in result.stdout
 
 
-def test_missing_raw_file_fails():
+def test_missing_raw_file_fails(cases):
     with pytest.raises(raw.RawError, match="missing"):
-        raw.read_one(case("no_such_file.raw"))
-    result = post("startup", "--raw", "no_such_file.raw")
+        raw.read_one(os.path.join(cases, "no_such_file.raw"))
+    result = post(cases, "startup", "--raw", "no_such_file.raw")
     assert result.returncode != 0
     assert "settle_ns" not in result.stdout
 
@@ -104,21 +121,21 @@ def test_garbled_header_fails(tmp_path):
         raw.read(str(garbled))
 
 
-def test_settling_of_exponential_under_ripple():
+def test_settling_of_exponential_under_ripple(cases):
     # 100 mV step decaying with 30 ns, 20 mV of 24 GHz ripple, 10 mV band
-    plot = raw.read_one(case("settle_exponential.raw"))
+    plot = raw.read_one(os.path.join(cases, "settle_exponential.raw"))
     settle = gain.settle_time(plot["time"], plot["v(if_p)"], 1e-9, 10e-3, 100e-9)
     expected = 30e-9 * math.log(10)
     assert abs(settle - expected) < 2e-9
 
 
-def test_ripple_alone_is_settled():
-    plot = raw.read_one(case("settle_ripple.raw"))
+def test_ripple_alone_is_settled(cases):
+    plot = raw.read_one(os.path.join(cases, "settle_ripple.raw"))
     assert gain.settle_time(plot["time"], plot["v(if_p)"], 1e-9, 10e-3, 100e-9) < 1e-9
 
 
-def test_startup_figure_from_file():
-    result = post("startup", "--raw", "settle_exponential.raw")
+def test_startup_figure_from_file(cases):
+    result = post(cases, "startup", "--raw", "settle_exponential.raw")
     assert result.returncode == 0, result.stderr
     assert abs(figures(result.stdout)["settle_ns"] - 69.1) < 2.0
 

@@ -1,21 +1,17 @@
 #!/usr/bin/env python3
 """FIGDUO test case writer"""
 
-# Writes the raw files in this folder. Run it again after a change and
-# commit its output with it: python3 tests/cases/make_cases.py
-
 import os
+import sys
 
 import numpy as np
-
-HERE = os.path.dirname(os.path.abspath(__file__))
 
 F_IF = 100e6
 F_LO = 12e9
 AMPLITUDE = 0.010
 
 
-def write_raw(name, vectors, binary=True, truncate=0):
+def write_raw(folder, name, vectors, binary=True, truncate=0):
     names = list(vectors)
     points = len(vectors[names[0]])
     header = [
@@ -31,7 +27,7 @@ def write_raw(name, vectors, binary=True, truncate=0):
         kind = "time" if vector == "time" else "voltage"
         header.append(f"\t{index}\t{vector}\t{kind}")
     table = np.column_stack([vectors[vector] for vector in names])
-    path = os.path.join(HERE, name)
+    path = os.path.join(folder, name)
     with open(path, "wb") as stream:
         if binary:
             header.append("Binary:")
@@ -48,48 +44,49 @@ def write_raw(name, vectors, binary=True, truncate=0):
     print(f"wrote {name}: {points} points")
 
 
-def if_outputs(time, sign_n):
-    # 10 mV IF tone per side, with LO feedthrough and a DC level
+def if_outputs(time, sign_n, lo2_p, lo2_n):
+    # 10 mV IF tone per side, 4 mV of LO, unequal 2LO and a DC level
     tone = AMPLITUDE * np.cos(2 * np.pi * F_IF * time + 0.3)
     lo = 0.004 * np.cos(2 * np.pi * F_LO * time)
-    return 0.5 + tone + lo, 0.5 + sign_n * tone + lo
+    lo2 = np.sin(2 * np.pi * 2 * F_LO * time)
+    return 0.5 + tone + lo + lo2_p * lo2, 0.5 + sign_n * tone + lo + lo2_n * lo2
 
 
-def main():
-    # Uneven steps, as a transient would take
+def write_all(folder):
+    # Uneven steps near 1 ps, as a transient would take
     rng = np.random.default_rng(7)
-    steps = rng.uniform(2e-12, 6e-12, 6000)
+    steps = rng.uniform(0.5e-12, 1.5e-12, 24000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time <= 20e-9]
     time[-1] = 20e-9
 
-    loadp, loadn = if_outputs(time, -1.0)
+    loadp, loadn = if_outputs(time, -1.0, 0.003, 0.006)
     buffer = {
         "v(if_p)": 0.52 + 0 * time,
         "v(if_n)": 0.52 + 0 * time,
         "v(x1.outp)": 0.50 + 0 * time,
         "v(x1.outn)": 0.47 + 0 * time,
     }
-    write_raw("tone_known.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer})
-    write_raw("tone_known_ascii.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, binary=False)
+    write_raw(folder, "tone_known.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer})
+    write_raw(folder, "tone_known_ascii.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, binary=False)
 
-    # Buffer offsets in the other order: 50 mV on the p side, 20 mV on the n side
-    swappedp, swappedn = if_outputs(time, +1.0)
+    # Buffer offsets and 2LO in the other order: p side worse
+    swappedp, swappedn = if_outputs(time, +1.0, 0.006, 0.003)
     reversed_buffer = dict(buffer)
     reversed_buffer["v(x1.outp)"] = 0.47 + 0 * time
     reversed_buffer["v(x1.outn)"] = 0.50 + 0 * time
-    write_raw("if_swapped.raw", {"time": time, "v(loadp)": swappedp, "v(loadn)": swappedn, **reversed_buffer})
+    write_raw(folder, "if_swapped.raw", {"time": time, "v(loadp)": swappedp, "v(loadn)": swappedn, **reversed_buffer})
 
-    write_raw("truncated.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, truncate=4000)
+    write_raw(folder, "truncated.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, truncate=4000)
 
     # Supply ramp ends at 100 ns; common mode settles with a 30 ns time constant
     slow = np.linspace(0.0, 300e-9, 30001)
     ripple = 0.02 * np.sin(2 * np.pi * 2 * F_LO * slow)
     settling = 0.55 + 0.1 * np.exp(-np.clip(slow - 100e-9, 0, None) / 30e-9) + ripple
-    write_raw("settle_exponential.raw", {"time": slow, "v(if_p)": settling, "v(if_n)": settling})
+    write_raw(folder, "settle_exponential.raw", {"time": slow, "v(if_p)": settling, "v(if_n)": settling})
     steady = 0.55 + ripple
-    write_raw("settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady})
+    write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady})
 
 
 if __name__ == "__main__":
-    main()
+    write_all(sys.argv[1] if len(sys.argv) > 1 else ".")
