@@ -19,7 +19,7 @@ rqp loqp_s loqp 5
 rqn loqn_s loqn 5
 
 * blocks of the top level
-xbias vdd 0 ibias bias_en vg1 vg2 ibcm figduo_bias
+xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
 xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode
 vcore vdd vddcore 0
 xcore vddcore 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core

@@ -6,7 +6,7 @@ xrfbalun rf rfp rfn vss figduo_rfbalun
 xlohybrid lo loip loin loqp loqn vg1 va vss figduo_lohybrid
 
 * bias and mode
-xbias vdd vss ibias bias_en vg1 vg2 ibcm figduo_bias
+xbias vdd vss ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
 xmode vdd vss shm_en fm_en vg2 va vb figduo_mode
 
 * core, buffers, common-mode loop

@@ -1,5 +1,5 @@
 * FIGDUO replica bias
-.subckt figduo_bias vdd vss ibias bias_en vg1 vg2 ibcm
+.subckt figduo_bias vdd vss ibias bias_en vg1 vg2 ibcm ibbuf
 
 * Invert the enable
 * 135 ps delay at slow_cold, it drives only the two pull-down gates
@@ -14,6 +14,11 @@ Xref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 Xsink sink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 * series enable, 0.10 V drop at slow_cold
 Xsinken pgate bias_en sink vss sg13_lv_nmos w=4u l=0.3u
+
+* Sink the buffer rail reference
+* 1:1 copy of ibias, off with bias_en
+Xsinkbuf bufsink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
+Xsinkbufen ibbuf bias_en bufsink vss sg13_lv_nmos w=4u l=0.3u
 
 * Mirror to the replicas and the common-mode amplifier
 * 80u per 50 uA gives VDSAT 0.124 V against 0.225 V of VSD on the top branch at slow_cold
