@@ -25,16 +25,21 @@ Xsinkbufen ibbuf bias_en bufsink vss sg13_lv_nmos w=4u l=0.3u
 Xpdiode pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20
 * holds pgate at vdd while disabled, leaving 2 nA of supply current at slow_cold
 Xpoff pgate bias_en vdd vdd sg13_lv_pmos w=1u l=0.3u
-* 20 uA into the bottom replica
-Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* 45 uA into the bottom replica and its divider
+Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=18
 * 100 uA into the top stack, doubled from 50 uA to bring va within 5 mV in 204 ns instead of 303 ns
 Xptop top pgate vdd vdd sg13_lv_pmos w=160u l=1u ng=40
 * 19.5 uA at slow_cold, 22.6 uA at fast_cold
 Xpcm ibcm pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * Set vg1 from the bottom-quad replica
-* The width sets the current density (20 uA / 10 um = 2 uA/um), giving 0.445 V at typical and 0.537 V at slow_cold.
-Xrepbottom bottom bottom vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+* One 2 um finger like the quad's, at 15 uA/um. That density moves with temperature less than the 2 uA/um
+* of the first cut, whose vg1 fell 90 mV from slow_cold to slow_hot and let the LO-on current fall 26%.
+Xrepbottom bottom bottom vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* Take 0.81 of the replica VGS. A ratio of two rppd keeps vg1 off the resistor corner.
+* 7.6 and 32.4 kOhm, 6.2 kOhm source for the filter below
+Xdivtop bottom vg1 vss rppd w=0.5u l=14.8u
+Xdivbottom vg1 vss vss rppd w=0.5u l=63u
 
 * Set vg2 from the top-quad replica stack
 * 12.5 uA/um, VGS 0.655 V at slow_cold
@@ -43,8 +48,7 @@ Xreptop top top drop vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xrdrop drop vss vss rppd w=2u l=20.8u
 
 * Filter the outputs
-* 5.2 kOhm and 1 pF, vg1 within 5 mV 222 ns after bias_en at slow_cold with 3 pF on the pin
-Xrfilt1 bottom vg1 vss rppd w=0.5u l=9.5u
+* The divider's 6.2 kOhm and 1 pF filter vg1
 Xcfilt1 vg1 vss cap_cmim w=26u l=26u
 * 2.0 kOhm only, because va charges from vg2 through the mode switch
 Xrfilt2 top vg2 vss rppd w=0.5u l=3.75u
