@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
 
-.PHONY: sim test pytest signoff gm_map clean
+.PHONY: sim test pytest signoff gm_map crossings clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -38,6 +38,12 @@ gm_map:
 	         /_v = / { print }' build/signoff/figduo.sim.gm_map/spec/gm_map/$$corner/run.log; \
 	  } > doc/gm_map/$$corner.txt; \
 	done
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs
+crossings:
+	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
+	  --corner $(CROSSINGS) -j 4 --out build/crossings
 
 clean:
 	rm -rf build .pytest_cache

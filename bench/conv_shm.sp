@@ -7,6 +7,9 @@ FIGDUO subharmonic conversion
 .include testbench.inc
 vdd vdd 0 {vdd}
 
+* The 1 nF DC blocks into 50 ohm (50 ns) still relax after the LO turns on, so both loads carry
+* a common-mode ramp of a few mV per 10 ns. The gain is taken from the difference of the two loads.
+
 .control
 set num_threads=1
 save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)

@@ -61,38 +61,14 @@ gm map (bench/gm_map.sp, tables in doc/gm_map at typical and slow_cold).
 
 ## Flat gain over the corners
 
-### Decomposition of the first cut
+### What the first cut showed
 
-Every figure below is from the schematic of the first cut, made by
-`signoff sim signoff/figduo.toml BENCH` at the corner named (conv_shm for the
-gain, passives for the balun loss at 24.1 GHz, loop_tia for the lowest buffer
-transimpedance into 50 ohm at 100 MHz). The core term is the gain plus the
-balun loss minus the buffer transimpedance in dB ohm.
-
-| Run | SHM gain (dB) | Balun (dB) | Buffer (dB ohm) | Core (dB) |
-|---|---|---|---|---|
-| typical | 5.45 | -1.73 | 52.47 | -45.30 |
-| slow_cold | 2.74 | -1.98 | 50.11 | -45.39 |
-| slow_hot | 0.70 | -1.98 | 50.41 | -47.74 |
-| fast_cold | 7.64 | -1.50 | 53.26 | -44.12 |
-| fast_hot | 4.92 | -1.51 | 52.54 | -46.11 |
-| tt, 1.08 V, 27 C | 4.17 | -1.73 | 51.11 | -45.22 |
-| tt, 1.32 V, 27 C | 6.27 | -1.73 | 53.38 | -45.38 |
-| tt, 1.2 V, -40 C | 6.38 | -1.73 | 52.80 | -44.70 |
-| tt, 1.2 V, 105 C | 3.86 | -1.73 | 52.18 | -46.59 |
-| ss with wcs passives, 1.2 V, 27 C | 3.92 | -1.98 | 52.14 | -46.24 |
-| ff with bcs passives, 1.2 V, 27 C | 6.10 | -1.51 | 52.15 | -44.54 |
-
-Read by cause, the supply moves only the buffer (2.27 dB from 1.08 to
-1.32 V, with the core flat within 0.16 dB). Temperature and process move the
-core (1.89 dB and 1.70 dB) and leave the buffer nearly flat. Over the five
-corners the spread splits into balun 0.47, buffer 3.15 and core 3.62 dB.
-
-The SHM gain also follows the LO power. At -6, -3 and 0 dBm it reads 3.34,
-5.45 and 7.49 dB at typical and -1.62, 0.70 and 2.86 dB at slow_hot, a slope
-of 0.68-0.75 dB per dB at -3 dBm. The core term tracks the square of its
-LO-on mean current, which runs from 1.95 mA (slow_hot) to 2.85 mA (fast_cold):
-20 log(2.85/1.95) is 3.3 dB of the 3.62 dB core spread.
+The decomposition in doc/budget.md shows that the supply moves only the
+buffer (2.27 dB from 1.08 to 1.32 V) and that temperature and process move the
+core (1.89 dB and 1.70 dB). Over the five corners the spread splits into
+balun 0.47, buffer 3.15 and core 3.62 dB. The SHM gain also rises 0.68 to
+0.75 dB per dB of LO power at -3 dBm, so the quads are short of drive, and the
+core term follows the square of the LO-on current.
 
 ### Buffer: one inverter per side on a held current
 
