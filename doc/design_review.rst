@@ -112,3 +112,180 @@ of ``signoff/figduo.toml`` and its benches.
        source at the output rest voltage.
      - The model is not built yet; the rule stands in its entry in
        signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was read in full and run at every corner. Each finding has the
+fix taken and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The subharmonic gain ran from 0.70 dB (slow_hot) to 7.64 dB (fast_cold),
+       a 6.94 dB spread against 4 dB. The buffer loop gain at 100 MHz was 1 to
+       2, so the transimpedance followed the inverter gm, and the core lost 2
+       dB from cold to hot as its LO-on current fell.
+     - high
+     - The spread was split by supply, temperature, process and block
+       (doc/budget.md). The buffer current is held by a shared header, so it no
+       longer follows the supply, and the bottom-quad replica runs at 15 uA/um
+       with an rppd divider, which halves the core's temperature slope.
+     - goal shm_gain_spread_db on the extracted core; loop_tia prints
+       loop_gain_if and zt_ohm at every corner.
+   * - FC-2
+     - At 1.08 V and -40 C x/y fell to 0.10 V at the LO-Q crossing, where the
+       top quad carries the peak bottom current with both gates at va.
+     - high
+     - Three recorded attempts (doc/notes.md): a larger vg2 drop, a wider top
+       quad, a lower LO-on current at cold. va is capped by vdd - vg2 of at
+       least 0.15 V, so the row stays open at its best figure.
+     - project row xy_headroom at every corner, listed in signoff/pending.
+   * - FC-3
+     - With bias_en low the buffers stayed on and the IP drew 6.7 mA.
+     - high
+     - The buffer header, the trip replica and the amplifier tail turn off with
+       bias_en, vcm is pulled to vdd, and the rail and outputs are pulled to
+       vss.
+     - bench power_down (IP vdd pin through a 0 V source, ibias beside it);
+       project row standby_current at every corner.
+   * - FC-4
+     - The quads' 2LO current reached each 50 ohm IF load at -28 dBm (typical)
+       to -24 dBm (fast_cold).
+     - medium
+     - A cap_cmim of about 1.5 pF from each buffer output to vss, inside the
+       buffer loop, which loop_tia measures with it.
+     - conv_shm and conv_fm print lo_at_if_dbm and lo2_at_if_dbm; project rows
+       shm_lo_at_if, shm_lo2_at_if, fm_lo_at_if and fm_lo2_at_if at every
+       corner.
+   * - FC-5
+     - The conversion runs moved by 0.33 dB between their last two 10 ns
+       windows at slow_hot.
+     - medium
+     - The LO envelope ramps over 20 ns and the runs last 70 ns, so the common-
+       mode loop follows the LO-on current and the last two windows start 30 ns
+       after the ramp.
+     - project rows shm_settled and fm_settled at 0.1 dB.
+   * - FC-6
+     - 3.1 MB of generated waveforms were committed under tests/cases.
+     - low
+     - tests/cases/make_cases.py writes the cases into the test's temporary
+       folder at test time.
+     - tests/test_measure.py, every case as before.
+   * - FC-7
+     - The DC blocks relax through a run, so both loads carry a common-mode
+       ramp.
+     - low
+     - The gain stays differential, and the conversion benches state the ramp.
+     - test of one side's sign swapped (reads as common mode).
+
+Reading of the revised plan
+---------------------------
+
+One reading of the revised plan against the specification worked the worst
+corners by hand. Each finding changed the plan before any circuit did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP-1
+     - A flat buffer alone would leave 3.8-4.6 dB, because the core loses about
+       2 dB from temperature.
+     - high
+     - Per-block allowances (balun 0.5, buffer 1.0, core 2.0 dB) and a core
+       bias change.
+     - decomposition in doc/budget.md; goal shm_gain_spread_db.
+   * - RP-2
+     - Raising the core output level cannot lift x/y, because the top quad
+       works as a source follower.
+     - high
+     - Lever dropped. The attempts work on va, the top VGS and the peak
+       current.
+     - project row xy_headroom and its attempts in doc/notes.md.
+   * - RP-3
+     - A 2LO filter on the core outputs would sit on the buffer's summing node.
+     - high
+     - The filter sits at the buffer outputs.
+     - loop_tia with the filter in place; shm_lo2_at_if.
+   * - RP-4
+     - A power-down row on the whole supply would count the bench's own ibias
+       mirror.
+     - high
+     - The bench measures the IP's vdd pin through a 0 V source and prints the
+       ibias current beside it.
+     - power_down vdd_ua and ibias_ua.
+   * - RP-5
+     - A faster common-mode loop alone cannot meet a 0.1 dB settle row against
+       the DC-block kick.
+     - medium
+     - The conversion benches ramp the LO.
+     - shm_settled and fm_settled.
+
+Review of the corner plan
+-------------------------
+
+The changed plan (doc/architecture.md) was read against the specification
+alone, and the worst corner was worked by hand from the gm map. Each finding
+changed the plan before the buffer was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - A three-inverter buffer with self-biased stages has 3.3 to 3.7 times the
+       100 MHz loop gain at typical that it has at slow_cold, so no Miller
+       capacitor meets both a loop gain of 10 at slow_cold and 50 deg at
+       typical (41-45 deg with the 1.5 pF filter pole alone).
+     - high
+     - Three stages dropped. One inverter per side whose current is held by a
+       shared header, so gm stays near its slow_cold value.
+     - loop_tia pm_deg, zt_ohm and loop_gain_if at every corner.
+   * - RC-2
+     - A second stage able to drive the output stage's 1.8-2.8 pF gate needs
+       about 3.9 mA, 23.5 mW in all.
+     - high
+     - As RC-1. The output stage is the only stage, and the held current lowers
+       the buffer's supply current.
+     - power supply_mw at typical.
+   * - RC-3
+     - A vg1 drop made of a copied current in rppd moves 40 mV with the
+       resistor corner, and the assumed LO amplitude is not sensed.
+     - medium
+     - vg1 is a ratio of two rppd (0.81) of a replica VGS, so it does not
+       follow the resistor corner. The LO swing at the gates stays a project
+       row at every corner.
+     - passives lo_swing_i and lo_swing_q; loop_tia core_ma at every corner.
+   * - RC-4
+     - Power-down of a multi-stage buffer left its inner nodes floating or
+       crowbarred.
+     - medium
+     - The buffer has one stage per side, with its header off and its rail and
+       output pulled to vss.
+     - power_down vdd_ua at every corner.
+   * - RC-5
+     - A 20 ns LO ramp removes only 18% of the DC-block kick, which then decays
+       with 50 ns.
+     - low
+     - The runs were lengthened to 70 ns, so the last two windows start 30 ns
+       after the ramp, and the settle rows judge what remains.
+     - shm_settled and fm_settled at 0.1 dB.
+
