@@ -4,8 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff gm_map clean
+.PHONY: sim test pytest signoff layout plot gm_map clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -20,11 +23,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# Core layout from the kit's device generators, with the resistors' EXTBlock added
+layout: build/layout/figduo_core.gds
+
+build/layout/figduo_core.gds: layout/figduo_core.tcl layout/extblock.py
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/figduo_core.tcl > magic.log 2>&1
+	$(LAYOUT_PYTHON) layout/extblock.py $@
+
+# Core layout picture for the documentation
+plot: build/layout/figduo_core.gds
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/figduo_core.gds doc/core_layout.png
 
 # Sizing tables at typical and slow_cold, copied into doc/gm_map
 gm_map:
