@@ -29,13 +29,4 @@ XM10 outn vcm vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 XR1 ifp cms vss rppd w=1u l=57u b=0
 XR2 ifn cms vss rppd w=1u l=57u b=0
 
-* wire loads
-* Estimated at 10 fF per net until the core is drawn. Remove them when the layout key is added.
-XCW1 rfp vss cparasitic c=10f
-XCW2 rfn vss cparasitic c=10f
-XCW3 x vss cparasitic c=10f
-XCW4 y vss cparasitic c=10f
-XCW5 outp vss cparasitic c=10f
-XCW6 outn vss cparasitic c=10f
-
 .ends figduo_core
