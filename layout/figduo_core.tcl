@@ -94,6 +94,7 @@ proc gate_bus {device side} {
 }
 
 # Strap drains and sources on Metal3, drains above the centre when drain_up
+# Each strap covers only the outer half of its side, to keep drain to source coupling low.
 proc straps {device} {
     set y [dict get $device y]
     set edge [strap_edge $device]
@@ -102,7 +103,7 @@ proc straps {device} {
     set right [expr {max([contact_x $device 0], [contact_x $device $nf]) + 0.1}]
     set up [expr {[dict get $device drain_up] ? 1 : -1}]
     foreach role {drain source} sign [list $up [expr {-$up}]] {
-        set near [expr {$y + $sign * 0.12}]
+        set near [expr {$y + $sign * $edge / 2.0}]
         set far [expr {$y + $sign * $edge}]
         rect m3 $left [expr {min($near, $far)}] $right [expr {max($near, $far)}]
         for {set k [expr {$role eq "drain" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
@@ -118,7 +119,7 @@ proc riser {device role x y_track} {
     set up [expr {[dict get $device drain_up] ? 1 : -1}]
     set sign [expr {$role eq "drain" ? $up : -$up}]
     set edge [strap_edge $device]
-    set near [expr {$y + $sign * 0.12}]
+    set near [expr {$y + $sign * $edge / 2.0}]
     set far [expr {$y + $sign * $edge}]
     set low [expr {min($near, $far)}]
     set high [expr {max($near, $far)}]
