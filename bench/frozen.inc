@@ -23,6 +23,7 @@ xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
 xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode
 vcore vdd vddcore 0
 xcore vddcore 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core
-xbufp vdd 0 outp if_p fbp figduo_tia
-xbufn vdd 0 outn if_n fbn figduo_tia
-xcmfb vdd 0 cms vcma ibcm figduo_cmfb
+xrail vdd 0 ibbuf bias_en bias_enb rail figduo_rail
+xbufp rail 0 outp if_p fbp bias_enb figduo_tia
+xbufn rail 0 outn if_n fbn bias_enb figduo_tia
+xcmfb vdd 0 cms vcma ibcm rail bias_en figduo_cmfb

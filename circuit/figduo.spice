@@ -11,8 +11,9 @@ xmode vdd vss shm_en fm_en vg2 va vb figduo_mode
 
 * core, buffers, common-mode loop
 xcore vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core
-xbufp vdd vss outp if_p outp figduo_tia
-xbufn vdd vss outn if_n outn figduo_tia
-xcmfb vdd vss cms vcm ibcm figduo_cmfb
+xrail vdd vss ibbuf bias_en bias_enb rail figduo_rail
+xbufp rail vss outp if_p outp bias_enb figduo_tia
+xbufn rail vss outn if_n outn bias_enb figduo_tia
+xcmfb vdd vss cms vcm ibcm rail bias_en figduo_cmfb
 
 .ends figduo

@@ -1,14 +1,22 @@
 * FIGDUO IF buffer
-.subckt figduo_tia vdd vss in out fb
+.subckt figduo_tia rail vss in out fb bias_enb
 
 * Invert the core output
-* gm 26 mS at 0.90 mA at slow_cold, 50 mS at 3.23 mA at typical
-Xn out in vss vss sg13_lv_nmos w=152u l=0.3u ng=38
-* P/N 1.75 puts the trip point at 0.47-0.56 V over the corners
-Xp out in vdd vdd sg13_lv_pmos w=266u l=0.3u ng=38
+* L 0.5 um at 10-20 uA/um keeps the trip point within 0.47-0.51 V from slow_cold to fast_hot
+Xn out in vss vss sg13_lv_nmos w=100u l=0.5u ng=40
+* Keep 5 um fingers. With 25 um fingers the device carried 2.2 times less current at slow_cold.
+* gm of the pair 25 mS at 0.83 mA (slow_cold), 32.5 mS at 1.64 mA (typical)
+Xp out in rail rail sg13_lv_pmos w=600u l=0.3u ng=120
 
 * Close the loop
-* 882 ohm at slow_cold gives 375 ohm into 50 ohm at 100 MHz
+* 307 ohm into 50 ohm at 100 MHz at slow_cold
 Xrf out fb vss rppd w=2u l=6u
+
+* Filter the 2LO
+* 1.5 pF, part of the buffer loop
+Xcf out vss cap_cmim w=31.6u l=31.6u
+
+* Pull the output down when disabled
+Xpd out bias_enb vss vss sg13_lv_nmos w=2u l=0.3u
 
 .ends figduo_tia
