@@ -52,3 +52,12 @@ def phase_margin(frequency, loop_gain):
     if abs(np.angle(loop_gain[0], deg=True)) > 90.0:
         raise LoopError("loop gain is not positive at the first point: the break is inverted")
     return 180.0 + angle
+
+
+def magnitude_at(frequency, loop_gain, target):
+    """Loop gain magnitude at one frequency, interpolated in log frequency and dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= target <= frequency[-1]:
+        raise LoopError(f"{target:.3g} Hz lies outside the sweep")
+    level = 20 * np.log10(np.abs(np.asarray(loop_gain, dtype=complex)))
+    return float(10 ** (np.interp(np.log10(target), np.log10(frequency), level) / 20))

@@ -139,7 +139,7 @@ LOOP_STATES = [(mode, phase) for mode in ("shm", "fm") for phase in ("0", "45", 
 
 
 def loop_gain(arguments):
-    margins, impedances, currents = [], [], {}
+    margins, impedances, if_gains, currents = [], [], [], {}
     for mode, phase in LOOP_STATES:
         name = f"{arguments.prefix}_{mode}_{phase}.raw"
         plots = raw.read(_path(arguments, name))
@@ -156,8 +156,12 @@ def loop_gain(arguments):
         unity, _ = loop.crossover(frequency, loop_gain_values)
         margin = loop.phase_margin(frequency, loop_gain_values)
         margins.append(margin)
+        if_gains.append(loop.magnitude_at(frequency, loop_gain_values, arguments.f_if))
         currents[(mode, phase)] = 1e3 * float(np.real(operating["i(vcore)"][0]))
-        line = f"  {mode} {phase}: margin {margin:.1f} deg at {unity / 1e6:.1f} MHz, core {currents[(mode, phase)]:.3f} mA"
+        line = (
+            f"  {mode} {phase}: margin {margin:.1f} deg at {unity / 1e6:.1f} MHz, "
+            f"gain {if_gains[-1]:.2f} at {arguments.f_if / 1e6:.0f} MHz, core {currents[(mode, phase)]:.3f} mA"
+        )
 
         if arguments.zt:
             transfer = plots[3]
@@ -169,6 +173,7 @@ def loop_gain(arguments):
     _say("pm_deg", min(margins))
     if arguments.zt:
         _say("zt_ohm", min(impedances))
+        _say("loop_gain_if", min(if_gains))
     _say("core_ma", currents[("shm", "45")])
 
 

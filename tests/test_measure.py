@@ -187,3 +187,12 @@ def test_margin_taken_at_last_crossing():
     assert abs(unity / exact - 1.0) < 0.02
     expected = 180.0 + np.degrees(np.angle(response(exact)))
     assert abs(loop.phase_margin(frequency, response(frequency)) - expected) < 0.5
+
+
+def test_loop_gain_at_the_intermediate_frequency():
+    # One pole at 50 MHz under a gain of 4 reads 4/sqrt(5) at 100 MHz
+    frequency = np.logspace(4, 11, 141)
+    loop_gain = 4.0 / (1 + 1j * frequency / 50e6)
+    assert abs(loop.magnitude_at(frequency, loop_gain, F_IF) - 4.0 / math.sqrt(5.0)) < 0.01
+    with pytest.raises(loop.LoopError):
+        loop.magnitude_at(frequency, loop_gain, 1e12)
