@@ -12,10 +12,12 @@ LB1 lo nb1 0.663n
 RB1 nb1 iso 5.0
 LB2 thru nb2 0.663n
 RB2 nb2 cpl 5.0
-XCN1 lo vss cap_cmim w=20.6u l=20.6u
-XCN2 thru vss cap_cmim w=20.6u l=20.6u
-XCN3 cpl vss cap_cmim w=20.6u l=20.6u
-XCN4 iso vss cap_cmim w=20.6u l=20.6u
+* Centred for the cap corners: at 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs.
+* 8% less area gives 1.01 to 1.09 V over the corners.
+XCN1 lo vss cap_cmim w=19.76u l=19.76u
+XCN2 thru vss cap_cmim w=19.76u l=19.76u
+XCN3 cpl vss cap_cmim w=19.76u l=19.76u
+XCN4 iso vss cap_cmim w=19.76u l=19.76u
 
 * isolated port termination, 50 ohm
 XRISO iso vss vss rppd w=6u l=0.88u b=0
@@ -31,7 +33,7 @@ RSI2 nsi2 loin 14.27
 KI1 LPI LSI1 0.617
 KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
-XCPI thru vss cap_cmim w=12.6u l=12.6u
+XCPI thru vss cap_cmim w=12.09u l=12.09u
 
 * LO-Q balun
 * Tuned with 17 fF differential top-quad gate load in SHM. The load falls to 13 fF in FM.
@@ -44,7 +46,8 @@ RSQ2 nsq2 loqn 15.05
 KQ1 LPQ LSQ1 0.753
 KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871
-XCPQ cpl vss cap_cmim w=15.92u l=15.92u
+* Kept above the centre, so that the top gate peak (va plus LO-Q) stays at 1.49 V at fast_cold
+XCPQ cpl vss cap_cmim w=16.6u l=16.6u
 
 * centre-tap bypass, 2 pF each
 XC1 vg1 vss cap_cmim w=36.5u l=36.5u

@@ -9,8 +9,13 @@ Xn out in vss vss sg13_lv_nmos w=100u l=0.5u ng=40
 Xp out in rail rail sg13_lv_pmos w=600u l=0.3u ng=120
 
 * Close the loop
-* 307 ohm into 50 ohm at 100 MHz at slow_cold
-Xrf out fb vss rppd w=2u l=6u
+* The transimpedance follows this resistor, so it is built to lean against the core. rsil rises
+* 45% from -40 to 105 C, which returns what the held inverter gm and the core lose when hot.
+* rhigh adds a process lean (+25% at wcs) for the slow corners, where the core is weakest.
+* About 710 and 100 ohm at typical. All-rppd read 1.87 to 6.70 dB of subharmonic gain over
+* the corners, all-rsil 2.54 to 5.15 dB and this pair 2.90 to 5.23 dB (schematic).
+Xrf out mid vss rsil w=0.5u l=50.5u
+Xrfh mid fb vss rhigh w=8u l=0.5u
 
 * Filter the 2LO
 * 1.5 pF, part of the buffer loop
