@@ -7,6 +7,7 @@ FIGDUO core at frozen LO phases
 .include ../circuit/figduo_mode.spice
 .include ../circuit/figduo_tia.spice
 .include ../circuit/figduo_cmfb.spice
+.include ../circuit/figduo_rail.spice
 .include surroundings.inc
 .include frozen.inc
 vdd vdd 0 {vdd}

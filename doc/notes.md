@@ -101,3 +101,64 @@ the resistor corner. The slow corners still lose to the fast ones, mostly
 through the LO swing (0.88 V against 1.04 V at the cap corners) and the
 balun. The buffer's feedback resistor (+9% at wcs, -10% at bcs) leans the
 other way once the buffer gm no longer follows the supply.
+
+### Buffer current held by a shared header
+
+The buffers now share one rail fed by a PMOS header that copies the ibias
+reference (figduo_rail), so their current no longer follows the supply. Each
+step below came from `signoff sim signoff/figduo.toml BENCH` at the five
+corners.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| rail at 0.10 V, no loop crossover | header gate on an inner net, not on ibbuf | header and its diode on the ibbuf port |
+| trip point 0.30 V at fast_hot, top quad in triode, 177 ohm | with the current held, the L 0.3 um NMOS threshold fell at hot | buffer NMOS at L 0.5 um, trip 0.47-0.51 V at every corner |
+| slow_cold buffer current 0.51 mA | 25 um PMOS fingers carried 2.2 times less current than 5 um ones | 600 um in 5 um fingers |
+| lowest x/y 0.080 V at slow_cold | vcm slewed at 14 V/us on a 20 uA tail into 2.5 pF of load gates after a hard LO turn-on | 1:4 tail (80 uA) in figduo_cmfb |
+| loop_cm 45 deg at fast_cold | the faster pair | compensation 0.34 pF to 1.9 pF (62.5 deg) |
+
+With an rppd feedback resistor the held current left the transimpedance
+1.83 dB apart over the corners (333 ohm at typical, 270 ohm at fast_hot),
+because the inverter's gm per mA falls when hot and the fast corners pair
+with the low resistor corner. The loop gain at 100 MHz is 0.47-0.72, so the
+transimpedance follows the feedback resistor nearly one for one. The
+resistor was therefore made to lean against the core.
+
+| Feedback resistor | SHM gain, typical / slow_cold / slow_hot / fast_cold / fast_hot (dB) | Spread |
+|---|---|---|
+| rppd 2 x 6 um | 5.28 / 3.82 / 1.87 / 6.70 / 3.83 | 4.83 dB |
+| rsil 0.5 x 57.6 um | 5.15 / 2.54 / 3.04 / 4.71 / 4.65 | 2.61 dB |
+| rsil 0.5 x 49 um and rhigh 4 x 0.5 um | 5.84 / 4.00 / 3.25 / 6.08 / 4.77 | 2.83 dB |
+| rsil 0.5 x 50.5 um and rhigh 8 x 0.5 um (kept) | 5.23 / 3.06 / 2.90 / 5.12 / 4.43 | 2.32 dB |
+
+Each row is `signoff sim signoff/figduo.toml conv_shm --schematic` at the
+five corners, with the centred LO hybrid below. The flatness relies on the
+resistor corner moving with the device corner, as the specification's corners
+pair them. The crossings runs check slow devices with bcs resistors.
+
+### LO hybrid centred on the cap corners
+
+The LO-I swing read 0.88 V at wcs and 1.04 V at bcs, because the coupler and
+the primary tuning sat below 12 GHz at typical. 8% less cap_cmim area in the
+coupler and the LO-I primary gives 1.01-1.09 V over the corners (passives).
+The LO-Q primary was moved the other way (16.6 um), because the top gate peak
+reached 1.503 V at fast_cold with the LO-Q primary also reduced.
+
+## Core drawn in Magic
+
+The core is drawn by layout/figduo_core.tcl from the kit's generators.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| M2.b at the 4 um PMOS fingers | with gate vias on, the generator's drain and source Metal2 came 0.15 um from the gate Metal2 | drain and source vias cut to 90%, gate bus 0.21 um outside the gate-via centres |
+| devices off their intended places | `magic::gencell` places a cell by its lower-left corner | each generated cell moved onto its centre |
+| rppd without EXTBlock in the GDS | Magic writes no 111/0 for rppd | layout/extblock.py adds it in `make layout` |
+
+The extracted core loses about 2.8 dB of SHM gain at typical against the
+schematic with its 10 fF estimates. Extraction gives about 40 fF on each
+output, 32 fF on x/y and 22 fF on the quad sources, mostly drain to source
+coupling inside the multi-finger devices (x to outp 7.6 fF, x to rfp 6.2 fF).
+Moving the Metal3 straps to the outer half of each side won back 0.2 dB. The
+LO at the IF loads rose by about 29 dB, because x couples more to outp
+(7.6 fF) than to outn (4.4 fF) with M11 beside M5. It stays below -40 dBm.
+
