@@ -20,7 +20,8 @@ cut converted at every corner, but its SHM gain ran from 0.70 dB (slow_hot) to
                 centre tap to vss: DC return of the core
  lo (50 ohm) -> figduo_lohybrid -> loip/loin, centre tap vg1 -> bottom quad M1-M4
                 90 deg coupler   -> loqp/loqn, centre tap va  -> top quad M5-M8
- ibias -> figduo_bias -> vg1 (LO-on replica), vg2 (stacked replica), ibcm
+ ibias -> figduo_bias -> vg1 (replica and divider), vg2 (stacked replica), ibcm, ibbuf
+ ibbuf -> figduo_rail -> rail (shared buffer supply, held current)
  shm_en, fm_en -> figduo_mode -> va = vg2 or 0, vb = vdd or 0
  figduo_core: M1-M4 bottom quad, M5-M8 top quad, M11-M12 common-gate pair,
               M9-M10 PMOS load (gate vcm), R1-R2 rppd from if_p/if_n to cms
@@ -37,7 +38,7 @@ cut converted at every corner, but its SHM gain ran from 0.70 dB (slow_hot) to
 | figduo_tia | circuit/figduo_tia.spice | inverter with rppd feedback resistor, output 2LO filter, power-down pull-down | schematic |
 | figduo_rail | circuit/figduo_rail.spice | shared buffer rail: PMOS header from the bias mirror, rail capacitor, power-down | schematic |
 | figduo_cmfb | circuit/figduo_cmfb.spice | one-stage error amplifier, trip-point replica, power-down | schematic |
-| figduo_bias | circuit/figduo_bias.spice | LO-on replica for vg1, stacked replica for vg2, PMOS mirror, filters, enable | schematic |
+| figduo_bias | circuit/figduo_bias.spice | replica and rppd divider for vg1, stacked replica for vg2, PMOS mirror, reference sinks, filters, enable | schematic |
 | figduo_mode | circuit/figduo_mode.spice | CMOS switches for va and vb | schematic |
 | figduo_rfbalun | circuit/figduo_rfbalun.spice | lumped transformer balun, Q 10 | model |
 | figduo_lohybrid | circuit/figduo_lohybrid.spice | lumped 90 deg coupler and two LO baluns | model |
@@ -85,50 +86,58 @@ loop gain at 100 MHz moves by about 3.5 times over the corners, so no single
 compensation meets both the loop gain and the 50 deg margin, and a second
 stage able to drive the output stage's gate costs more than the 15 mW limit.
 
-The buffer stays one inverter per side with its rppd feedback resistor, and
-its current no longer follows the supply:
+The buffer stays one inverter per side with its feedback resistor, and its
+current no longer follows the supply:
 
-- Both buffers' PMOS sources share one internal rail, fed from vdd by a PMOS
-  header that carries a current copied from the bias mirror, and so from the
-  ibias reference. The differential IF currents of the two sides cancel in
-  the shared rail, so the rail needs no bypass for the wanted signal. A
-  cap_cmim on the rail holds it for the common-mode loop and the 2LO.
-- The header is sized so that it just leaves saturation at slow_cold
-  (1.08 V, -40 C), where the inverters are sized for the gain. At every
-  other corner it limits the current near the slow_cold value, so gm, and
-  the transimpedance with it, stays within the 1 dB buffer allowance.
-- The trip-point replica in figduo_cmfb sits on its own header, carrying the
-  same scaled current, so that its trip point follows the buffers' lowered
-  rail.
-- The 2LO filter is a cap_cmim of about 1.5 pF from each buffer output to vss
-  (about -21 dB at 24 GHz). It is part of the buffer loop, which loop_tia
-  measures with it.
-- With bias_en low the header turns off, and the rail and the buffer outputs
-  are pulled to vss. The inputs follow through the feedback resistors, so no
-  node floats and no current flows.
+- Both buffers' PMOS sources share one rail (figduo_rail), fed from vdd by a
+  PMOS header that copies the 50 uA ibias reference 73.6 times. The
+  differential IF currents of the two sides cancel in the shared rail, and a
+  3.75 pF cap_cmim holds it for the common-mode loop and the 2LO.
+- At slow_cold the header sits in triode (VSD 0.04 V) and the inverters set
+  their own current (0.83 mA per side). At every other corner the header
+  limits it (1.2 mA at slow_hot, 1.64 mA at typical, 1.9 mA at the fast
+  corners).
+- The trip-point replica in figduo_cmfb is a 1/40 slice of one buffer on the
+  same rail, so it follows the lowered rail.
+- The 2LO filter is a 1.5 pF cap_cmim from each buffer output to vss. It is
+  part of the buffer loop, which loop_tia measures with it.
+- With bias_en low the header turns off, and the rail and both outputs are
+  pulled to vss. The inputs follow through the feedback resistors, so no node
+  floats and no current flows.
 
-loop_tia prints the loop gain at 100 MHz (the lowest over the frozen states)
-as loop_gain_if beside the margin and the transimpedance. The buffer's current
-at typical falls from 3.2 mA to about 1.2 mA per side, which pays for the
-bias changes below.
+The loop gain at 100 MHz is 0.4 to 0.8 (loop_tia loop_gain_if), so the
+transimpedance follows the feedback resistor nearly one for one and the
+inverter gm only in part. With the current held, the gm per mA falls when hot.
+The feedback resistor is therefore built to lean against what is left: about
+710 ohm of rsil, whose value rises 45% from -40 to 105 C, in series with about
+100 ohm of rhigh, which is 25% higher at the wcs resistor corner, where the
+slow devices are. That leaves the subharmonic gain flat over the five corners
+to within 2.3 dB (doc/budget.md). The flatness relies on the resistor corner
+moving with the device corner, as the specification's corners pair them. The
+crossings runs (doc/notes.md) check slow devices with bcs resistors.
 
-### Core: the LO-on current held by its replica
+### Core: a bias that moves less with temperature
 
 In the first cut vg1 comes from a bottom-quad replica near threshold
-(2 uA/um), which tracks the threshold voltage. With the LO on the quad's
+(2 uA/um), which tracks the threshold voltage. With the LO on, the quad's
 devices run far above threshold at the LO peaks, where the current falls with
-temperature and with the slow process. The rest point is held and the LO-on
-current is not.
+temperature. vg1 fell 90 mV from slow_cold to slow_hot and the LO-on current
+26%.
 
-The new vg1 copies the LO-on point. A replica device of the bottom quad's
-kind (L 0.13 um) carries a current density near that of an on-device at the
-LO peak, and vg1 is taken a fixed drop below its gate: vg1 = VGS(replica) -
-I_s R_s. The drop R_s I_s is about the LO-I amplitude at one gate (0.45 V),
-made by an rppd resistor and a copy of the reference current. At hot and slow
-corners the replica's VGS rises, so vg1 rises and the LO-on current holds.
-The target is an LO-on mean current within 10% of 2.4 mA at every corner,
-read from loop_tia core_ma and power. At slow_cold the current falls from
-2.64 mA toward 2.4 mA, which also lowers the top quad's VGS and lifts x/y.
+The replica now runs at 15 uA/um in one 2 um finger, like the quad's, and vg1
+is 0.81 of its VGS, taken by a divider of two rppd. The higher density moves
+less with temperature, and the ratio keeps vg1 off the resistor corner (design
+review RC-3). A replica at the LO peak density with a fixed drop below it was
+tried first and dropped, because its drop followed the resistor corner and its
+current moved more over process (doc/notes.md).
+
+### LO hybrid centred on the cap corners
+
+The LO-I swing at the bottom-quad gates was 0.88 V at wcs and 1.04 V at bcs,
+so the slow corners were also short of drive. The coupler's and the LO-I
+primary's cap_cmim were reduced by 8% in area, which centres them (1.01 to
+1.09 V over the corners). The LO-Q primary stays slightly low, because the top
+gate peak (va plus LO-Q) must stay below 1.5 V at fast_cold.
 
 ### Power-down
 
@@ -140,20 +149,38 @@ pin current beside it. Project row: at most 50 uA at every corner.
 
 ### Settled conversion runs
 
-The conversion benches ramp the LO envelope over 20 ns, so that the DC blocks
-(1 nF into 50 ohm, 50 ns) follow the LO-on shift of the common mode instead of
-taking a 100 mV kick. The settle rows are tightened to 0.1 dB.
+The conversion benches ramp the LO envelope over 20 ns and run for 70 ns, so
+that the common-mode loop follows the LO-on current and the DC blocks (1 nF
+into 50 ohm, 50 ns) have relaxed for 30 ns before the two gain windows. The
+ramp alone removes only part of the kick (design review RC-5), so the length
+does the rest. The settle rows are tightened to 0.1 dB.
+
+## Layout
+
+layout/figduo_core.tcl draws figduo_core in Magic from the kit's device
+generators: both quads, the common-gate pair, the PMOS load and R1-R2
+(3530 um2). Each quad is one row with its LO gates in an ABBA pattern and
+dummies at both ends. The bottom quad's x drains lie left of the centre line
+and its y drains right of it, and the top row holds M11, M5, M6 | M7, M8, M12
+the same way, so x and y stay short. The cross-coupled outputs run on two
+mirror-image Metal5 tracks. The PMOS load sits in its own n-well ring, and
+R1-R2 stand upright at both edges, mirrored about the centre line. `make
+layout` builds the GDS in build/layout and adds the EXTBlock layer that Magic
+leaves out of rppd. signoff/figduo_core.toml checks DRC and LVS, and every
+mixer bench in signoff/figduo.toml simulates the extracted core.
+
+![Core layout](core_layout.png)
 
 ## Budgets
 
 | Quantity (typical unless named) | Budget | Limit |
 |---|---|---|
-| Core mean current, LO on, every corner | 2.4 mA within 10% | |
-| Buffer current, each side, every corner | about 1.2 mA, held by the header | |
+| Core mean current, LO on (45 deg frozen phase) | 2.2 to 3.1 mA over the corners | |
+| Buffer current, each side | 0.83 mA (slow_cold) to 1.9 mA (fast), held by the header | |
 | Amplifier, replicas and bias | 0.8 mA | |
-| Supply power, either mode | 9 mW | at most 15 mW |
+| Supply power, either mode | 8 mW | at most 15 mW |
 | Buffer loop phase margin, every state | 60 deg | at least 50 deg |
-| SHM spread by block, schematic | balun 0.5, buffer 1.0, core 2.0 dB | 3.5 dB in all |
+| SHM spread, schematic | 3.5 dB, with the buffer leaning against the core | |
 | 2LO at each IF load | at most -40 dBm at every corner | project row |
 | Current into vdd with bias_en low | at most 50 uA at every corner | project row |
 | SHM gain spread over the corners | 3.5 dB schematic, 4 dB extracted | at most 4 dB (2.5 stretch) |
