@@ -35,6 +35,7 @@ leaves the bottom quad near the triode edge.
 | 1 | vg2 drop resistor from 2.03 to 2.74 kOhm (0.21 to 0.28 V) | 0.102 V at slow_cold, 0.114 V at typical | run 3 |
 | 2 | top quad from 14 to 20 um (10 fingers), not kept | 0.103 V at slow_cold, 0.105 V at typical | `signoff sim ... op --corner slow_cold,typical` |
 | 3 | bottom-quad bias at 15 uA/um with a divider, LO-on current at slow_cold from 2.64 to 2.45 mA | 0.104 V at slow_cold, 0.110 V at typical | `signoff sim ... op --corner slow_cold,typical,fast_hot` |
+| 4 | half of the vg2 drop in rsil (1.52 kOhm rppd and 1.5 kOhm rsil), extracted core | 0.157 V at slow_cold, 0.152 V at slow_hot, at least 0.152 V at every corner | `signoff sim ... op` at the five corners |
 
 The lowest x/y falls where LO-Q crosses zero, because LO-I then peaks and the
 two top devices share the peak bottom current at equal gate voltage. There x
@@ -45,7 +46,12 @@ conversion gain. The wider top quad also loaded the LO-Q balun, whose peak
 swing fell from 0.97 V to about 0.71 V (gate peak 1.28 V against 1.41 V), and
 x did not move. Its conversion gain at slow_cold rose by 1.2 dB, which is kept
 in mind for the next core revision; the drawn core keeps 14 um.
-The row stays open at its best figure.
+On the extracted core, with the new buffer and bias, the row read 0.164,
+0.157, 0.138, 0.171 and 0.148 V (typical, slow_cold, slow_hot, fast_cold,
+fast_hot) in a whole `signoff run`, so only the hot corners missed, where vdd
+- vg2 still had 0.21 V or more. Attempt 4 lets the drop rise with temperature
+and keeps it at slow_cold. vdd - vg2 then reads 0.153 V at slow_hot, so both
+rows hold at every corner with a few mV to spare at slow_hot.
 
 ## Balun loss at 25 GHz
 
