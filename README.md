@@ -34,64 +34,103 @@ on each side drive the 50 ohm IF loads.
 | lo | input | 12 GHz LO from a 50 ohm source, -3 dBm |
 | if_p, if_n | output | IF, 50 ohm per side through a DC block |
 | ibias | input | 50 uA bias current into the chip |
-| bias_en | input | enables the bias (high) |
+| bias_en | input | high: the IP is on; low: every block is off and the IP draws at most a few uA from vdd |
 | shm_en | input | subharmonic mode (high) |
 | fm_en | input | fundamental mode (high) |
 
 Assert exactly one of shm_en and fm_en while bias_en is high.
 
+## Design
+
+doc/architecture.md describes the blocks and the choices behind them, and
+doc/budget.md the sizing and the gain split by corner and block. The core is
+drawn in Magic by layout/figduo_core.tcl (doc/core_layout.png). The gain is
+held flat over the corners by three things: a buffer whose current is held by
+a shared header instead of following the supply, a feedback resistor of rsil
+and rhigh that leans against the core over temperature and process, and a
+bottom-quad bias and LO hybrid that move less over the corners.
+
 ## Results
 
-Every figure below comes from the schematic (every block on transistors, the
-balun and hybrid as lumped models) in run 3, a `signoff run
-signoff/figduo.toml` of the first cut. The worst corner is given with the
-range over typical, slow_cold, slow_hot, fast_cold and fast_hot.
+Every figure below comes from run 5, a whole `signoff run
+signoff/figduo.toml`. The core is the Magic extraction of the drawn layout
+(capacitance only). Every other block is on kit transistors from its
+schematic, and the balun and LO hybrid are lumped models. signoff's own
+table labels every row "schematic", which is wrong for these rows (listed in
+signoff/pending as view_label). The range is over typical, slow_cold,
+slow_hot, fast_cold and fast_hot.
 
 | Row | Limit | Worst | Corner | Range | Status |
 |---|---|---|---|---|---|
-| Subharmonic gain, 24.1 GHz | at least -8 dB | 0.70 dB | slow_hot | 0.70 to 7.64 dB | met |
-| Fundamental gain, 12.1 GHz | at least -4 dB | 7.42 dB | slow_hot | 7.42 to 11.99 dB | met |
-| Subharmonic gain spread | at most 4 dB | 6.94 dB | all | | open |
-| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -58.1 dBm | typical | -89.9 to -58.1 dBm | met |
-| IF buffer loop phase margin | at least 50 deg | 106 deg | fast_cold | 106 to 135 deg | met |
-| Common-mode loop phase margin | at least 50 deg | 70 deg | fast_cold | 70 to 81 deg | met |
-| Start-up to 10 mV | at most 1000 ns | 289 ns | slow_cold | 116 to 289 ns | met |
-| Supply power | at most 15 mW | 10.3 mW | typical | | met |
+| Subharmonic gain, 24.1 GHz | at least -8 dB | -1.69 dB | slow_hot | -1.69 to 0.91 dB | met |
+| Fundamental gain, 12.1 GHz | at least -4 dB | 6.67 dB | slow_cold | 6.67 to 8.66 dB | met |
+| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.60 dB | all | | met, stretch missed by 0.10 dB |
+| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -59.8 dBm | typical, sample 11 | | met |
+| IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | 119.7 to 135.3 deg | met |
+| Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | 67.9 to 73.9 deg | met |
+| Start-up to 10 mV | at most 1000 ns | 425 ns | slow_cold | 294 to 425 ns | met |
+| Supply power | at most 15 mW | 6.97 mW | typical | | met |
 | Subharmonic IIP3 (model) | at least -5 dBm | | | | not built |
 | Model against transistors | at most 1 dB | | | | not built |
 
-Every row not met and every part not built yet is listed in
-signoff/pending with its reason. doc/budget.md holds the sizing table and the
-gain budget, and doc/notes.md the design failures met so far.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Current into vdd with bias_en low | at most 50 uA | 2.40 uA | fast_hot |
+| 2LO in the worse IF load, subharmonic | at most -40 dBm | -45.3 dBm | fast_cold |
+| 2LO in the worse IF load, fundamental | at most -40 dBm | -49.6 dBm | fast_cold |
+| LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, fundamental |
+| Gain change between the last two windows | at most 0.1 dB | 0.015 dB | slow_hot, fundamental |
+| Buffer output minus input DC | at most 100 mV | 9.0 mV | fast_hot, fundamental |
+| Lowest x/y over an LO period | at least 0.15 V | 0.152 V | slow_hot |
+| vdd - vg2 | at least 0.15 V | 0.153 V | slow_hot |
+| Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot |
+| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.94 dB | fast_cold, 11 GHz |
+| LO swing at the quad gates | at least 0.6 V | 0.63 V | slow_hot, LO-Q |
+
+The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
+matches its schematic in LVS, and holds its own bench rows at every corner.
+Every row not met and every part not built yet is listed in signoff/pending
+with its reason, and doc/notes.md holds the design failures met so far.
 
 ## Running
 
-You need ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with
-numpy and scipy, and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line reads SIGNOFF PASS is signed off.
+You need ngspice 45, Magic and Netgen with the IHP SG13G2 kit under
+$PDK_ROOT, Python 3 with numpy and scipy, a Python with the klayout module
+($PYTHON_EXE, for the layout build), and `signoff`, the project's sign-off
+command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+off.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs both conversion benches at typical and prints their figures |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
+| `make plot` | remakes doc/core_layout.png from that GDS |
+| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI, results in doc/notes.md) |
 | `make gm_map` | remakes the sizing tables in doc/gm_map |
 | `.ci/run` | installs what CI needs and calls `make test` |
 
 ## Run time
 
-Run 3 took 2 min 8 s of wall time and 13 min 6 s of CPU time on 8 cores.
+Run 5 (`signoff run signoff/figduo.toml`) took 11 min 15 s of wall time on
+8 cores. The benches that hold the extracted core run about four times slower
+than on the schematic, because the extraction adds about 90 coupling
+capacitors inside the quads.
 
 | Bench | CPU time at typical (s) |
 |---|---|
-| conv_shm | 44 |
-| conv_fm | 45 |
-| lo2_leak, per mismatch sample | 12 |
-| loop_tia, eight frozen states | 5 |
-| loop_cm, eight frozen states | 5 |
-| startup | 6 |
-| power, both modes | 52 |
-| op | 17 |
-| passives | 14 |
+| conv_shm, 70 ns | 230 |
+| conv_fm, 70 ns | 226 |
+| lo2_leak, per mismatch sample | 40 |
+| loop_tia, eight frozen states | 12 |
+| loop_cm, eight frozen states | 10 |
+| startup | 14 |
+| power, both modes | 178 |
+| power_down, both modes' pins | 56 |
+| op | 44 |
+| passives | 43 |
 
-Each bench was timed once at typical with `signoff sim` on one core. CI
-(`.ci/run` on a clean clone, empty HOME) took 2 min 22 s of wall time.
+Each bench was timed once at typical with `signoff sim` on one core (user
+plus system time of the whole command).

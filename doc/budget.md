@@ -80,3 +80,28 @@ The SHM gain also follows the LO power. These runs set the LO source with
  The core term tracks the square of its
 LO-on mean current, which runs from 1.95 mA (slow_hot) to 2.85 mA (fast_cold):
 20 log(2.85/1.95) is 3.3 dB of the 3.62 dB core spread.
+
+## Gain per corner after the corner work
+
+The schematic column comes from `signoff sim signoff/figduo.toml conv_shm
+conv_fm --schematic` at the five corners, with the core's schematic (its
+estimated wire loads removed once it was drawn). The extracted column comes
+from run 5, a whole `signoff run signoff/figduo.toml`, in which the core is
+the Magic extraction of layout/figduo_core.tcl.
+
+| Corner | SHM, schematic (dB) | SHM, extracted (dB) | FM, schematic (dB) | FM, extracted (dB) |
+|---|---|---|---|---|
+| typical | 5.23 | 0.91 | 8.08 | 8.66 |
+| slow_cold | 3.06 | -0.56 | 6.24 | 6.67 |
+| slow_hot | 2.78 | -1.69 | 6.71 | 7.35 |
+| fast_cold | 5.09 | 0.76 | 7.49 | 7.85 |
+| fast_hot | 4.42 | -0.43 | 7.24 | 7.83 |
+| spread | 2.45 | 2.60 | 1.84 | 1.99 |
+
+Extraction costs 3.9 to 4.5 dB of SHM gain. About 40 fF lands on each core
+output and 32 fF on x/y, and the larger gate load detunes the LO baluns, so the
+LO-I swing at the gates falls from 1.01-1.09 V to 0.80-0.91 V and the LO-Q
+swing to 0.63-0.71 V (passives, run 5). FM, which needs only the bottom quad
+to switch, gains slightly. Every corner stays at least 6.3 dB above the -8 dB
+SHM row and 10.6 dB above the -4 dB FM row.
+

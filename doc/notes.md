@@ -168,3 +168,37 @@ Moving the Metal3 straps to the outer half of each side won back 0.2 dB. The
 LO at the IF loads rose by about 29 dB, because x couples more to outp
 (7.6 fF) than to outn (4.4 fF) with M11 beside M5. It stays below -40 dBm.
 
+## Crossings of the ranges
+
+The shortest bench of each block ran once at the crossings that the ranges
+allow, with `make crossings` (`signoff sim bench/crossings.toml ...`, extracted
+core). bench/crossings.toml adds four corners to the specification's five:
+slow devices at 1.32 V and -40 C (slow_cold_1v32), fast devices at 1.08 V and
+105 C (fast_hot_1v08), and the passives at the other extreme from the devices
+(slow_cold_bcs, fast_cold_wcs).
+
+| Figure | slow_cold_1v32 | fast_hot_1v08 | slow_cold_bcs | fast_cold_wcs |
+|---|---|---|---|---|
+| conv_shm gain_db | 1.80 | -1.03 | -1.80 | 2.01 |
+| conv_shm lo2_at_if_dbm | -49.6 | -48.4 | -46.5 | -49.5 |
+| conv_shm settle_db | 0.003 | 0.008 | 0.004 | 0.003 |
+| loop_tia pm_deg | 123.0 | 132.4 | 142.8 | 121.2 |
+| loop_tia zt_ohm | 354 | 282 | 233 | 311 |
+| loop_cm pm_deg | 63.7 | 74.9 | 76.5 | 61.0 |
+| startup settle_ns | 320 | 352 | 362 | 289 |
+| power_down vdd_ua | 0.001 | 2.27 | 0.004 | 0.016 |
+| op xy_min_v | 0.215 | 0.141 | 0.122 | 0.213 |
+| op headroom_v | 0.351 | 0.294 | 0.213 | 0.423 |
+| op gate_peak_v | 1.30 | 1.14 | 1.24 | 1.21 |
+| passives worst balun loss (dB) | 1.83 | 1.94 | 1.94 | 1.83 |
+| passives lo_swing_i_v / lo_swing_q_v | 0.80 / 0.67 | 0.91 / 0.69 | 0.94 / 0.73 | 0.76 / 0.63 |
+
+Every block works at every crossing and every row holds there but one. The
+lowest x/y misses 0.15 V at fast_hot_1v08 (0.141 V) and at slow_cold_bcs
+(0.122 V). The vg2 drop is made of resistors, so with bcs resistors under slow
+devices the drop is 10% short while the top quad's VGS is at its slow value.
+That case is listed in signoff/pending (crossings_xy). The subharmonic gain
+at the crossings spans -1.80 to 2.01 dB, wider than over the five corners,
+because the feedback resistor's lean then works against the devices; every
+crossing stays above the -8 dB row by more than 6 dB.
+
