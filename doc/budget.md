@@ -1,6 +1,6 @@
 # FIGDUO sizing and gain budget
 
-The core runs from one 1.2 V rail with two NMOS quads stacked under a PMOS
+The sizes below are those after the corner work. The core runs from one 1.2 V rail with two NMOS quads stacked under a PMOS
 load. Each size below was read from the gm map (bench/gm_map.sp, tables in
 doc/gm_map, made by `make gm_map` at typical and slow_cold) and then checked in
 the benches named beside it. Figures are from the schematic.
@@ -14,13 +14,18 @@ the benches named beside it. Figures are from the schematic.
 | figduo_core | M11-M12, common-gate pair | 10 / 0.13 | x/y stays at 0.178 V in the fundamental mode at typical; 6 um let it fall to 0.115 V |
 | figduo_core | M9-M10, PMOS load | 96 / 0.5 | 1.25 mA per side with vcm inside 0.25-0.85 V at every corner |
 | figduo_core | R1-R2, sense | rppd 1 / 57 | sense the buffer common mode with no DC in the feedback resistors |
-| figduo_tia | Xn | 152 / 0.3 | gm 26 mS at 0.90 mA at slow_cold (loop_tia zt 343 ohm) |
-| figduo_tia | Xp | 266 / 0.3 | P/N ratio 1.75 puts the trip point at 0.47-0.56 V |
-| figduo_cmfb | Xsense, Xref | 2 / 0.5 | narrow pair lets vcm reach 0.17 V |
-| figduo_cmfb | Xcomp | cap_cmim 15 x 15 | 0.34 pF, 70-81 deg over the corners with a settled conversion run |
-| figduo_bias | Xrepbottom | 10 / 0.13 | 2 uA/um, vg1 0.445 V at typical and 0.537 V at slow_cold |
+| figduo_tia | Xn | 100 / 0.5 | L 0.5 um keeps the trip point at 0.47-0.51 V with the current held |
+| figduo_tia | Xp | 600 / 0.3, 5 um fingers | gm of the pair 25 mS at 0.83 mA (slow_cold) |
+| figduo_tia | Xrf, Xrfh | rsil 0.5 / 50.5, rhigh 8 / 0.5 | about 810 ohm, leaning against the core over temperature and process |
+| figduo_tia | Xcf | cap_cmim 31.6 x 31.6 | 1.5 pF 2LO filter |
+| figduo_rail | Xheader | 1840 / 0.3 | 73.6 copies of ibias, triode at slow_cold, limits the current elsewhere |
+| figduo_cmfb | Xtail | 64 / 2 | 80 uA, so vcm follows the LO turning on |
+| figduo_cmfb | Xsense, Xref | 4 / 0.5 | density kept from the 20 uA pair, vcm reaches 0.24 V at slow_cold |
+| figduo_cmfb | Xcomp | cap_cmim 36 x 36 | 1.9 pF, 67.9-73.9 deg over the corners (run 5) |
+| figduo_bias | Xrepbottom | 2 / 0.13 | 15 uA/um, vg1 is 0.81 of its VGS (0.464 V at typical) |
+| figduo_bias | Xdivtop, Xdivbottom | rppd 0.5 / 14.8 and 0.5 / 63 | ratio 0.81, independent of the resistor corner |
 | figduo_bias | Xreptop | 8 / 0.13 | 12.5 uA/um, VGS 0.655 V at slow_cold |
-| figduo_bias | Xrdrop | rppd 2 / 20.8 | 0.28 V below the top replica source, which sets the x/y level |
+| figduo_bias | Xrdrop, Xrdropt | rppd 2 / 11.55 and rsil 0.5 / 106 | 0.30 V at typical, rising with temperature, sets the x/y level |
 | figduo_mode | Xgaten, Xgatep | 4 / 0.3 | pass gate from vg2 to va, va settles in 204 ns at slow_cold |
 
 ## Gain budget

@@ -160,8 +160,9 @@ The core is drawn by layout/figduo_core.tcl from the kit's generators.
 | devices off their intended places | `magic::gencell` places a cell by its lower-left corner | each generated cell moved onto its centre |
 | rppd without EXTBlock in the GDS | Magic writes no 111/0 for rppd | layout/extblock.py adds it in `make layout` |
 
-The extracted core loses about 2.8 dB of SHM gain at typical against the
-schematic with its 10 fF estimates. Extraction gives about 40 fF on each
+In the first run on the drawn core, still with the first-cut buffer and bias
+(conv_shm at typical), the extracted core lost about 2.8 dB of SHM gain against
+the schematic with its 10 fF estimates. Extraction gives about 40 fF on each
 output, 32 fF on x/y and 22 fF on the quad sources, mostly drain to source
 coupling inside the multi-finger devices (x to outp 7.6 fF, x to rfp 6.2 fF).
 Moving the Metal3 straps to the outer half of each side won back 0.2 dB. The
