@@ -1,5 +1,5 @@
 FIGDUO start-up
-* Supply ramp 0 to vdd in 100 ns with the LO off; IF common mode against time
+* Supply ramp 0 to vdd in 100 ns with the LO off; IF common mode against time, buffer offset at the end
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice
@@ -9,7 +9,7 @@ vdd vdd 0 pwl(0 0 100n {vdd})
 
 .control
 set num_threads=1
-save v(if_p) v(if_n)
+save v(if_p) v(if_n) v(x1.outp) v(x1.outn)
 tran 0.2n 1100n 0 0.2n
 write startup.raw
 .endc

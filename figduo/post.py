@@ -18,6 +18,16 @@ def _path(arguments, name):
     return os.path.join(folder, name)
 
 
+def buffer_offset(plot, start, stop):
+    """Larger of the two buffers' output minus input DC over a window, in V."""
+    offsets = []
+    for side in ("p", "n"):
+        output = spectrum.mean(plot["time"], plot[f"v(if_{side})"], start, stop)
+        buffer_input = spectrum.mean(plot["time"], plot[f"v(x1.out{side})"], start, stop)
+        offsets.append(abs(output - buffer_input))
+    return max(offsets)
+
+
 def conversion(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
     time = plot["time"]
@@ -32,12 +42,8 @@ def conversion(arguments):
     last = gain_over(stop)
     before = gain_over(stop - window)
 
-    offsets, lo_powers, lo2_powers = [], [], []
+    lo_powers, lo2_powers = [], []
     for side in ("p", "n"):
-        output = spectrum.mean(time, plot[f"v(if_{side})"], stop - window, stop)
-        buffer_input = spectrum.mean(time, plot[f"v(x1.out{side})"], stop - window, stop)
-        offsets.append(abs(output - buffer_input))
-
         # LO and 2LO in each load
         load = plot[f"v(load{side})"]
         lo_powers.append(gain.tone_power(spectrum.tone(time, load, arguments.f_lo, stop - window, stop), arguments.rl))
@@ -45,7 +51,7 @@ def conversion(arguments):
 
     # Print only once every figure is computed
     _say("gain_db", last)
-    _say("buffer_offset_mv", 1e3 * max(offsets))
+    _say("buffer_offset_mv", 1e3 * buffer_offset(plot, stop - window, stop))
     _say("settle_db", abs(last - before))
     _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
@@ -92,7 +98,9 @@ def startup(arguments):
     time = plot["time"]
     common = (plot["v(if_p)"] + plot["v(if_n)"]) / 2.0
     settle = gain.settle_time(time, common, arguments.average, arguments.band, arguments.ramp_end)
+    offset = buffer_offset(plot, time[-1] - arguments.window, time[-1])
     _say("settle_ns", 1e9 * settle)
+    _say("buffer_offset_mv", 1e3 * offset)
 
 
 def operating_point(arguments):
@@ -213,6 +221,7 @@ def main(argv=None):
     command.add_argument("--ramp-end", type=float, default=100e-9)
     command.add_argument("--average", type=float, default=1e-9)
     command.add_argument("--band", type=float, default=10e-3)
+    command.add_argument("--window", type=float, default=10e-9, help="offset window at the end of the run")
     command.set_defaults(run=startup)
 
     command = commands.add_parser("op")

@@ -140,6 +140,14 @@ def test_startup_figure_from_file(cases):
     assert abs(figures(result.stdout)["settle_ns"] - 69.1) < 2.0
 
 
+def test_startup_offset_takes_the_worse_side_in_both_orders(cases):
+    # 20 mV on one side and 50 mV on the other, in both orders
+    for name in ("settle_exponential.raw", "settle_ripple.raw"):
+        result = post(cases, "startup", "--raw", name)
+        assert result.returncode == 0, result.stderr
+        assert abs(figures(result.stdout)["buffer_offset_mv"] - 50.0) < 0.5
+
+
 def test_double_injection_recovers_known_loop():
     # Amplifier of gain 10 into Zi = 2 kOhm from Zo = 1 kOhm: T = 10 * 2/3
     gain_factor, load, source = 10.0, 2000.0, 1000.0

@@ -83,9 +83,12 @@ def write_all(folder):
     slow = np.linspace(0.0, 300e-9, 30001)
     ripple = 0.02 * np.sin(2 * np.pi * 2 * F_LO * slow)
     settling = 0.55 + 0.1 * np.exp(-np.clip(slow - 100e-9, 0, None) / 30e-9) + ripple
-    write_raw(folder, "settle_exponential.raw", {"time": slow, "v(if_p)": settling, "v(if_n)": settling})
+    # Buffer inputs 20 mV below (p) and 50 mV above (n) the outputs
+    inputs = {"v(x1.outp)": settling - 0.020, "v(x1.outn)": settling + 0.050}
+    write_raw(folder, "settle_exponential.raw", {"time": slow, "v(if_p)": settling, "v(if_n)": settling, **inputs})
     steady = 0.55 + ripple
-    write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady})
+    swapped_inputs = {"v(x1.outp)": steady + 0.050, "v(x1.outn)": steady - 0.020}
+    write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady, **swapped_inputs})
 
 
 if __name__ == "__main__":

@@ -83,6 +83,7 @@ The project's own rows, from the same run:
 | LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, fundamental |
 | Gain change between the last two windows | at most 0.1 dB | 0.015 dB | slow_hot, fundamental |
 | Buffer output minus input DC | at most 100 mV | 9.0 mV | fast_hot, fundamental |
+| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 14.6 mV | typical, sample 5 (`signoff sim ... startup --samples 10`) |
 | Lowest x/y over an LO period | at least 0.15 V | 0.152 V | slow_hot |
 | vdd - vg2 | at least 0.15 V | 0.153 V | slow_hot |
 | Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot |
