@@ -86,6 +86,21 @@ def test_lo_and_2lo_take_the_worse_load_in_both_orders(cases):
         assert abs(values["lo2_at_if_dbm"] - lo2_dbm) < 0.2
 
 
+def test_standby_takes_the_larger_current_in_both_orders(cases):
+    for order in (["standby_low.raw", "standby_high.raw"], ["standby_high.raw", "standby_low.raw"]):
+        result = post(cases, "standby", "--raw", *order)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert abs(values["vdd_ua"] - 7.0) < 0.05
+        assert abs(values["ibias_ua"] - 50.0) < 0.05
+
+
+def test_standby_with_a_missing_run_fails(cases):
+    result = post(cases, "standby", "--raw", "standby_low.raw", "no_such_file.raw")
+    assert result.returncode != 0
+    assert "vdd_ua" not in result.stdout
+
+
 def test_window_of_partial_periods_fails(cases):
     plot = raw.read_one(os.path.join(cases, "tone_known.raw"))
     with pytest.raises(spectrum.WindowError):

@@ -87,6 +87,12 @@ def write_all(folder):
     inputs = {"v(x1.outp)": settling - 0.020, "v(x1.outn)": settling + 0.050}
     write_raw(folder, "settle_exponential.raw", {"time": slow, "v(if_p)": settling, "v(if_n)": settling, **inputs})
     steady = 0.55 + ripple
+    # Power-down currents: 3 uA and 7 uA into vdd, ibias 50 and 49 uA, in two runs
+    idle = np.linspace(0.0, 12e-9, 1201)
+    ripple_current = 1e-6 * np.sin(2 * np.pi * F_LO * idle)
+    write_raw(folder, "standby_low.raw", {"time": idle, "i(vip)": 3e-6 + ripple_current, "i(vibias)": 50e-6 + 0 * idle})
+    write_raw(folder, "standby_high.raw", {"time": idle, "i(vip)": 7e-6 + ripple_current, "i(vibias)": 49e-6 + 0 * idle})
+
     swapped_inputs = {"v(x1.outp)": steady + 0.050, "v(x1.outn)": steady - 0.020}
     write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady, **swapped_inputs})
 
