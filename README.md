@@ -135,5 +135,5 @@ capacitors inside the quads.
 
 Each bench was timed once at typical with `signoff sim` on one core (user
 plus system time of the whole command). CI (`.ci/run` on a clean clone with an
-empty HOME) took 10 min 44 s of wall time, ending SIGNOFF OPEN on
+empty HOME) took 12 min 1 s of wall time, ending SIGNOFF OPEN on
 signoff/figduo.toml and SIGNOFF PASS on signoff/figduo_core.toml.
