@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff layout plot gm_map crossings clean
+.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -59,6 +59,13 @@ CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs
 crossings:
 	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
 	  --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# Controller bench and reset test in Icarus, then its OpenROAD flow
+logic:
+	$(SIGNOFF) sim signoff/figduo.toml logic --corner typical
+
+flow:
+	$(SIGNOFF) sim signoff/figduo.toml flow --corner typical
 
 clean:
 	rm -rf build .pytest_cache
