@@ -1,0 +1,76 @@
+"""FIGDUO model bench: block runs, model figures and the transistor reference"""
+
+import argparse
+import os
+import sys
+import traceback
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from figduo import gain, spectrum  # noqa: E402
+from model import characterise, figduo_model  # noqa: E402
+
+F_IF = 100e6
+RF_DBM = -40.0
+
+
+def transistor_gain_db(waveform):
+    """Subharmonic gain over the last 10 ns window of the transistor run."""
+    stop = waveform["time"][-1]
+    tones = [
+        spectrum.tone(waveform["time"], waveform[name], F_IF, stop - 1 / F_IF, stop)
+        for name in ("loadp", "loadn")
+    ]
+    return gain.conversion_gain_db(tones[0], tones[1], 50.0, RF_DBM)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    parser.add_argument("--lo-dbm", type=float, default=-3.0)
+    parser.add_argument("--no-transistor", action="store_true", help="skip the transistor reference run")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.header or not arguments.netlist:
+            raise characterise.SimulationError("no simulation header or netlist given")
+        runner = characterise.Runner(arguments.dir, arguments.header, arguments.netlist)
+
+        # Characterise the blocks
+        parameters = characterise.characterise(runner, arguments.lo_dbm)
+        parameters["temperature_c"] = arguments.temperature
+        characterise.save(parameters, os.path.join(runner.folder, "parameters.json"))
+
+        # Evaluate the model
+        model = figduo_model.Model(parameters)
+        figures = model.figures()
+        for kind in ("rppd", "rsil", "rhigh"):
+            ratio = model.resistor_noise_ratio(kind)
+            figures[f"{kind}_noise_ratio"] = ratio
+            if not 0.5 < ratio < 2.0:
+                raise figduo_model.ModelError(f"{kind} makes {ratio:.3g} times 4kTR of noise, so .noise cannot be trusted")
+
+        # Run the transistor reference
+        if not arguments.no_transistor:
+            waveform = characterise.transient(runner, arguments.lo_dbm)
+            figures["transistor_shm_gain_db"] = transistor_gain_db(waveform)
+            figures["shm_gain_error_db"] = abs(figures["shm_gain_db"] - figures["transistor_shm_gain_db"])
+    except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, OSError) as error:
+        print(f"model: failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    except Exception:
+        traceback.print_exc()
+        return 1
+
+    # The noise figure is an estimate from .noise at frozen LO phases
+    print("model: shm_nf_dsb_db is an estimate from .noise at frozen LO phases", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
