@@ -203,3 +203,37 @@ at the crossings spans -1.80 to 2.01 dB, wider than over the five corners,
 because the feedback resistor's lean then works against the devices; every
 crossing stays above the -8 dB row by more than 6 dB.
 
+
+## Model against the transistors
+
+The model's subharmonic gain must lie within 1 dB of the extracted
+transistors at every corner. The transistor figures below are those of the
+conversion bench at the same corner (run 5: 0.91 dB typical, -0.56 dB
+slow_cold, -1.69 dB slow_hot). Each attempt was run with
+`python3 model/bench.py --no-transistor` on the corner's header and netlist
+from `signoff sim signoff/figduo.toml model`.
+
+| Attempt | Model | typical | slow_cold | slow_hot |
+|---|---|---|---|---|
+| 1 | quasi-static commutation at 100 MHz, mean quad current at 24.1 GHz, x/y share at 12.1 GHz over 100 MHz | 2.54 dB (error 1.6) | | |
+| 2 | frozen transfer through the balun at 24.1 GHz, x/y transfer at 12.1 GHz over 24.1 GHz | 3.14 dB (error 2.2) | | |
+| 3 | as 2, with the x/y node solved as a periodically time-varying equation (conversion matrix) | 0.71 dB (error 0.20) | -1.68 dB (error 1.12) | -0.99 dB (error 0.70) |
+| 4 | as 3, with x/y held at their values in the LO-on transient | -0.84 dB (error 1.75) | -1.31 dB (error 0.75) | -7.10 dB (error 5.4) |
+
+Attempts 1 and 2 count the x/y capacitance wrongly. Attempt 1 takes the
+quad's commutation at 100 MHz, where the x/y node costs nothing, and a
+single share factor cannot split the 12.1 and 36.1 GHz paths. Attempt 2
+evaluates the x/y node at 24.1 GHz and corrects it per harmonic, but at 12
+GHz the node's time constant is a large part of the time over which the top
+quad's conductance moves, so the node does not follow the LO
+quasi-statically. Attempt 3 solves the node as a linear periodically
+time-varying equation from its time constant at each frozen phase, and it is
+the model that the model bench runs.
+
+Attempt 4 tested why slow_cold reads low. In the frozen operating points x/y
+float up to 0.47 V at the phases where the top quad carries little current,
+while the LO-on transient holds them between 0.09 and 0.16 V, because the
+node capacitance cannot follow. Holding x/y at the transient's values put
+the bottom quad in triode at slow_hot and lost 5 dB, because the 3 ns LO
+transient of the model has not yet reached the LO-on x/y level that the 70 ns
+conversion run settles to (0.152 V at least, op bench). Attempt 3 was kept.
