@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow clean
+.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow model results clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -66,6 +66,14 @@ logic:
 
 flow:
 	$(SIGNOFF) sim signoff/figduo.toml flow --corner typical
+
+# Model bench at one corner: block runs, the model's figures and the transistor reference
+model: layout
+	$(SIGNOFF) sim signoff/figduo.toml model --corner $(CORNER)
+
+# Datasheet tables from the last whole sign-off run; RUN names that run in the text
+results:
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -58,7 +58,12 @@ of ``signoff/figduo.toml`` and its benches.
      - medium
      - figduo_mode charges va in about 204 ns at slow_cold (3 pF centre tap).
        The controller waits and overlaps are derived from that figure.
-     - The controller is not built yet and is listed in signoff/pending.
+     - logic/figduo_ctrl.sv counts BIAS_WAIT 12, SHM_OVERLAP 10 and FM_OVERLAP 2
+       cycles from C V / I at slow_cold. The logic bench checks that bias_en
+       never stands without a path and that fm_en stays at least 204 ns after
+       shm_en, independently of the RTL constants (row logic_bench), and the
+       fault shm_overlap_rounded_down is caught there. The mode_change bench
+       runs the controller in d_cosim through FM, SHM and FM.
    * - DR-6
      - The 2LO ripple on the IF common mode made a 10 mV settling band
        unreadable.
@@ -85,9 +90,12 @@ of ``signoff/figduo.toml`` and its benches.
      - The x/y capacitance against a top quad in triode lets only part of the
        12.1 GHz current through in the subharmonic mode.
      - medium
-     - Short x/y nets, top quad kept out of deep triode. The model will take the
-       x/y transfer at 12.1 and 36.1 GHz.
-     - conv_shm at every corner; model_agreement once the model is built.
+     - Short x/y nets, top quad kept out of deep triode. The model takes the
+       x/y transfer and node impedance from 100 MHz to 100 GHz and solves the
+       node as a time-varying equation, because a quasi-static share at 12.1
+       GHz read 1.6 to 2.2 dB high (doc/notes.md).
+     - conv_shm at every corner; model bench prints xy_share_12g1 and
+       xy_share_36g1; row model_agreement at every corner.
    * - DR-10
      - CI time had no worked basis.
      - medium
@@ -108,10 +116,11 @@ of ``signoff/figduo.toml`` and its benches.
        miss the distortion of driving the load, so the model IIP3 row could
        pass while the mixer fails.
      - medium
-     - The model will sweep each buffer with 50 ohm from its output to a bench
-       source at the output rest voltage.
-     - The model is not built yet; the rule stands in its entry in
-       signoff/pending.
+     - The model's buffer sweep loads each buffer output with 50 ohm to a
+       source at the output's rest voltage (model/characterise.py,
+       buffer_sweep).
+     - row shm_iip3 at slow_cold and slow_hot; the fault vg1_divider_swapped
+       is caught there.
 
 Review of the first cut
 -----------------------

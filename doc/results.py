@@ -97,6 +97,8 @@ def table(rows, values, run):
     for row in rows:
         bench = row["figure"].split(".")[0]
         view = VIEWS.get(bench, "extracted core")
+        if row["figure"] == "model.shm_gain_error_db":
+            view = "model against extracted core"
         found = values.get(row["name"], {})
         cells, status = [], "met"
         for corner in CORNERS:
@@ -113,8 +115,9 @@ def table(rows, values, run):
             status = "not run"
         if row.get("stretch"):
             status += " (stretch)"
-        samples = f", worst of {row['samples']} samples" if "samples" in row else ""
-        label = re.sub(r"\s+", " ", row.get("about", row["name"]))
+        about = row.get("about", row["name"])
+        samples = f", worst of {row['samples']} samples" if "samples" in row and "sample" not in about else ""
+        label = re.sub(r"\s+", " ", about)
         lines.append(
             f"| {label}{samples} | {limit_text(row)} | {view} | " + " | ".join(cells) + f" | {status} |"
         )

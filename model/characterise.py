@@ -23,6 +23,15 @@ XY_GRID = "dec 20 1e8 1e11"
 RF_GRID = "lin 61 8e9 38e9"
 
 
+def complex_entries(**arrays):
+    """Real and imaginary lists of each complex array, under NAME_real and NAME_imag."""
+    entries = {}
+    for name, values in arrays.items():
+        entries[f"{name}_real"] = np.real(values).tolist()
+        entries[f"{name}_imag"] = np.imag(values).tolist()
+    return entries
+
+
 class SimulationError(Exception):
     """A block run that failed or left no usable result."""
 
@@ -225,20 +234,13 @@ def commutation(runner, shm, drive):
     voltage = np.array([plot["v(rfp)"] - plot["v(rfn)"] for plot in rf])
     share = np.array([differential(plot, "i(vsp)", "i(vsn)") for plot in xy])
     node = np.array([plot["v(xcore.x)"] - plot["v(xcore.y)"] for plot in xy])
-    return {
+    result = {
         "points": points,
         "rf_frequency": np.real(rf[0]["frequency"]).tolist(),
-        "rf_real": np.real(transfer).tolist(),
-        "rf_imag": np.imag(transfer).tolist(),
-        "current_real": np.real(source).tolist(),
-        "current_imag": np.imag(source).tolist(),
-        "voltage_real": np.real(voltage).tolist(),
-        "voltage_imag": np.imag(voltage).tolist(),
         "xy_frequency": np.real(xy[0]["frequency"]).tolist(),
-        "xy_real": np.real(share).tolist(),
-        "xy_imag": np.imag(share).tolist(),
-        "node_real": np.real(node).tolist(),
-        "node_imag": np.imag(node).tolist(),
+    }
+    result.update(complex_entries(rf=transfer, current=source, voltage=voltage, xy=share, node=node))
+    return result | {
         "out_p": [float(np.real(plot["i(vsp)"][0])) for plot in ops],
         "out_n": [float(np.real(plot["i(vsn)"][0])) for plot in ops],
         "source_p": [float(np.real(plot["i(vsrp)"][0])) for plot in ops],
@@ -262,15 +264,9 @@ def balun(runner):
     forward, reverse = runner.run("balun", body, ["balun.raw"])["balun.raw"]
     open_voltage = forward["v(rfp)"] - forward["v(rfn)"]
     impedance = reverse["v(rfp)"] - reverse["v(rfn)"]
-    return {
-        "frequency": np.real(forward["frequency"]).tolist(),
-        "open_real": np.real(open_voltage).tolist(),
-        "open_imag": np.imag(open_voltage).tolist(),
-        "impedance_real": np.real(impedance).tolist(),
-        "impedance_imag": np.imag(impedance).tolist(),
-        "reverse_real": np.real(reverse["v(rf)"] / impedance).tolist(),
-        "reverse_imag": np.imag(reverse["v(rf)"] / impedance).tolist(),
-    }
+    result = {"frequency": np.real(forward["frequency"]).tolist()}
+    result.update(complex_entries(open=open_voltage, impedance=impedance, reverse=reverse["v(rf)"] / impedance))
+    return result
 
 
 def core_sweep(runner, drive, span):
@@ -320,15 +316,8 @@ def buffered(runner, shm, drive, noise):
     cross = [plot["v(loadn)"] for plot in plots["buffered_single.raw"]]
     if len(differential) != PHASES or len(single) != PHASES:
         raise SimulationError(f"buffered_{tag}: phases missing")
-    result = {
-        "frequency": np.real(plots["buffered_ac.raw"][0]["frequency"]).tolist(),
-        "zt_real": np.real(differential).tolist(),
-        "zt_imag": np.imag(differential).tolist(),
-        "zs_real": np.real(single).tolist(),
-        "zs_imag": np.imag(single).tolist(),
-        "zc_real": np.real(cross).tolist(),
-        "zc_imag": np.imag(cross).tolist(),
-    }
+    result = {"frequency": np.real(plots["buffered_ac.raw"][0]["frequency"]).tolist()}
+    result.update(complex_entries(zt=differential, zs=single, zc=cross))
     if noise:
         spectra = [plot for plot in plots["buffered_noise.raw"] if "onoise_spectrum" in plot]
         if len(spectra) != PHASES:

@@ -219,6 +219,7 @@ from `signoff sim signoff/figduo.toml model`.
 | 2 | frozen transfer through the balun at 24.1 GHz, x/y transfer at 12.1 GHz over 24.1 GHz | 3.14 dB (error 2.2) | | |
 | 3 | as 2, with the x/y node solved as a periodically time-varying equation (conversion matrix) | 0.71 dB (error 0.20) | -1.68 dB (error 1.12) | -0.99 dB (error 0.70) |
 | 4 | as 3, with x/y held at their values in the LO-on transient | -0.84 dB (error 1.75) | -1.31 dB (error 0.75) | -7.10 dB (error 5.4) |
+| 5 | as 3, with x/y held at the one level where the quads' mean currents balance | 3.04 dB (error 2.13) | 1.62 dB (error 2.18) | 0.83 dB (error 2.52) |
 
 Attempts 1 and 2 count the x/y capacitance wrongly. Attempt 1 takes the
 quad's commutation at 100 MHz, where the x/y node costs nothing, and a
@@ -236,4 +237,9 @@ while the LO-on transient holds them between 0.09 and 0.16 V, because the
 node capacitance cannot follow. Holding x/y at the transient's values put
 the bottom quad in triode at slow_hot and lost 5 dB, because the 3 ns LO
 transient of the model has not yet reached the LO-on x/y level that the 70 ns
-conversion run settles to (0.152 V at least, op bench). Attempt 3 was kept.
+conversion run settles to (0.152 V at least, op bench). Attempt 5 held x/y
+at the level where the mean currents of both quads balance over the period
+(0.25 V at typical and slow_cold, 0.28 V at slow_hot). It tracks the corners
+better, reading 2.1 to 2.5 dB high at all three, but every corner then misses
+the 1 dB row. Attempt 3 was kept, and model_agreement stays listed at its
+best figures.
