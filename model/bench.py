@@ -31,6 +31,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     parser.add_argument("--lo-dbm", type=float, default=-3.0)
+    parser.add_argument("--lo-ghz", type=float, default=12.0, help="LO frequency; the RF follows at 2 f_LO + 100 MHz")
     parser.add_argument("--no-transistor", action="store_true", help="skip the transistor reference run")
     arguments = parser.parse_args(argv)
 
@@ -40,7 +41,8 @@ def main(argv=None):
         runner = characterise.Runner(arguments.dir, arguments.header, arguments.netlist)
 
         # Characterise the blocks
-        parameters = characterise.characterise(runner, arguments.lo_dbm)
+        f_lo = arguments.lo_ghz * 1e9
+        parameters = characterise.characterise(runner, arguments.lo_dbm, f_lo)
         parameters["temperature_c"] = arguments.temperature
         characterise.save(parameters, os.path.join(runner.folder, "parameters.json"))
 
@@ -55,7 +57,7 @@ def main(argv=None):
 
         # Run the transistor reference
         if not arguments.no_transistor:
-            waveform = characterise.transient(runner, arguments.lo_dbm)
+            waveform = characterise.transient(runner, arguments.lo_dbm, f_lo)
             figures["transistor_shm_gain_db"] = transistor_gain_db(waveform)
             figures["shm_gain_error_db"] = abs(figures["shm_gain_db"] - figures["transistor_shm_gain_db"])
     except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, OSError) as error:

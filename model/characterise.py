@@ -151,7 +151,7 @@ BALUN_INPUT = (
 )
 
 
-def lo_drive(runner, shm, power_dbm):
+def lo_drive(runner, shm, power_dbm, f_lo=F_LO):
     """Gate waveforms of both quads over one LO period, the whole mixer with the LO on."""
     tag = "shm" if shm else "fm"
     body = (
@@ -160,6 +160,7 @@ def lo_drive(runner, shm, power_dbm):
         f".include {ROOT}/circuit/figduo.spice\n"
         f".include {ROOT}/bench/surroundings.inc\n"
         f".include {ROOT}/bench/testbench.inc\n"
+        f".param flo={f_lo:.6g}\n"
         "vdd vdd 0 {vdd}\n"
         ".control\n"
         "op\n"
@@ -172,7 +173,7 @@ def lo_drive(runner, shm, power_dbm):
     rest = plots["lo_rest.raw"][0]
     wave = plots["lo_drive.raw"][0]
     time = np.real(wave["time"])
-    period = 1.0 / F_LO
+    period = 1.0 / f_lo
     stop = time[-1]
     grid = stop - period + period * np.arange(PHASES) / PHASES
     gates = np.array([np.interp(grid, time, np.real(wave[f"v(x1.{name})"])) for name in ("loip", "loin", "loqp", "loqn")])
@@ -385,13 +386,15 @@ def resistor_noise(runner):
     return result
 
 
-def transient(runner, power_dbm):
+def transient(runner, power_dbm, f_lo=F_LO):
     """The transistor subharmonic conversion, as the conversion bench runs it."""
     body = (
-        f".param en_bias=1 en_shm=1 en_fm=0 alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m frf=24.1e9\n"
+        f".param en_bias=1 en_shm=1 en_fm=0 alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m "
+        f"frf={2 * f_lo + F_IF:.6g}\n"
         f".include {ROOT}/circuit/figduo.spice\n"
         f".include {ROOT}/bench/surroundings.inc\n"
         f".include {ROOT}/bench/testbench.inc\n"
+        f".param flo={f_lo:.6g}\n"
         "vdd vdd 0 {vdd}\n"
         ".control\n"
         "tran 1p 70n 49.5n 1p\n"
@@ -403,12 +406,12 @@ def transient(runner, power_dbm):
             "loadn": np.real(plot["v(loadn)"]).tolist()}
 
 
-def characterise(runner, power_dbm=-3.0):
+def characterise(runner, power_dbm=-3.0, f_lo=F_LO):
     """Every block run that the model needs, at the corner of the runner's header."""
-    parameters = {"power_dbm": power_dbm, "phases": PHASES, "f_lo": F_LO}
+    parameters = {"power_dbm": power_dbm, "phases": PHASES, "f_lo": f_lo}
     for shm in (True, False):
         tag = "shm" if shm else "fm"
-        drive = lo_drive(runner, shm, power_dbm)
+        drive = lo_drive(runner, shm, power_dbm, f_lo)
         parameters[f"{tag}_drive"] = drive
         parameters[f"{tag}_commutation"] = commutation(runner, shm, drive)
         parameters[f"{tag}_buffered"] = buffered(runner, shm, drive, noise=shm)
