@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow clean
+.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -66,6 +66,18 @@ logic:
 
 flow:
 	$(SIGNOFF) sim signoff/figduo.toml flow --corner typical
+
+# Model over LO power and frequency at typical and slow_hot, outside CI
+MODEL_RUNS ?= build/signoff/figduo.sim.model/spec/model
+model-sweep:
+	$(PYTHON) model/sweep.py --runs $(MODEL_RUNS)
+
+# Datasheet figures from the conversion runs and the model runs, outside CI
+GAIN_SCHEMATIC ?= build/signoff/figduo.sim.conv_shm/spec/values.csv build/signoff/figduo.sim.conv_fm/spec/values.csv
+GAIN_EXTRACTED ?= build/signoff/figduo/spec/values.csv
+PLOT_MODEL_RUNS ?= build/signoff/figduo/spec/model
+datasheet-plots:
+	$(PYTHON) model/plots.py --schematic $(GAIN_SCHEMATIC) --extracted $(GAIN_EXTRACTED) --model-runs $(PLOT_MODEL_RUNS)
 
 clean:
 	rm -rf build .pytest_cache

@@ -111,6 +111,8 @@ off.
 | `make plot` | remakes doc/core_layout.png from that GDS |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI, results in doc/notes.md) |
 | `make gm_map` | remakes the sizing tables in doc/gm_map |
+| `make model-sweep` | characterises the model over LO power and LO frequency at typical and slow_hot (outside CI, results in Model sweep) |
+| `make datasheet-plots` | redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
 | `.ci/run` | installs what CI needs and calls `make test` |
 
 ## Run time
