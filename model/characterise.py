@@ -19,7 +19,7 @@ PHASES = 12
 
 # AC grids
 IF_GRID = "dec 20 1e6 5e10"
-XY_GRID = "dec 20 1e8 1e11"
+XY_GRID = "dec 20 1e7 1e11"
 RF_GRID = "lin 61 8e9 38e9"
 
 

@@ -92,6 +92,11 @@ input admittance Y_q and the balun's Z_th:
 
     V_rf = H_rev (2 D[k]) / (Y_q + 1 / Z_th)                                       (15)
 
+The frozen operating points carry no displacement current, and the drawn quads are
+symmetric at DC, so D[k] is zero without mismatch and (15) prints the -200 dBm floor. For
+the same reason (14) misses the LO that reaches the IF through the layout's capacitance.
+The transistor benches carry both: lo2_leak with mismatch samples, and the conversion benches.
+
 Noise. ngspice has no periodic noise analysis, so the noise figure is an estimate from
 .noise at frozen LO phases. The output noise density S_o(theta) of the differential IF
 voltage at 100 MHz is averaged over the phases, and the source's noise reaches the IF from

@@ -116,6 +116,44 @@ The x/y nodes between the quads do not follow the LO quasi-statically at
 matrix) from their time constant at each frozen phase. The same bench runs
 its own transistor conversion at the corner and prints the difference.
 
+The curves below were made by `make datasheet-plots` (model/plots.py), and
+the sweep over LO power and frequency by `make model-sweep`
+(doc/model_sweep.md). doc/figures/README.md lists the runs behind each
+figure and the exact command.
+
+![Conversion gain per corner in three views](figures/gain_corners.png)
+
+Conversion gain at each corner on the schematic, with the core extracted,
+and from the model. The extracted core loses 3.6 to 4.9 dB of SHM gain
+against the schematic, mostly to the extracted gate load that detunes the LO
+baluns (doc/notes.md).
+
+![IF response](figures/if_response.png)
+
+Model gain against IF frequency with the LO fixed at 12 GHz. The 3 dB
+bandwidth is 270 MHz (SHM) at typical and 219 MHz at slow_hot. It is set by
+the buffer's 2LO filter capacitor inside its loop.
+
+![Two tones and compression](figures/linearity.png)
+
+Model two-tone test (10 MHz apart) and single-tone compression in SHM. The
+IIP3 is 4.8 dBm at typical and 2.6 dBm at slow_hot. Each curve stops where the
+drive leaves the DC sweep that the model's polynomial is fitted to.
+
+![Noise figure estimate](figures/noise_figure.png)
+
+SHM double-sideband noise figure per corner. This is an estimate from .noise
+at frozen LO phases, because ngspice has no periodic noise analysis. It runs
+from 17.2 dB (fast_cold) to 20.4 dB (slow_hot), so the 20 dB stretch row is
+missed at slow_hot.
+
+The model does not cover two effects, and the transistor benches do. Its
+frozen operating points carry no displacement current and the drawn quads
+are symmetric at DC, so it gives no LO or 2LO at the RF port without
+mismatch (the lo2_leak bench runs 20 mismatch samples), and its LO at the IF
+is about 35 dB below the conversion benches, which see the LO that couples
+through the layout's capacitance.
+
 ## Layout
 
 The core is drawn in Magic from the kit's device generators
