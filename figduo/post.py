@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import gain, loop, raw, spectrum
+from . import gain, loop, mode_change, raw, spectrum
 
 
 def _say(name, value):
@@ -143,6 +143,28 @@ def passive_models(arguments):
     _say("lo_swing_q_v", swing_q)
 
 
+def mode_changes(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    figures, sequence, starts = mode_change.measure(
+        plot, arguments.f_if, arguments.delay, arguments.margin, arguments.rl, arguments.prf_dbm
+    )
+    print("  enables: " + ", ".join(f"{name} {1e9 * at:.2f} ns" for name, at in sequence.items()), file=sys.stderr)
+    print("  windows: " + ", ".join(f"{name} from {1e9 * at:.2f} ns" for name, at in starts.items()), file=sys.stderr)
+
+    # Bias levels at the edges, where the vectors were saved
+    if "v(x1.va)" in plot:
+        va_break = mode_change.level_at(plot, "v(x1.va)", sequence["fm_off"])
+        va_steady = mode_change.level_at(plot, "v(x1.va)", sequence["fm_on"])
+        print(f"  va {1e3 * va_break:.1f} mV as fm_en falls, {1e3 * va_steady:.1f} mV before fm_en rises", file=sys.stderr)
+    if "v(x1.vg1)" in plot:
+        vg1_change = mode_change.level_at(plot, "v(x1.vg1)", sequence["shm_on"])
+        vg1_late = mode_change.level_at(plot, "v(x1.vg1)", sequence["fm_on"])
+        print(f"  vg1 {1e3 * vg1_change:.1f} mV as shm_en rises, {1e3 * vg1_late:.1f} mV before fm_en rises", file=sys.stderr)
+
+    for name, value in figures.items():
+        _say(name, value)
+
+
 LOOP_STATES = [(mode, phase) for mode in ("shm", "fm") for phase in ("0", "45", "90", "off")]
 
 
@@ -198,6 +220,15 @@ def main(argv=None):
     command.add_argument("--f-lo", type=float, default=12e9)
     command.set_defaults(run=conversion)
 
+    command = commands.add_parser("mode_change")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--f-if", type=float, default=100e6)
+    command.add_argument("--prf-dbm", type=float, default=-40.0, help="available power of each RF tone")
+    command.add_argument("--rl", type=float, default=50.0)
+    command.add_argument("--delay", type=float, default=5e-9, help="after-change window start behind the old enable's fall, s")
+    command.add_argument("--margin", type=float, default=1e-9, help="steady window end ahead of the next enable edge, s")
+    command.set_defaults(run=mode_changes)
+
     command = commands.add_parser("leakage")
     command.add_argument("--raw", required=True)
     command.add_argument("--f-tone", type=float, default=24e9)
@@ -246,7 +277,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (raw.RawError, spectrum.WindowError, loop.LoopError, ValueError) as error:
+    except (raw.RawError, spectrum.WindowError, loop.LoopError, mode_change.SequenceError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -219,3 +219,50 @@ def test_loop_gain_at_the_intermediate_frequency():
     assert abs(loop.magnitude_at(frequency, loop_gain, F_IF) - 4.0 / math.sqrt(5.0)) < 0.01
     with pytest.raises(loop.LoopError):
         loop.magnitude_at(frequency, loop_gain, 1e12)
+
+
+def mode_change_gain(amplitude):
+    # Tone of the given peak amplitude per side, in antiphase, against -40 dBm available
+    return 10 * math.log10(amplitude ** 2 / 50 / 1e-7)
+
+
+def test_mode_change_gains_and_steps_of_known_size(cases):
+    # FM 10 mV before, SHM 5 mV after its change and 6 mV late, FM 11 mV after its change and 12 mV late
+    result = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--delay", "2e-9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["fm_first_db"] - mode_change_gain(0.010)) < 0.02
+    assert abs(values["fm_after_db"] - mode_change_gain(0.011)) < 0.02
+    assert abs(values["fm_steady_db"] - mode_change_gain(0.012)) < 0.02
+    assert abs(values["shm_after_db"] - mode_change_gain(0.005)) < 0.02
+    assert abs(values["shm_steady_db"] - mode_change_gain(0.006)) < 0.02
+    assert abs(values["shm_step_db"] - 20 * math.log10(6 / 5)) < 0.02
+    assert abs(values["fm_step_db"] - 20 * math.log10(12 / 11)) < 0.02
+    assert values["shm_settle_db"] < 0.01
+    assert values["fm_settle_db"] < 0.01
+
+
+def test_mode_change_takes_the_worse_step_in_both_orders(cases):
+    for name, expected in (
+        ("mode_change_shm_worse.raw", 20 * math.log10(6 / 5)),
+        ("mode_change_fm_worse.raw", 20 * math.log10(16 / 12)),
+    ):
+        result = post(cases, "mode_change", "--raw", name, "--delay", "2e-9")
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert abs(values["step_db"] - expected) < 0.02
+        assert values["step_db"] == max(values["shm_step_db"], values["fm_step_db"])
+
+
+def test_mode_change_with_too_short_a_dwell_fails(cases):
+    result = post(cases, "mode_change", "--raw", "mode_change_short.raw", "--delay", "2e-9")
+    assert result.returncode != 0
+    assert "too short" in result.stderr
+    assert "step_db" not in result.stdout
+
+
+def test_mode_change_with_truncated_or_missing_raw_fails(cases):
+    for name in ("mode_change_truncated.raw", "no_such_file.raw"):
+        result = post(cases, "mode_change", "--raw", name)
+        assert result.returncode != 0
+        assert result.stdout == ""

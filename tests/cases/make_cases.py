@@ -52,6 +52,37 @@ def if_outputs(time, sign_n, lo2_p, lo2_n):
     return 0.5 + tone + lo + lo2_p * lo2, 0.5 + sign_n * tone + lo + lo2_n * lo2
 
 
+def mode_change_run(levels, fm_on=300e-9):
+    """Enables of one FM to SHM to FM sequence and an IF tone whose amplitude steps at given times."""
+    rng = np.random.default_rng(11)
+    steps = rng.uniform(2e-12, 6e-12, 130000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= 400e-9]
+    time[-1] = 400e-9
+
+    def enable(initial, edges):
+        corners_time, corners_level = [0.0], [initial]
+        for at in edges:
+            corners_time += [at, at + 0.2e-9]
+            corners_level += [corners_level[-1], 1.0 - corners_level[-1]]
+        return 1.2 * np.interp(time, corners_time, corners_level)
+
+    # Per-side amplitude from each listed time on
+    amplitude = np.zeros(len(time))
+    for at, value in levels:
+        amplitude[time >= at] = value
+    tone = amplitude * np.cos(2 * np.pi * F_IF * time + 0.3)
+    common = 0.02 * np.exp(-time / 50e-9)
+    return {
+        "time": time,
+        "v(loadp)": common + tone,
+        "v(loadn)": common - tone,
+        "v(vdd)": 1.2 + 0 * time,
+        "v(shm_en)": enable(0.0, [100e-9, 350e-9]),
+        "v(fm_en)": enable(1.0, [200e-9, fm_on]),
+    }
+
+
 def write_all(folder):
     # Uneven steps near 1 ps, as a transient would take
     rng = np.random.default_rng(7)
@@ -92,6 +123,18 @@ def write_all(folder):
     ripple_current = 1e-6 * np.sin(2 * np.pi * F_LO * idle)
     write_raw(folder, "standby_low.raw", {"time": idle, "i(vip)": 3e-6 + ripple_current, "i(vibias)": 50e-6 + 0 * idle})
     write_raw(folder, "standby_high.raw", {"time": idle, "i(vip)": 7e-6 + ripple_current, "i(vibias)": 49e-6 + 0 * idle})
+
+    # Mode change: FM 10 mV before it, SHM 5 mV after its change and 6 mV late, FM 11 mV after its
+    # change and 12 mV late. The overlaps carry 3 mV, so a window put into either one reads wrong.
+    shm_larger = [
+        (0, 0.010), (100e-9, 0.003), (200e-9, 0.005), (240e-9, 0.006), (300e-9, 0.003), (350e-9, 0.011), (370e-9, 0.012),
+    ]
+    write_raw(folder, "mode_change_shm_worse.raw", mode_change_run(shm_larger))
+    # The same with FM 16 mV after its change, so FM has the larger step
+    fm_larger = [(at, 0.016 if at == 350e-9 else value) for at, value in shm_larger]
+    write_raw(folder, "mode_change_fm_worse.raw", mode_change_run(fm_larger))
+    write_raw(folder, "mode_change_short.raw", mode_change_run(shm_larger, fm_on=225e-9))
+    write_raw(folder, "mode_change_truncated.raw", mode_change_run(shm_larger), truncate=8000)
 
     swapped_inputs = {"v(x1.outp)": steady + 0.050, "v(x1.outn)": steady - 0.020}
     write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady, **swapped_inputs})

@@ -1,0 +1,87 @@
+FIGDUO mode change under the controller
+* FM to SHM and back through figduo_ctrl in Icarus, LO -3 dBm, RF -40 dBm at 24.1 and 12.1 GHz
+
+.param alo=0.4472 ramp=20n arf=6.325m
+.param t_reset=1n t_en=2n t_shm=300n t_fm=615n edge=200p
+.include ../circuit/figduo.spice
+
+* Relax reltol to the ngspice default for this run alone
+* At 1e-4 the local truncation error holds the step near 1 ps whatever the maximum, and the run takes
+* about 3000 s at typical. The figures are differences within one run under the same settings.
+.options reltol=1e-3
+
+* LO and both RF tones through 50 ohm
+* Both tones stay on for the whole run. The other mode's tone reaches the IF about 44 dB below
+* the wanted one on the extracted core, which moves a gain by at most 0.05 dB.
+blo losrc 0 v = alo * min(time / max(ramp, 1e-15), 1) * sin(2 * pi * 12e9 * time)
+rlo losrc lo 50
+vrfshm rfsrc rfmid dc 0 sin(0 {arf} 24.1e9)
+vrffm rfmid 0 dc 0 sin(0 {arf} 12.1e9)
+rrf rfsrc rf 50
+
+* Supply, IP through a 0 V sense source
+vdd vdd 0 {vdd}
+vip vdd vdd_ip 0
+x1 vdd_ip 0 rf lo if_p if_n ibias bias_en shm_en fm_en figduo
+
+* Reference current from a PMOS mirror
+gref refd 0 vdd 0 {50u/vdd}
+xrefd refd refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xrefo ibias_m refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+vibias ibias_m ibias 0
+
+* IF loads through DC blocks
+cdcp if_p loadp 1n
+rlp loadp 0 50
+cdcn if_n loadn 1n
+rln loadn 0 50
+
+* Controller inputs
+* The clock rises at 3 ns and every 25 ns after, so en is taken at the first edge.
+vclk clk 0 pulse(0 {vdd} 3n {edge} {edge} {12.5n - edge} 25n)
+vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset + edge} {vdd})
+ven en 0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd})
+vmode mode_fm 0 pwl(0 {vdd} {t_shm} {vdd} {t_shm + edge} 0 {t_fm} 0 {t_fm + edge} {vdd})
+aadc [clk rst_n en mode_fm] [clk_d rst_n_d en_d mode_fm_d] input_bridge
+.model input_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+
+* Controller
+* figduo_ctrl_cosim.vvp is compiled into the run folder by the control block below.
+actrl [clk_d rst_n_d en_d mode_fm_d] [bias_en_d shm_en_d fm_en_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["figduo_ctrl_cosim.vvp"]
+
+* Controller output cells
+adac [bias_en_d shm_en_d fm_en_d] [bias_en_c shm_en_c fm_en_c] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+xbufbias bias_en_c bias_en vdd 0 output_cell
+xbufshm shm_en_c shm_en vdd 0 output_cell
+xbuffm fm_en_c fm_en vdd 0 output_cell
+
+* Two inverters sized as a 2x standard-cell buffer
+.subckt output_cell in out vdd vss
+xn1 mid in vss vss sg13_lv_nmos w=0.64u l=0.13u
+xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2
+xp2 out mid vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+.ends output_cell
+
+.control
+set num_threads=1
+
+* Keep trtol at the analog default
+* XSPICE lowers it to 1 when A devices are present, which doubles the run time.
+set xtrtol=7
+
+* Compile the controller into the run folder
+shell iverilog -g2012 -o figduo_ctrl_cosim.vvp $ROOT/logic/figduo_ctrl.sv $ROOT/bench/figduo_ctrl_cosim.sv
+if $shellstatus > 0
+  echo error: the controller did not compile
+  quit 1
+end
+
+* Run FM, SHM and FM again
+save v(loadp) v(loadn) v(vdd) v(bias_en) v(shm_en) v(fm_en) v(x1.va) v(x1.vb) v(x1.vg1) v(x1.vg2)
+tran 2p 766n 330n 2p
+write mode_change.raw
+.endc
+.end

@@ -132,6 +132,7 @@ capacitors inside the quads.
 | power_down, both modes' pins | 56 |
 | op | 44 |
 | passives | 43 |
+| mode_change, 766 ns under the controller (reltol 1e-3, 2 ps) | 1188 |
 
 Each bench was timed once at typical with `signoff sim` on one core (user
 plus system time of the whole command). CI (`.ci/run` on a clean clone with an

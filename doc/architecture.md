@@ -155,6 +155,65 @@ into 50 ohm, 50 ns) have relaxed for 30 ns before the two gain windows. The
 ramp alone removes only part of the kick (design review RC-5), so the length
 does the rest. The settle rows are tightened to 0.1 dB.
 
+### Mode change under the controller
+
+bench/mode_change.sp runs the whole mixer with the mode and bias controller
+(logic/figduo_ctrl.sv) in the loop. The deck compiles the controller with
+Icarus into its run folder and runs it through d_cosim, wrapped in
+bench/figduo_ctrl_cosim.sv, which packs the ports into one input and one
+output vector. Bench sources with 200 ps edges drive clk (40 MHz), rst_n, en
+and mode_fm through adc bridges. The controller's outputs reach bias_en,
+shm_en and fm_en through dac bridges and a two-inverter buffer of kit
+transistors on vdd, sized as a 2x standard-cell buffer. The RF source carries
+both tones at -40 dBm each, LO and loads are those of the conversion benches.
+
+| Event | Time (ns) |
+|---|---|
+| rst_n released, en raised | 1, 2 |
+| bias_en and fm_en rise (FM) | 54 |
+| mode_fm falls | 300 |
+| shm_en rises | 354 |
+| fm_en falls (SHM alone) | 604 |
+| mode_fm rises | 615 |
+| fm_en rises | 679 |
+| shm_en falls (FM alone) | 729 |
+| run ends | 766 |
+
+The counts are the controller's own. mode_fm falls before BIAS_WAIT ends, so
+shm_en rises at the first edge that the controller allows, and it rises again
+after the controller has reached SHM, so the request never meets the overlap.
+Every gain window is 10 ns long and is placed from the enable edges that the
+post script finds at half the supply.
+
+| Window | Placement |
+|---|---|
+| shm_after | from 5 ns after fm_en falls |
+| shm_steady | ends 1 ns before fm_en rises |
+| fm_after | from 5 ns after shm_en falls |
+| fm_steady | ends 1 ns before the run ends |
+| fm_first | ends 1 ns before shm_en rises |
+
+shm_step_db and fm_step_db are the magnitudes of after minus steady, and the
+two project rows hold each below 0.5 dB at typical and slow_cold. The
+settle figures compare each steady window with the window before it, so you
+can check that the reference itself has stopped moving. fm_first_db is printed
+for the start-up and judged by no row.
+
+Each tone converts only weakly in the other mode. On the extracted core at
+typical the 12.1 GHz tone reaches the IF 44 dB below the 24.1 GHz tone in SHM,
+and the 24.1 GHz tone 45 dB below the 12.1 GHz tone in FM. That moves either
+gain by at most 0.05 dB, and the same amount is in both windows of a mode.
+
+The run sets reltol to 1e-3 and a 2 ps maximum step. At the project's 1e-4
+the truncation error keeps the step near 1 ps whatever the maximum, so the
+maximum step alone does not shorten the run. CPU below is user plus system
+time of one `signoff sim` at typical.
+
+| Setting, extracted core, typical | CPU (s) | shm_step_db | fm_step_db | shm_steady_db | fm_steady_db |
+|---|---|---|---|---|---|
+| reltol 1e-3, 2 ps (kept) | 1188 | 0.033 | 0.017 | 0.61 | 8.62 |
+| reltol 1e-3, 4 ps | 1020 | 0.027 | 0.037 | 0.08 | 8.43 |
+
 ## Layout
 
 layout/figduo_core.tcl draws figduo_core in Magic from the kit's device

@@ -203,3 +203,41 @@ at the crossings spans -1.80 to 2.01 dB, wider than over the five corners,
 because the feedback resistor's lean then works against the devices; every
 crossing stays above the -8 dB row by more than 6 dB.
 
+
+## Mode change under the controller
+
+bench/mode_change.sp runs FM, SHM and FM again under figduo_ctrl (extracted
+core, reltol 1e-3, 2 ps maximum step). The SHM step is 0.033 dB at typical
+and 0.025 dB at slow_cold, and va is within 1.3 mV of its final value when
+fm_en falls, so SHM_OVERLAP is long enough. Two failures showed up, and
+neither was changed here, because the fixes lie in figduo_mode and in the
+controller.
+
+### FM gain after the return from SHM at slow_cold
+
+In the 10 ns window from 5 ns after shm_en falls, the FM gain reads 0.58 dB
+below its steady value at slow_cold (row at most 0.5 dB) and 0.02 dB at
+typical. va falls from 0.92 V at about 100 mV/ns through the 2 um pull-down
+Xvaoff in figduo_mode. It reads 458 mV at 5 ns and 101 mV at 10 ns, and is
+below 10 mV only after about 15 ns. While va is up, the top quad still takes
+part of the core current from the common-gate pair. Xvaoff was sized for
+3 pF, but va carries about 4.5 pF (two 2 pF centre-tap bypasses and the top
+gates). The fix is a wider Xvaoff, about 4 um, so that va falls in half the
+time.
+
+| Window start after shm_en falls (ns) | 2 | 3 | 4 | 5 | 6 | 7 | 8 | steady |
+|---|---|---|---|---|---|---|---|---|
+| FM gain, typical (dB) | 8.05 | 8.57 | 8.63 | 8.63 | 8.64 | 8.62 | 8.60 | 8.62 |
+| FM gain, slow_cold (dB) | 5.35 | 5.94 | 5.93 | 6.05 | 6.37 | 6.57 | 6.62 | 6.63 |
+
+### FM not settled when the controller leaves it after power-up
+
+The controller enters SHM 300 ns (BIAS_WAIT) after bias_en. In the last 10 ns
+before shm_en rises, the FM gain reads 7.20 dB at typical and 1.57 dB at
+slow_cold, against 8.62 and 6.63 dB once FM has settled. At power-up each
+buffer output charges its 1 nF DC block into 50 ohm from the buffer's held
+current, which is the start-up row (294 ns at typical, 425 ns at slow_cold).
+BIAS_WAIT was worked from vg1 alone (259 ns). The mode change itself is not
+harmed, because SHM runs for 250 ns with FM before fm_en falls. The fix is a
+BIAS_WAIT of at least 18 cycles (450 ns) in logic/figduo_ctrl.sv, which
+needs a 5-bit count.
