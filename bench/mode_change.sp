@@ -7,7 +7,7 @@ FIGDUO mode change under the controller
 
 * Relax reltol to the ngspice default for this run alone
 * At 1e-4 the local truncation error holds the step near 1 ps whatever the maximum, and the run takes
-* about 3000 s at typical. The figures are differences within one run under the same settings.
+* 2717 CPU s at typical. The steps are differences within one run and move by 0.01 dB.
 .options reltol=1e-3
 
 * LO and both RF tones through 50 ohm

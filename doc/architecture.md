@@ -206,11 +206,16 @@ gain by at most 0.05 dB, and the same amount is in both windows of a mode.
 
 The run sets reltol to 1e-3 and a 2 ps maximum step. At the project's 1e-4
 the truncation error keeps the step near 1 ps whatever the maximum, so the
-maximum step alone does not shorten the run. CPU below is user plus system
-time of one `signoff sim` at typical.
+maximum step alone does not shorten the run. On the schematic at 1e-4, a
+950 ns run took 1369 CPU s at 1 ps and 1359 s at 2 ps, and 4 ps was 7% slower
+over the first 120 ns, because more steps were rejected. The steps agree
+within 0.01 dB
+under both settings, while the SHM gain itself reads 0.18 dB lower at 1e-3.
+CPU below is user plus system time of one `signoff sim` at typical.
 
 | Setting, extracted core, typical | CPU (s) | shm_step_db | fm_step_db | shm_steady_db | fm_steady_db |
 |---|---|---|---|---|---|
+| reltol 1e-4, 1 ps (project options) | 2717 | 0.035 | 0.008 | 0.79 | 8.60 |
 | reltol 1e-3, 2 ps (kept) | 1188 | 0.033 | 0.017 | 0.61 | 8.62 |
 | reltol 1e-3, 4 ps | 1020 | 0.027 | 0.037 | 0.08 | 8.43 |
 
