@@ -13,8 +13,9 @@ Xgaten va shm_en vg2 vss sg13_lv_nmos w=4u l=0.3u
 Xgatep va shm_enb vg2 vdd sg13_lv_pmos w=4u l=0.3u
 
 * Ground va otherwise
-* 3 pF below 10 mV in 11 ns at slow_cold
-Xvaoff va shm_enb vss vss sg13_lv_nmos w=2u l=0.3u
+* 6 um for the 4.5 pF that va carries. At 2 um va was still 458 mV 5 ns after shm_en fell
+* (slow_cold), and the top quad kept part of the current from the common-gate pair.
+Xvaoff va shm_enb vss vss sg13_lv_nmos w=6u l=0.3u
 
 * Drive the common-gate pair
 * 0.47 ns edges at slow_cold into 2 x 10 um gates and 10 fF of wire
