@@ -18,7 +18,15 @@ VIEWS = {
     "model": "model",
     "logic": "RTL (Icarus)",
     "flow": "routed (OpenROAD)",
-    "passives": "lumped passives",
+}
+
+# Figures whose view differs from their bench's
+FIGURE_VIEWS = {
+    "model.shm_gain_error_db": "model against extracted core",
+    "passives.balun_loss_11g_db": "lumped balun, quad stand-in",
+    "passives.balun_loss_12g1_db": "lumped balun, quad stand-in",
+    "passives.balun_loss_24g1_db": "lumped balun, quad stand-in",
+    "passives.balun_loss_25g_db": "lumped balun, quad stand-in",
 }
 
 
@@ -96,9 +104,7 @@ def table(rows, values, run):
     ]
     for row in rows:
         bench = row["figure"].split(".")[0]
-        view = VIEWS.get(bench, "extracted core")
-        if row["figure"] == "model.shm_gain_error_db":
-            view = "model against extracted core"
+        view = FIGURE_VIEWS.get(row["figure"], VIEWS.get(bench, "extracted core"))
         found = values.get(row["name"], {})
         cells, status = [], "met"
         for corner in CORNERS:

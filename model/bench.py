@@ -35,13 +35,19 @@ def main(argv=None):
     parser.add_argument("--no-transistor", action="store_true", help="skip the transistor reference run")
     arguments = parser.parse_args(argv)
 
+    reference = None
     try:
         if not arguments.header or not arguments.netlist:
             raise characterise.SimulationError("no simulation header or netlist given")
         runner = characterise.Runner(arguments.dir, arguments.header, arguments.netlist)
 
-        # Characterise the blocks
+        # Start the transistor reference beside the block runs
+        # It is the longest run, and a second ngspice of one thread halves the bench's wall time.
         f_lo = arguments.lo_ghz * 1e9
+        if not arguments.no_transistor:
+            reference = characterise.start_transient(runner, arguments.lo_dbm, f_lo)
+
+        # Characterise the blocks
         parameters = characterise.characterise(runner, arguments.lo_dbm, f_lo)
         parameters["temperature_c"] = arguments.temperature
         characterise.save(parameters, os.path.join(runner.folder, "parameters.json"))
@@ -56,8 +62,9 @@ def main(argv=None):
                 raise figduo_model.ModelError(f"{kind} makes {ratio:.3g} times 4kTR of noise, so .noise cannot be trusted")
 
         # Run the transistor reference
-        if not arguments.no_transistor:
-            waveform = characterise.transient(runner, arguments.lo_dbm, f_lo)
+        if reference is not None:
+            waveform = characterise.finish_transient(runner, reference)
+            reference = None
             figures["transistor_shm_gain_db"] = transistor_gain_db(waveform)
             figures["shm_gain_error_db"] = abs(figures["shm_gain_db"] - figures["transistor_shm_gain_db"])
     except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, OSError) as error:
@@ -66,6 +73,10 @@ def main(argv=None):
     except Exception:
         traceback.print_exc()
         return 1
+    finally:
+        # Stop a reference run left behind by a failure
+        if reference is not None:
+            reference[3].kill()
 
     # The noise figure is an estimate from .noise at frozen LO phases
     print("model: shm_nf_dsb_db is an estimate from .noise at frozen LO phases", flush=True)

@@ -81,8 +81,8 @@ class Runner:
         with open(os.path.join(self.folder, ".spiceinit"), "w") as stream:
             stream.write("\n".join(lines) + "\n")
 
-    def run(self, name, body, raws):
-        """Run one deck; return the plots of each raw file it writes."""
+    def start(self, name, body, raws):
+        """Write one deck and start ngspice on it; finish() waits for it."""
         deck = os.path.join(self.folder, f"{name}.sp")
         for raw_name in raws:
             path = os.path.join(self.folder, raw_name)
@@ -96,9 +96,15 @@ class Runner:
         say(f"running {name}")
         log = os.path.join(self.folder, f"{name}.log")
         with open(log, "w") as stream:
-            result = subprocess.run(
+            process = subprocess.Popen(
                 ["ngspice", "-b", deck], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT
             )
+        return name, raws, log, process
+
+    def finish(self, started):
+        """Wait for a started run; return the plots of each raw file it writes."""
+        name, raws, log, process = started
+        returncode = process.wait()
         with open(log, errors="replace") as stream:
             text = stream.read()
         failed = [
@@ -106,9 +112,13 @@ class Runner:
             if line.lower().startswith("error") or "simulation interrupted" in line.lower()
             or "doanalyses" in line.lower() or "timestep too small" in line.lower()
         ]
-        if result.returncode != 0 or failed:
-            raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:3])}")
+        if returncode != 0 or failed:
+            raise SimulationError(f"{name}: ngspice failed ({returncode}): {' | '.join(failed[:3])}")
         return read_results(self.folder, raws)
+
+    def run(self, name, body, raws):
+        """Run one deck; return the plots of each raw file it writes."""
+        return self.finish(self.start(name, body, raws))
 
 
 def _surroundings(shm):
@@ -375,8 +385,8 @@ def resistor_noise(runner):
     return result
 
 
-def transient(runner, power_dbm, f_lo=F_LO):
-    """The transistor subharmonic conversion, as the conversion bench runs it."""
+def start_transient(runner, power_dbm, f_lo=F_LO):
+    """Start the transistor subharmonic conversion, as the conversion bench runs it."""
     body = (
         f".param en_bias=1 en_shm=1 en_fm=0 alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m "
         f"frf={2 * f_lo + F_IF:.6g}\n"
@@ -390,7 +400,12 @@ def transient(runner, power_dbm, f_lo=F_LO):
         "write transient.raw v(loadp) v(loadn)\n"
         ".endc\n"
     )
-    plot = runner.run("transient", body, ["transient.raw"])["transient.raw"][0]
+    return runner.start("transient", body, ["transient.raw"])
+
+
+def finish_transient(runner, started):
+    """Load waveforms of the transistor run."""
+    plot = runner.finish(started)["transient.raw"][0]
     return {"time": np.real(plot["time"]).tolist(), "loadp": np.real(plot["v(loadp)"]).tolist(),
             "loadn": np.real(plot["v(loadn)"]).tolist()}
 

@@ -34,11 +34,13 @@ on each side drive the 50 ohm IF loads.
 | lo | input | 12 GHz LO from a 50 ohm source, -3 dBm |
 | if_p, if_n | output | IF, 50 ohm per side through a DC block |
 | ibias | input | 50 uA bias current into the chip |
-| bias_en | input | high: the IP is on; low: every block is off and the IP draws at most a few uA from vdd |
-| shm_en | input | subharmonic mode (high) |
-| fm_en | input | fundamental mode (high) |
+| clk, rst_n | input | 40 MHz clock and active-low reset of the controller |
+| en | input | high: the IP is on; low: every block is off and the IP draws at most a few uA from vdd |
+| mode_fm | input | high: fundamental mode; low: subharmonic mode |
 
-Assert exactly one of shm_en and fm_en while bias_en is high.
+The controller (logic/figduo_ctrl.sv) turns en and mode_fm into the analog
+block's own enables (bias_en, shm_en and fm_en), with make-before-break mode
+changes. doc/datasheet.md gives the sequence and its timing.
 
 ## Design
 
@@ -50,55 +52,75 @@ a shared header instead of following the supply, a feedback resistor of rsil
 and rhigh that leans against the core over temperature and process, and a
 bottom-quad bias and LO hybrid that move less over the corners.
 
+model/figduo_model.py is a linear periodically time-varying model of the
+mixer that takes its parameters from block runs at each corner. It carries
+the IIP3, IF bandwidth, feedthrough and noise figure estimate, and is held
+against the extracted transistors on the subharmonic gain. The controller
+goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
+
 ## Results
 
-Every figure below comes from run 5, a whole `signoff run
-signoff/figduo.toml`. The core is the Magic extraction of the drawn layout
-(capacitance only). Every other block is on kit transistors from its
-schematic, and the balun and LO hybrid are lumped models. signoff's own
-table labels every row "schematic", which is wrong for these rows (listed in
-signoff/pending as view_label). The range is over typical, slow_cold,
-slow_hot, fast_cold and fast_hot.
+doc/datasheet.md gives every row at every corner with its view, the enable
+sequence and the model's curves. The figures below come from run 6, a whole
+`signoff run signoff/figduo.toml`, and each names its view: "extracted" is
+the Magic extraction of the drawn core (capacitance only) with every other
+block on kit transistors from its schematic and the balun and LO hybrid as
+lumped models; "model" is model/figduo_model.py, whose parameters come from
+block runs at the same corner. signoff's own table labels every row
+"schematic", which is wrong for these rows (listed in signoff/pending as
+view_label).
 
-| Row | Limit | Worst | Corner | Range | Status |
+| Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| Subharmonic gain, 24.1 GHz | at least -8 dB | -1.69 dB | slow_hot | -1.69 to 0.91 dB | met |
-| Fundamental gain, 12.1 GHz | at least -4 dB | 6.67 dB | slow_cold | 6.67 to 8.66 dB | met |
-| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.60 dB | all | | met, stretch missed by 0.10 dB |
-| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -59.8 dBm | typical, sample 11 | | met |
-| IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | 119.7 to 135.3 deg | met |
-| Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | 67.9 to 73.9 deg | met |
-| Start-up to 10 mV | at most 1000 ns | 425 ns | slow_cold | 294 to 425 ns | met |
-| Supply power | at most 15 mW | 6.97 mW | typical | | met |
-| Subharmonic IIP3 (model) | at least -5 dBm | | | | not built |
-| Model against transistors | at most 1 dB | | | | not built |
+| Subharmonic gain, 24.1 GHz | at least -8 dB | -1.69 dB | slow_hot | extracted | met |
+| Fundamental gain, 12.1 GHz | at least -4 dB | 6.67 dB | slow_cold | extracted | met |
+| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.60 dB | all | extracted | met, stretch missed by 0.10 dB |
+| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -59.8 dBm | typical | extracted | met |
+| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 2.65 dBm | slow_hot | model | met |
+| IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | extracted | met |
+| Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | extracted | met |
+| Start-up to 10 mV | at most 1000 ns | 425 ns | slow_cold | extracted | met |
+| Supply power | at most 15 mW | 6.97 mW | typical | extracted | met |
+| Model against transistors, subharmonic gain | at most 1 dB | 1.12 dB | slow_cold | model against extracted | missed at slow_cold, met at the other four (0.20 to 0.71 dB) |
+| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.4 dB | slow_hot | model | stretch missed at slow_hot, 17.2 to 19.3 dB elsewhere |
+| Controller bench mismatches | 0 | 0 | | RTL (Icarus) | met |
+| Unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
+| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 18.9 ns | | routed (OpenROAD) | met |
+| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.104 ns | | routed (OpenROAD) | met |
+| Controller routing violations | 0 | 0 | | routed (OpenROAD) | met |
 
 The project's own rows, from the same run:
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Current into vdd with bias_en low | at most 50 uA | 2.40 uA | fast_hot |
-| 2LO in the worse IF load, subharmonic | at most -40 dBm | -45.3 dBm | fast_cold |
-| 2LO in the worse IF load, fundamental | at most -40 dBm | -49.6 dBm | fast_cold |
-| LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, fundamental |
-| Gain change between the last two windows | at most 0.1 dB | 0.015 dB | slow_hot, fundamental |
-| Buffer output minus input DC | at most 100 mV | 9.0 mV | fast_hot, fundamental |
-| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 14.6 mV | typical, sample 5 (`signoff sim ... startup --samples 10`) |
-| Lowest x/y over an LO period | at least 0.15 V | 0.152 V | slow_hot |
-| vdd - vg2 | at least 0.15 V | 0.153 V | slow_hot |
-| Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot |
-| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.94 dB | fast_cold, 11 GHz |
-| LO swing at the quad gates | at least 0.6 V | 0.63 V | slow_hot, LO-Q |
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.053 dB | typical, FM | extracted |
+| Current into vdd with bias_en low | at most 50 uA | 2.41 uA | fast_hot | extracted |
+| 2LO in the worse IF load, either mode | at most -40 dBm | -45.3 dBm | fast_cold, SHM | extracted |
+| LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, FM | extracted |
+| Gain change between the last two windows | at most 0.1 dB | 0.015 dB | slow_hot, FM | extracted |
+| Buffer output minus input DC | at most 100 mV | 9.0 mV | fast_hot, FM | extracted |
+| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 14.6 mV | typical | extracted |
+| Lowest x/y over an LO period | at least 0.15 V | 0.152 V | slow_hot | extracted |
+| vdd - vg2 | at least 0.15 V | 0.153 V | slow_hot | extracted |
+| Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot | extracted |
+| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.94 dB | fast_cold, 11 GHz | lumped balun |
+| LO swing at the quad gates | at least 0.6 V | 0.63 V | slow_hot, LO-Q | extracted |
 
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
-Every row not met and every part not built yet is listed in signoff/pending
-with its reason, and doc/notes.md holds the design failures met so far.
+Four planted faults are caught: a power-down pull-up on the wrong node
+(standby_current), two crossed drains in the drawing script (LVS), the vg1
+divider's resistors swapped (the model's IIP3 at the slow corners) and the
+controller's SHM overlap rounded down (logic bench). Every row not met and
+every part not built yet is listed in signoff/pending with its reason, and
+doc/notes.md holds the design failures and the attempts.
 
 ## Running
 
-You need ngspice 45, Magic and Netgen with the IHP SG13G2 kit under
-$PDK_ROOT, Python 3 with numpy and scipy, a Python with the klayout module
+You need ngspice 45 with its XSPICE code models and Icarus support, Magic
+and Netgen with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys,
+OpenROAD with the OpenROAD flow scripts ($FLOW_HOME), Python 3 with numpy and
+scipy (matplotlib for the datasheet figures), a Python with the klayout module
 ($PYTHON_EXE, for the layout build), and `signoff`, the project's sign-off
 command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off.
@@ -111,6 +133,10 @@ off.
 | `make plot` | remakes doc/core_layout.png from that GDS |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI, results in doc/notes.md) |
 | `make gm_map` | remakes the sizing tables in doc/gm_map |
+| `make logic` | runs the controller's self-checking bench and reset test in Icarus |
+| `make flow` | takes the controller through the stock OpenROAD flow and prints its slack and violations |
+| `make model CORNER=slow_hot` | runs the model bench at one corner: block runs, model figures and the transistor reference |
+| `make results RUN="..."` | rewrites the datasheet's results table from the last whole run's values.csv |
 | `make model-sweep` | characterises the model over LO power and LO frequency at typical and slow_hot (outside CI, results in Model sweep) |
 | `make datasheet-plots` | redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
 | `.ci/run` | installs what CI needs and calls `make test` |
