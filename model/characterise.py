@@ -170,17 +170,22 @@ BALUN_INPUT = (
 )
 
 
-def lo_drive(runner, shm, power_dbm, f_lo=F_LO):
-    """Gate waveforms of both quads over one LO period, the whole mixer with the LO on."""
-    tag = "shm" if shm else "fm"
-    body = (
-        f".param en_bias=1 en_shm={1 if shm else 0} en_fm={0 if shm else 1} "
-        f"alo={lo_amplitude(power_dbm):.6f} ramp=0 arf=0 frf=24.1e9\n"
+def _whole_mixer(shm, sources, f_lo):
+    """The top level with the bench's sources, as the conversion benches build it."""
+    return (
+        f".param en_bias=1 en_shm={1 if shm else 0} en_fm={0 if shm else 1} {sources}\n"
         f".include {ROOT}/circuit/figduo.spice\n"
         f".include {ROOT}/bench/surroundings.inc\n"
         f".include {ROOT}/bench/testbench.inc\n"
         f".param flo={f_lo:.6g}\n"
         "vdd vdd 0 {vdd}\n"
+    )
+
+
+def lo_drive(runner, shm, power_dbm, f_lo=F_LO):
+    """Gate waveforms of both quads over one LO period, the whole mixer with the LO on."""
+    tag = "shm" if shm else "fm"
+    body = _whole_mixer(shm, f"alo={lo_amplitude(power_dbm):.6f} ramp=0 arf=0 frf=24.1e9", f_lo) + (
         ".control\n"
         "op\n"
         "write lo_rest.raw v(x1.outp) v(x1.outn) v(x1.vcm) v(x1.vg1) v(x1.va)\n"
@@ -387,14 +392,8 @@ def resistor_noise(runner):
 
 def start_transient(runner, power_dbm, f_lo=F_LO):
     """Start the transistor subharmonic conversion, as the conversion bench runs it."""
-    body = (
-        f".param en_bias=1 en_shm=1 en_fm=0 alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m "
-        f"frf={2 * f_lo + F_IF:.6g}\n"
-        f".include {ROOT}/circuit/figduo.spice\n"
-        f".include {ROOT}/bench/surroundings.inc\n"
-        f".include {ROOT}/bench/testbench.inc\n"
-        f".param flo={f_lo:.6g}\n"
-        "vdd vdd 0 {vdd}\n"
+    sources = f"alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m frf={2 * f_lo + F_IF:.6g}"
+    body = _whole_mixer(True, sources, f_lo) + (
         ".control\n"
         "tran 1p 70n 49.5n 1p\n"
         "write transient.raw v(loadp) v(loadn)\n"
