@@ -143,10 +143,11 @@ off.
 
 ## Run time
 
-Run 5 (`signoff run signoff/figduo.toml`) took 11 min 15 s of wall time on
-8 cores. The benches that hold the extracted core run about four times slower
-than on the schematic, because the extraction adds about 90 coupling
-capacitors inside the quads.
+Run 6 (`signoff run signoff/figduo.toml`) took 38 min 46 s of wall time on 8
+cores: 33 min 18 s for the benches and 5 min 27 s for the faults. The
+benches that hold the extracted core run about four times slower than on the
+schematic, because the extraction adds about 90 coupling capacitors inside
+the quads.
 
 | Bench | CPU time at typical (s) |
 |---|---|
@@ -160,9 +161,13 @@ capacitors inside the quads.
 | power_down, both modes' pins | 56 |
 | op | 44 |
 | passives | 43 |
-| mode_change, 766 ns under the controller (reltol 1e-3, 2 ps) | 1188 |
+| mode_change, 766 ns under the controller (reltol 1e-3, 2 ps) | 1129 |
+| model, block runs and model (the transistor reference runs beside them, 230 s) | about 200 |
+| logic, bench and reset test in Icarus | 2 |
+| flow, the controller through OpenROAD (wall time, two cores) | 52 |
 
 Each bench was timed once at typical with `signoff sim` on one core (user
-plus system time of the whole command). CI (`.ci/run` on a clean clone with an
-empty HOME) took 12 min 1 s of wall time, ending SIGNOFF OPEN on
-signoff/figduo.toml and SIGNOFF PASS on signoff/figduo_core.toml.
+plus system time of the whole command), except the model bench, whose two
+ngspice runs overlap: it took 238 s of wall time at slow_cold. The mode
+change is the longest single run, and it starts only after the locked rows'
+runs have started, so it sets the length of a whole run.

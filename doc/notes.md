@@ -282,3 +282,17 @@ harmed, because SHM runs for 250 ns with FM before fm_en falls. BIAS_WAIT was
 left at 12 cycles: it guards vg1, which SHM needs, while the IF outputs settle
 within the start-up row (at most 425 ns after bias_en) in either mode. The
 datasheet tells you to allow 425 ns after en before you rely on the IF.
+
+## Length of a whole run
+
+Run 6 took 38 min 46 s, above the 30 minutes that CI aims at. The mode change
+(about 1130 CPU s a corner) was the last bench to start, 13.5 min into the
+run, because its rows stood last, and the faults then reran the model bench
+at both slow corners (6.8 min each). Three changes were tried:
+- The model bench now starts its transistor reference beside its block runs,
+  so it takes 238 s of wall time at slow_cold instead of 408 s.
+- The mode-change rows now stand first among the project's rows, so the run
+  starts it as soon as the locked rows' runs have started.
+- Turning the LO on only at 250 ns in the mode-change run saved nothing
+  (1127 against 1129 CPU s at typical), because the 2 ps maximum step sets the
+  step count whether the LO runs or not. It was not kept.
