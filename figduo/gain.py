@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from . import spectrum
+
 
 def available_power(source_amplitude, source_resistance):
     """Available power of a sine source of peak open-circuit amplitude."""
@@ -46,6 +48,13 @@ def conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm):
     """Differential IF power over available RF power, in dB."""
     available = 1e-3 * 10 ** (power_dbm / 10.0)
     return db(differential_power(tone_p, tone_n, load_resistance) / available)
+
+
+def window_gain_db(time, load_p, load_n, f_if, start, stop, load_resistance, power_dbm):
+    """Conversion gain over one whole-period window of the two IF load voltages, in dB."""
+    tone_p = spectrum.tone(time, load_p, f_if, start, stop)
+    tone_n = spectrum.tone(time, load_n, f_if, start, stop)
+    return conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm)
 
 
 def settle_time(time, values, average, band, start):

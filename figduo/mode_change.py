@@ -71,21 +71,15 @@ def windows(sequence, end, length, delay, margin):
     return starts
 
 
-def window_gain(plot, start, length, f_if, load_resistance, power_dbm):
-    """Conversion gain over one window from the two IF loads, in dB."""
-    time = plot["time"]
-    tone_p = spectrum.tone(time, plot["v(loadp)"], f_if, start, start + length)
-    tone_n = spectrum.tone(time, plot["v(loadn)"], f_if, start, start + length)
-    return gain.conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm)
-
-
 def measure(plot, f_if, delay, margin, load_resistance, power_dbm):
     """Gains of every window and the steps between them, in dB."""
     length = 1.0 / f_if
     sequence = edges(plot)
     starts = windows(sequence, float(plot["time"][-1]), length, delay, margin)
     gains = {
-        name: window_gain(plot, start, length, f_if, load_resistance, power_dbm)
+        name: gain.window_gain_db(
+            plot["time"], plot["v(loadp)"], plot["v(loadn)"], f_if, start, start + length, load_resistance, power_dbm
+        )
         for name, start in starts.items()
     }
 

@@ -35,9 +35,9 @@ def conversion(arguments):
     window = 1.0 / arguments.f_if
 
     def gain_over(end):
-        tone_p = spectrum.tone(time, plot["v(loadp)"], arguments.f_if, end - window, end)
-        tone_n = spectrum.tone(time, plot["v(loadn)"], arguments.f_if, end - window, end)
-        return gain.conversion_gain_db(tone_p, tone_n, arguments.rl, arguments.prf_dbm)
+        return gain.window_gain_db(
+            time, plot["v(loadp)"], plot["v(loadn)"], arguments.f_if, end - window, end, arguments.rl, arguments.prf_dbm
+        )
 
     last = gain_over(stop)
     before = gain_over(stop - window)

@@ -17,11 +17,9 @@ RF_DBM = -40.0
 def transistor_gain_db(waveform):
     """Subharmonic gain over the last 10 ns window of the transistor run."""
     stop = waveform["time"][-1]
-    tones = [
-        spectrum.tone(waveform["time"], waveform[name], F_IF, stop - 1 / F_IF, stop)
-        for name in ("loadp", "loadn")
-    ]
-    return gain.conversion_gain_db(tones[0], tones[1], 50.0, RF_DBM)
+    return gain.window_gain_db(
+        waveform["time"], waveform["loadp"], waveform["loadn"], F_IF, stop - 1 / F_IF, stop, 50.0, RF_DBM
+    )
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from figduo import raw  # noqa: E402
+from figduo import gain, raw  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 F_LO = 12e9
@@ -42,7 +42,7 @@ def say(text):
 
 def lo_amplitude(power_dbm):
     """Open-circuit amplitude of a 50 ohm source that makes power_dbm available."""
-    return float(np.sqrt(8.0 * R_SOURCE * 1e-3 * 10 ** (power_dbm / 10.0)))
+    return gain.source_amplitude(power_dbm, R_SOURCE)
 
 
 def read_results(folder, names):

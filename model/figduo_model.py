@@ -110,6 +110,8 @@ import math
 
 import numpy as np
 
+from figduo import gain
+
 K_BOLTZMANN = 1.380649e-23
 T_0 = 290.0
 R_SOURCE = 50.0
@@ -345,7 +347,7 @@ class Model:
             f_rf = (2 if mode == "shm" else 1) * self.f_lo + f_if
         voltage = self.transimpedance(mode, abs(f_if)) * self.if_current(mode, f_rf)
         power = abs(voltage) ** 2 / (4 * R_LOAD)
-        available = 1.0 / (8 * R_SOURCE)
+        available = gain.available_power(1.0, R_SOURCE)
         return 10 * math.log10(power / available)
 
     def if_bandwidth(self, mode="shm", start=F_IF, stop=5e9, points=400):
@@ -426,7 +428,7 @@ class Model:
 
     def two_tone_dbm(self, input_dbm):
         """Output fundamental and third-order powers for two tones of input_dbm each."""
-        amplitude = math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (input_dbm / 10))
+        amplitude = gain.source_amplitude(input_dbm, R_SOURCE)
         fundamental, third = two_tone(self.core_envelope(), self.buffer_stage(), amplitude)
         return self.output_dbm(fundamental), self.output_dbm(third)
 
@@ -441,7 +443,7 @@ class Model:
         time = np.arange(samples) / samples / F_IF
         result = []
         for level in inputs_dbm:
-            amplitude = math.sqrt(8 * R_SOURCE * 1e-3 * 10 ** (level / 10))
+            amplitude = gain.source_amplitude(level, R_SOURCE)
             current = np.real(envelope(np.full(samples, amplitude)) * np.exp(2j * np.pi * F_IF * time))
             tone = np.abs(np.fft.rfft(stage(current))[1]) * 2 / samples
             result.append(self.output_dbm(tone))

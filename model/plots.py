@@ -3,7 +3,6 @@
 import argparse
 import csv
 import datetime
-import math
 import os
 import shlex
 import sys
@@ -19,6 +18,7 @@ import PIL.Image  # noqa: E402
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
+from figduo import gain  # noqa: E402
 from model import figduo_model  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -77,7 +77,7 @@ def load_models(runs):
 def drive_limit_dbm(model, tones):
     """Highest power per tone at which the core drive stays inside the model's fitted sweep."""
     amplitude = model.core_span / (tones * abs(model.open_gain))
-    return 10 * math.log10(amplitude ** 2 / (8 * figduo_model.R_SOURCE) / 1e-3)
+    return gain.dbm(gain.available_power(amplitude, figduo_model.R_SOURCE))
 
 
 def compression_point(inputs, outputs):
