@@ -172,9 +172,10 @@ ngspice runs overlap: it took 238 s of wall time at slow_cold. The mode
 change is the longest single run, and it starts only after the locked rows'
 runs have started, so it sets the length of a whole run.
 
-CI (`.ci/run` on a clean clone with an empty HOME, at commit ace364e) took
-33 min 5 s of wall time, above the 30 minutes it aims at: 29 min 29 s for the
-benches of signoff/figduo.toml, 3 min 16 s for its faults, and about a minute
-for the tests, the layout and signoff/figduo_core.toml. It ended SIGNOFF OPEN
+CI (`.ci/run` on a clean clone with an empty HOME, at commit b9907e5) took
+34 min 18 s of wall time, above the 30 minutes it aims at: 30 min 5 s for the
+benches of signoff/figduo.toml, 3 min 51 s for its faults, and under a minute
+for the tests, the layout and signoff/figduo_core.toml. The run before it, at
+ace364e, took 33 min 5 s. It ended SIGNOFF OPEN
 on signoff/figduo.toml (36 of 37 rows, model_agreement open) and SIGNOFF PASS
 on signoff/figduo_core.toml.

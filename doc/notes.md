@@ -298,7 +298,8 @@ at both slow corners (6.8 min each). Three changes were tried:
   step count whether the LO runs or not. It was not kept.
 
 With the first two changes, CI on a clean clone took 33 min 5 s: the benches
-29 min 29 s (the mode change started 8 min in), the faults 3 min 16 s. It is
+29 min 29 s (the mode change started 8 min in), the faults 3 min 16 s. A
+second CI run, after a change that only shares code, took 34 min 18 s. It is
 still above 30 minutes. The mode change's 766 ns are set by the controller's
 counts (power-up, BIAS_WAIT, both overlaps), so what remains is its CPU per
 nanosecond on the extracted core.
