@@ -5,10 +5,11 @@ FIGDUO mode change under the controller
 .param t_reset=1n t_en=2n t_shm=300n t_fm=615n edge=200p
 .include ../circuit/figduo.spice
 
-* Relax reltol to the ngspice default for this run alone
-* At 1e-4 the local truncation error holds the step near 1 ps whatever the maximum, and the run takes
-* 2717 CPU s at typical. The steps are differences within one run and move by 0.01 dB.
-.options reltol=1e-3
+* Integrate with the trapezoidal rule at reltol 1e-3 and 4 ps for this run alone
+* At the project's gear and 1e-4 the step stays near 1 ps and the run takes 2717 CPU s at typical.
+* Gear at 1e-3 damps the 24 GHz tone by 0.2 dB at 2 ps and by 0.65 dB at 4 ps; the trapezoidal rule
+* at 4 ps reads the SHM gain within 0.06 dB of the 1e-4 run in 621 CPU s.
+.options method=trap reltol=1e-3
 
 * LO and both RF tones through 50 ohm
 * Both tones stay on for the whole run. The other mode's tone reaches the IF about 44 dB below
@@ -81,7 +82,7 @@ end
 
 * Run FM, SHM and FM again
 save v(loadp) v(loadn) v(vdd) v(bias_en) v(shm_en) v(fm_en) v(x1.va) v(x1.vb) v(x1.vg1) v(x1.vg2)
-tran 2p 766n 330n 2p
+tran 4p 766n 330n 4p
 write mode_change.raw
 .endc
 .end
