@@ -8,12 +8,17 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
+.PHONY: sim iq test pytest signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
 sim:
 	$(SIGNOFF) sim signoff/figduo.toml conv_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_fm --corner $(CORNER)
+
+# I/Q pair in both modes at one corner, figures printed
+iq:
+	$(SIGNOFF) sim signoff/figduo.toml conv_iq_shm --corner $(CORNER)
+	$(SIGNOFF) sim signoff/figduo.toml conv_iq_fm --corner $(CORNER)
 
 # Measurement tests, then every sign-off configuration, then what is open
 test: pytest signoff
@@ -73,7 +78,7 @@ model: layout
 
 # Datasheet tables from the last whole sign-off run; RUN names that run in the text
 results:
-	$(PYTHON) doc/results.py --run "$(RUN)"
+	$(PYTHON) doc/results.py --run '$(RUN)'
 
 # Model over LO power and frequency at typical and slow_hot, outside CI
 MODEL_RUNS ?= build/signoff/figduo.sim.model/spec/model

@@ -298,3 +298,72 @@ changed the plan before the buffer was built.
        after the ramp, and the settle rows judge what remains.
      - shm_settled and fm_settled at 0.1 dB.
 
+
+Review of the I/Q pair
+----------------------
+
+The plan's section on the I/Q pair was read against the specification alone,
+and its RF split, LO retune, tied bias nodes and budgets were worked by hand at
+the worst corner. The first plan split the RF with a high-pass and a low-pass
+arm in parallel. Each finding changed the plan before the pair was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IQ-1
+     - The high-pass and low-pass arms have no isolated port, so Q against I
+       follows the load. With the balun and a 280 ohm, 26 fF quad input, the
+       plan's values gave +2.9 dB and 26.5 deg of error at 12.1 GHz and
+       +6.2 dB and 23.6 deg at 24.1 GHz. No refit of the two arms held 5 deg
+       in both bands within 1 dB.
+     - high
+     - A coupled-line quadrature hybrid with its isolated port in 50 ohm,
+       fitted with the balun and quad input in place, with a 0.9 ps trim and
+       a series resonator at 16.7 GHz on the coupled port. On transistors the
+       phase error is within 3.9 deg and Q against I within 0.72 dB at every
+       corner (doc/notes.md, I/Q pair), and a quad input of 239 or 337 ohm
+       moves the phase by 0.5 deg in the AC check.
+     - Project rows ``iq_phase_shm``, ``iq_phase_fm``, ``iq_amplitude_shm``
+       and ``iq_amplitude_fm`` on conv_iq_shm and conv_iq_fm.
+   * - IQ-2
+     - The core's input resistance follows its LO-on current (2.2 to 3.1 mA
+       over the corners). With the arms of IQ-1 that moves the phase error
+       from +9.5 to -8.7 deg, and the plan held the I/Q rows at typical only.
+     - high
+     - The I/Q rows hold at every corner in CI. The ten runs of the pair use
+       the cores that the mode change leaves free.
+     - The same rows, at every corner.
+   * - IQ-3
+     - The pair's supply budget read about 14 mW. Per channel the core, two
+       buffers and the bias draw 6.73 mA, so the pair takes 16.2 mW at typical
+       and 20.3 mW at fast_hot.
+     - medium
+     - Budget corrected. The pair's supply row holds it at twice the
+       specification's 15 mW, at typical.
+     - Project row ``iq_supply_power`` on conv_iq_shm.
+   * - IQ-4
+     - The LO routes to two cores were not in the schematic. 100 um of 2 um
+       Metal5 adds about 7 fF differential to the 44 fF of LO-I gates (7.5%
+       detuning), and 100 um of length difference between the RF routes to
+       the two cores is 5.8 deg in SHM.
+     - medium
+     - figduo_iq holds 7 fF of estimated route load per core on every LO
+       line, and the LO-on runs of the pair print both swings. The RF routes
+       from the hybrid to the baluns must match within 20 um besides the trim.
+     - ``lo_swing_i_v`` and ``lo_swing_q_v`` printed by conv_iq_shm at every
+       corner.
+   * - IQ-5
+     - Wording and gaps: vg2 of the two channels is tied through the pass gates
+       in SHM, the RF load of the refit was not stated, no bench exercised the
+       pair's power-down, and the benches' options were not given.
+     - low
+     - Plan corrected. power_down_iq holds the pair's standby current at every
+       corner. The pair's mode change is not run (about 2400 CPU s a corner),
+       which the plan states.
+     - Project row ``iq_standby_current`` on power_down_iq.

@@ -18,6 +18,9 @@ VIEWS = {
     "model": "model",
     "logic": "RTL (Icarus)",
     "flow": "routed (OpenROAD)",
+    "conv_iq_shm": "I/Q pair, extracted cores",
+    "conv_iq_fm": "I/Q pair, extracted cores",
+    "power_down_iq": "I/Q pair, extracted cores",
 }
 
 # Figures whose view differs from their bench's

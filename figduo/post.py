@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import gain, loop, mode_change, raw, spectrum
+from . import gain, iq, loop, mode_change, raw, spectrum
 
 
 def _say(name, value):
@@ -57,6 +57,34 @@ def conversion(arguments):
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
 
 
+def pair(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    stop = time[-1]
+    start = stop - 1.0 / arguments.f_if
+    tones = {
+        channel: iq.differential_tone(
+            time, plot[f"v(load{channel}p)"], plot[f"v(load{channel}n)"], arguments.f_if, start, stop
+        )
+        for channel in ("i", "q")
+    }
+    amplitude_db, phase_error = iq.quadrature(tones["i"], tones["q"])
+
+    # LO swing and supply over the same window
+    last = time >= start
+    swing_i = float(np.max(np.abs(plot["v(x1.loip)"][last] - plot["v(x1.loin)"][last])))
+    swing_q = float(np.max(np.abs(plot["v(x1.loqp)"][last] - plot["v(x1.loqn)"][last])))
+    supply = spectrum.mean(time, plot["v(vdd)"], start, stop) * spectrum.mean(time, plot["i(vip)"], start, stop)
+
+    for channel in ("i", "q"):
+        _say(f"gain_{channel}_db", iq.channel_gain_db(tones[channel], arguments.rl, arguments.prf_dbm))
+    _say("amplitude_db", amplitude_db)
+    _say("phase_error_deg", phase_error)
+    _say("lo_swing_i_v", swing_i)
+    _say("lo_swing_q_v", swing_q)
+    _say("supply_mw", 1e3 * supply)
+
+
 def leakage(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
     time = plot["time"]
@@ -87,7 +115,7 @@ def standby(arguments):
         time = plot["time"]
         stop = time[-1]
         supply_currents.append(spectrum.mean(time, plot["i(vip)"], stop - arguments.window, stop))
-        bias_currents.append(spectrum.mean(time, plot["i(vibias)"], stop - arguments.window, stop))
+        bias_currents.append(sum(spectrum.mean(time, plot[name], stop - arguments.window, stop) for name in arguments.bias))
         print(f"  {name}: vdd {1e6 * supply_currents[-1]:.3f} uA, ibias {1e6 * bias_currents[-1]:.3f} uA", file=sys.stderr)
     _say("vdd_ua", 1e6 * max(supply_currents))
     _say("ibias_ua", 1e6 * max(bias_currents))
@@ -220,6 +248,13 @@ def main(argv=None):
     command.add_argument("--f-lo", type=float, default=12e9)
     command.set_defaults(run=conversion)
 
+    command = commands.add_parser("iq")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--f-if", type=float, default=100e6)
+    command.add_argument("--prf-dbm", type=float, default=-40.0)
+    command.add_argument("--rl", type=float, default=50.0)
+    command.set_defaults(run=pair)
+
     command = commands.add_parser("mode_change")
     command.add_argument("--raw", required=True)
     command.add_argument("--f-if", type=float, default=100e6)
@@ -244,6 +279,7 @@ def main(argv=None):
 
     command = commands.add_parser("standby")
     command.add_argument("--raw", nargs="+", required=True)
+    command.add_argument("--bias", nargs="+", default=["i(vibias)"], help="reference pin currents, summed")
     command.add_argument("--window", type=float, default=8e-9)
     command.set_defaults(run=standby)
 

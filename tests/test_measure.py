@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from figduo import gain, loop, raw, spectrum
+from figduo import gain, iq, loop, raw, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
@@ -266,3 +266,39 @@ def test_mode_change_with_truncated_or_missing_raw_fails(cases):
         result = post(cases, "mode_change", "--raw", name)
         assert result.returncode != 0
         assert result.stdout == ""
+
+
+def test_pair_of_known_amplitude_and_phase(cases):
+    # Q is 0.9 of I and lags by 87 deg, so -0.915 dB and +3 deg
+    result = post(cases, "iq", "--raw", "pair_known.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["amplitude_db"] - 20 * math.log10(0.9)) < 0.02
+    assert abs(values["phase_error_deg"] - 3.0) < 0.1
+    expected_i = 10 * math.log10(2 * 0.010 ** 2 / (2 * 50) / 1e-7)
+    assert abs(values["gain_i_db"] - expected_i) < 0.05
+    assert abs(values["gain_q_db"] - (expected_i + 20 * math.log10(0.9))) < 0.05
+    assert abs(values["lo_swing_i_v"] - 0.8) < 0.01
+    assert abs(values["lo_swing_q_v"] - 0.6) < 0.01
+    assert abs(values["supply_mw"] - 16.2) < 0.05
+
+
+def test_pair_quadrature_sign_and_factor_of_two():
+    tone_i = 0.01 * np.exp(0.3j)
+    assert abs(iq.quadrature(tone_i, tone_i * np.exp(-0.5j * np.pi))[1]) < 1e-9
+    # Q leading by 90 deg is half a turn from the design
+    assert abs(abs(iq.quadrature(tone_i, tone_i * np.exp(0.5j * np.pi))[1]) - 180.0) < 1e-9
+    amplitude, _ = iq.quadrature(tone_i, 2 * tone_i * np.exp(-0.5j * np.pi))
+    assert abs(amplitude - 6.0206) < 1e-3
+
+
+def test_pair_with_one_q_side_swapped_reads_no_quadrature(cases):
+    # Both Q loads in phase carry no differential tone
+    result = post(cases, "iq", "--raw", "pair_q_swapped.raw")
+    assert result.returncode != 0 or figures(result.stdout)["amplitude_db"] < -40
+
+
+def test_pair_with_truncated_raw_fails(cases):
+    result = post(cases, "iq", "--raw", "pair_truncated.raw")
+    assert result.returncode != 0
+    assert "error" in result.stderr

@@ -83,6 +83,26 @@ def mode_change_run(levels, fm_on=300e-9):
     }
 
 
+def pair_run(time, q_amplitude, q_phase_deg, q_sign_n=-1.0):
+    """Four IF loads of an I/Q pair, LO at the baluns and the supply; Q turned and scaled against I."""
+    tone_i = AMPLITUDE * np.cos(2 * np.pi * F_IF * time + 0.3)
+    tone_q = q_amplitude * np.cos(2 * np.pi * F_IF * time + 0.3 + np.radians(q_phase_deg))
+    lo = np.sin(2 * np.pi * F_LO * time)
+    return {
+        "time": time,
+        "v(loadip)": tone_i,
+        "v(loadin)": -tone_i,
+        "v(loadqp)": tone_q,
+        "v(loadqn)": q_sign_n * tone_q,
+        "v(vdd)": 1.2 + 0 * time,
+        "i(vip)": 13.5e-3 + 1e-4 * lo,
+        "v(x1.loip)": 0.45 + 0.4 * lo,
+        "v(x1.loin)": 0.45 - 0.4 * lo,
+        "v(x1.loqp)": 0.85 + 0.3 * np.cos(2 * np.pi * F_LO * time),
+        "v(x1.loqn)": 0.85 - 0.3 * np.cos(2 * np.pi * F_LO * time),
+    }
+
+
 def write_all(folder):
     # Uneven steps near 1 ps, as a transient would take
     rng = np.random.default_rng(7)
@@ -138,6 +158,11 @@ def write_all(folder):
 
     swapped_inputs = {"v(x1.outp)": steady + 0.050, "v(x1.outn)": steady - 0.020}
     write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady, **swapped_inputs})
+
+    # I/Q pair: Q 0.9 of I and lagging by 87 deg, then with one Q side's sign swapped, then truncated
+    write_raw(folder, "pair_known.raw", pair_run(time, 0.009, -87.0))
+    write_raw(folder, "pair_q_swapped.raw", pair_run(time, 0.009, -87.0, q_sign_n=1.0))
+    write_raw(folder, "pair_truncated.raw", pair_run(time, 0.009, -87.0), truncate=4000)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,62 @@
+* FIGDUO LO hybrid for the I/Q pair
+.subckt figduo_lohybrid_iq lo loip loin loqp loqn vg1 va vss
+
+* Each L carries a series R for Q 10 at 12 GHz.
+* The coupler and both primaries are figduo_lohybrid's. Half of each secondary's inductance and
+* series R takes twice the gate load at twice the LO power (0 dBm), and the primary sees the same load.
+* Both secondaries are shorter still for the LO routes to the two cores: at half, the swings read
+* 0.74 V (LO-I) and 0.60 V (LO-Q) at typical, against 0.86 and 0.67 V now.
+
+* lumped branch-line coupler, 35 and 50 ohm arms
+LA1 lo na1 0.469n
+RA1 na1 thru 3.54
+LA2 iso na2 0.469n
+RA2 na2 cpl 3.54
+LB1 lo nb1 0.663n
+RB1 nb1 iso 5.0
+LB2 thru nb2 0.663n
+RB2 nb2 cpl 5.0
+* Centred for the cap corners: at 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs.
+* 8% less area gives 1.01 to 1.09 V over the corners.
+XCN1 lo vss cap_cmim w=19.76u l=19.76u
+XCN2 thru vss cap_cmim w=19.76u l=19.76u
+XCN3 cpl vss cap_cmim w=19.76u l=19.76u
+XCN4 iso vss cap_cmim w=19.76u l=19.76u
+
+* isolated port termination, 50 ohm
+XRISO iso vss vss rppd w=6u l=0.88u b=0
+
+* LO-I balun
+* two bottom quads
+LPI thru npi 0.355n
+RPI npi vss 2.68
+LSI1 loip nsi1 0.823n
+RSI1 nsi1 vg1 6.21
+LSI2 vg1 nsi2 0.823n
+RSI2 nsi2 loin 6.21
+KI1 LPI LSI1 0.617
+KI2 LPI LSI2 0.617
+KIS LSI1 LSI2 0.844
+XCPI thru vss cap_cmim w=12.09u l=12.09u
+
+* LO-Q balun
+* two top quads
+LPQ cpl npq 0.271n
+RPQ npq vss 2.04
+LSQ1 loqp nsq1 0.848n
+RSQ1 nsq1 va 6.40
+LSQ2 va nsq2 0.848n
+RSQ2 nsq2 loqn 6.40
+KQ1 LPQ LSQ1 0.753
+KQ2 LPQ LSQ2 0.753
+KQS LSQ1 LSQ2 0.871
+* Kept above the centre, so that the top gate peak (va plus LO-Q) stays at 1.49 V at fast_cold
+XCPQ cpl vss cap_cmim w=16.6u l=16.6u
+
+* centre-tap bypass, 2 pF each
+XC1 vg1 vss cap_cmim w=36.5u l=36.5u
+XC2 vg1 vss cap_cmim w=36.5u l=36.5u
+XC3 va vss cap_cmim w=36.5u l=36.5u
+XC4 va vss cap_cmim w=36.5u l=36.5u
+
+.ends figduo_lohybrid_iq

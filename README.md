@@ -40,7 +40,8 @@ on each side drive the 50 ohm IF loads.
 
 The controller (logic/figduo_ctrl.sv) turns en and mode_fm into the analog
 block's own enables (bias_en, shm_en and fm_en), with make-before-break mode
-changes. doc/datasheet.md gives the sequence and its timing.
+changes. doc/datasheet.md gives the sequence and its timing, and the ports
+of the I/Q pair (figduo_iq).
 
 ## Design
 
@@ -52,6 +53,12 @@ a shared header instead of following the supply, a feedback resistor of rsil
 and rhigh that leans against the core over temperature and process, and a
 bottom-quad bias and LO hybrid that move less over the corners.
 
+figduo_iq (circuit/figduo_iq.spice) is the I/Q pair: two channels of the same
+core on one RF port and one LO port at 0 dBm. Both cores share LO-I and LO-Q,
+so a coupled-line quadrature hybrid at the RF (figduo_rfquad) gives the
+quadrature, and Q lags I by 90 deg at the IF in both modes. The datasheet
+gives its ports and figures.
+
 model/figduo_model.py is a linear periodically time-varying model of the
 mixer that takes its parameters from block runs at each corner. It carries
 the IIP3, IF bandwidth, feedthrough and noise figure estimate, and is held
@@ -61,7 +68,7 @@ goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
 ## Results
 
 doc/datasheet.md gives every row at every corner with its view, the enable
-sequence and the model's curves. The figures below come from run 6, a whole
+sequence and the model's curves. The figures below come from run 7, a whole
 `signoff run signoff/figduo.toml`, and each names its view: "extracted" is
 the Magic extraction of the drawn core (capacitance only) with every other
 block on kit transistors from its schematic and the balun and LO hybrid as
@@ -93,7 +100,7 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.053 dB | typical, FM | extracted |
+| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.054 dB | typical, FM | extracted |
 | Current into vdd with bias_en low | at most 50 uA | 2.41 uA | fast_hot | extracted |
 | 2LO in the worse IF load, either mode | at most -40 dBm | -45.3 dBm | fast_cold, SHM | extracted |
 | LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, FM | extracted |
@@ -105,6 +112,10 @@ The project's own rows, from the same run:
 | Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot | extracted |
 | RF balun loss, 11 to 25 GHz | at most 2 dB | 1.94 dB | fast_cold, 11 GHz | lumped balun |
 | LO swing at the quad gates | at least 0.6 V | 0.63 V | slow_hot, LO-Q | extracted |
+| I/Q pair: phase of Q against I plus 90 deg, either mode | within 5 deg | 3.89 deg | slow_hot, FM | I/Q pair, extracted cores |
+| I/Q pair: amplitude of Q against I, either mode | within 1 dB | 0.72 dB | fast_cold, FM | I/Q pair, extracted cores |
+| I/Q pair: supply power, SHM | at most 30 mW | 14.3 mW | typical | I/Q pair, extracted cores |
+| I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.82 uA | fast_hot | I/Q pair, extracted cores |
 
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
@@ -128,6 +139,7 @@ off.
 | Command | What it does |
 |---|---|
 | `make sim` | runs both conversion benches at typical and prints their figures |
+| `make iq` | runs both conversion benches of the I/Q pair at typical and prints their figures |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
 | `make plot` | remakes doc/core_layout.png from that GDS |
@@ -143,11 +155,11 @@ off.
 
 ## Run time
 
-Run 6 (`signoff run signoff/figduo.toml`) took 38 min 46 s of wall time on 8
-cores: 33 min 18 s for the benches and 5 min 27 s for the faults. The
-benches that hold the extracted core run about four times slower than on the
-schematic, because the extraction adds about 90 coupling capacitors inside
-the quads.
+Run 7 (`signoff run signoff/figduo.toml`) took 19 min 25 s of wall time on 8
+cores for the benches and 3 min 31 s for the faults. The benches that hold
+the extracted core run about four times slower than on the schematic, because
+the extracted core is simulated finger by finger: 138 transistors where the
+schematic has 12 (doc/notes.md, Length of a whole run).
 
 | Bench | CPU time at typical (s) |
 |---|---|
@@ -161,21 +173,22 @@ the quads.
 | power_down, both modes' pins | 56 |
 | op | 44 |
 | passives | 43 |
-| mode_change, 766 ns under the controller (reltol 1e-3, 2 ps) | 1129 |
+| mode_change, 766 ns under the controller (trapezoidal rule, reltol 1e-3, 4 ps) | 627 |
 | model, block runs and model (the transistor reference runs beside them, 230 s) | about 200 |
 | logic, bench and reset test in Icarus | 2 |
 | flow, the controller through OpenROAD (wall time, two cores) | 52 |
+| conv_iq_shm, I/Q pair, 70 ns (trapezoidal rule, reltol 1e-3, 2 ps) | 186 |
+| conv_iq_fm, I/Q pair, 70 ns (as conv_iq_shm) | 188 |
+| power_down_iq, both modes' pins | 99 |
 
-Each bench was timed once at typical with `signoff sim` on one core (user
-plus system time of the whole command), except the model bench, whose two
-ngspice runs overlap: it took 238 s of wall time at slow_cold. The mode
-change is the longest single run, and it starts only after the locked rows'
-runs have started, so it sets the length of a whole run.
+Each bench up to flow was timed once at typical with `signoff sim` on one
+core (user plus system time of the whole command), except the model bench,
+whose two ngspice runs overlap: it took 238 s of wall time at slow_cold. The
+mode change and the pair's benches were timed as one ngspice run on its run
+folder. The mode change is the longest single run. It starts only after the
+locked rows' runs have started, about 7.5 min into a whole run, and the
+pair's ten runs finish within it.
 
-CI (`.ci/run` on a clean clone with an empty HOME, at commit b9907e5) took
-34 min 18 s of wall time, above the 30 minutes it aims at: 30 min 5 s for the
-benches of signoff/figduo.toml, 3 min 51 s for its faults, and under a minute
-for the tests, the layout and signoff/figduo_core.toml. The run before it, at
-ace364e, took 33 min 5 s. It ended SIGNOFF OPEN
-on signoff/figduo.toml (36 of 37 rows, model_agreement open) and SIGNOFF PASS
-on signoff/figduo_core.toml.
+CI (`.ci/run`) adds to that the check of its tools, the tests, the layout and
+`signoff run signoff/figduo_core.toml`, which took under a minute together in
+the earlier CI runs.

@@ -204,20 +204,22 @@ typical the 12.1 GHz tone reaches the IF 44 dB below the 24.1 GHz tone in SHM,
 and the 24.1 GHz tone 45 dB below the 12.1 GHz tone in FM. That moves either
 gain by at most 0.05 dB, and the same amount is in both windows of a mode.
 
-The run sets reltol to 1e-3 and a 2 ps maximum step. At the project's 1e-4
-the truncation error keeps the step near 1 ps whatever the maximum, so the
-maximum step alone does not shorten the run. On the schematic at 1e-4, a
-950 ns run took 1369 CPU s at 1 ps and 1359 s at 2 ps, and 4 ps was 7% slower
-over the first 120 ns, because more steps were rejected. The steps agree
-within 0.01 dB
-under both settings, while the SHM gain itself reads 0.18 dB lower at 1e-3.
-CPU below is user plus system time of one `signoff sim` at typical.
+The run uses the trapezoidal rule with reltol 1e-3 and a 4 ps maximum step.
+At the project's options (gear, 1e-4) the truncation error keeps the step near
+1 ps whatever the maximum, and the run costs 2717 CPU s. Gear at 1e-3 is
+cheaper but damps the 24 GHz tone, so the SHM gain reads low by 0.18 dB at
+2 ps and by 0.7 dB at 4 ps. The trapezoidal rule does not damp it, and at 4 ps
+it reads the SHM gain within 0.06 dB of the 1e-4 run. The steps move by at
+most 0.05 dB between the settings, against rows of 0.5 dB. CPU below is user
+plus system time of one ngspice run at typical.
 
 | Setting, extracted core, typical | CPU (s) | shm_step_db | fm_step_db | shm_steady_db | fm_steady_db |
 |---|---|---|---|---|---|
-| reltol 1e-4, 1 ps (project options) | 2717 | 0.035 | 0.008 | 0.79 | 8.60 |
-| reltol 1e-3, 2 ps (kept) | 1188 | 0.033 | 0.017 | 0.61 | 8.62 |
-| reltol 1e-3, 4 ps | 1020 | 0.027 | 0.037 | 0.08 | 8.43 |
+| gear, reltol 1e-4, 1 ps (project options) | 2717 | 0.035 | 0.008 | 0.79 | 8.60 |
+| gear, reltol 1e-3, 2 ps | 1188 | 0.033 | 0.017 | 0.61 | 8.62 |
+| gear, reltol 1e-3, 4 ps | 1020 | 0.027 | 0.037 | 0.08 | 8.43 |
+| trapezoidal, reltol 1e-3, 3 ps | 757 | 0.034 | 0.056 | 0.76 | 8.62 |
+| trapezoidal, reltol 1e-3, 4 ps (kept) | 627 | 0.036 | 0.054 | 0.73 | 8.62 |
 
 ## Layout
 
@@ -248,3 +250,130 @@ mixer bench in signoff/figduo.toml simulates the extracted core.
 | 2LO at each IF load | at most -40 dBm at every corner | project row |
 | Current into vdd with bias_en low | at most 50 uA at every corner | project row |
 | SHM gain spread over the corners | 3.5 dB schematic, 4 dB extracted | at most 4 dB (2.5 stretch) |
+
+## I/Q pair
+
+figduo_iq is two FIGDUO channels on one RF port and one LO port, for a
+receiver that needs I and Q at the IF. It is a second top cell. figduo, the
+single mixer, stays as it is and carries every row of the specification.
+
+### Where the quadrature comes from
+
+The LO is 12 GHz in both modes. A core whose LO is delayed by an angle theta
+moves its FM IF by theta and its SHM IF by 2 theta, because the subharmonic
+core commutes at the product of LO-I and LO-Q. No single angle gives 90 deg in
+both modes: 90 deg turns SHM by 180 deg, and 45 deg turns FM by only 45 deg.
+Both cores therefore share loip/loin and loqp/loqn exactly, and the
+quadrature is made at the RF. Both modes convert with the RF above the LO
+(RF = LO + IF and RF = 2 LO + IF), so an RF that lags by 90 deg gives an IF
+that lags by 90 deg, in either mode.
+
+### Blocks of the pair
+
+```
+ rf (50 ohm) -> figduo_rfquad -> coupled port, trim -> rfi -> figduo_rfbalun -> core I
+                               -> through port      -> rfq -> figduo_rfbalun -> core Q
+                               -> isolated port into 50 ohm
+ lo (50 ohm, 0 dBm) -> figduo_lohybrid_iq -> loip/loin, vg1 -> bottom quads of both cores
+                                          -> loqp/loqn, va  -> top quads of both cores
+ channel I and channel Q: figduo_bias, figduo_mode, figduo_core, figduo_rail,
+                          two figduo_tia, figduo_cmfb, as in figduo
+```
+
+| Block | Contents | View |
+|---|---|---|
+| figduo_rfquad | coupled-line quadrature hybrid, quarter wave at 19.5 GHz, six lumped sections, isolated port in 50 ohm rppd, a 0.9 ps trim and a series resonator on the coupled port | model |
+| figduo_lohybrid_iq | figduo_lohybrid with both balun secondaries shortened for two cores and their LO routes | model |
+| figduo_iq | rfquad, two RF baluns, one LO hybrid, estimated LO route loads, two channels | schematic, cores extracted |
+
+A coupled-line hybrid keeps its two outputs 90 deg apart at every frequency
+in the lossless case, so one quarter-wave section centred between the bands
+serves both. Its line capacitances are the kit's cparasitic, so they follow
+the cap corner. Equal reflections from the two balun inputs leave through the
+isolated port, so Q against I does not follow the core's input impedance. A
+plain pair of high-pass and low-pass arms was dropped at review (IQ-1),
+because it has no isolated port and its phase moved 26 deg with the real load.
+
+The load of each output is the RF balun with its core, which the passives
+bench represents by 280 ohm and 26 fF differential at the quad sources. With
+Q 10 lines the odd mode loses more than the even mode, so the coupled port
+leads by more than 90 deg, by about 10 deg more at 24.1 GHz than at 12.1 GHz,
+and the cap corners move the two bands apart by another 2.5 deg each way. Two
+elements on the coupled port correct it. A 45 pH and 18 fF section (0.9 ps, a
+route about 130 um longer) splits the error between the bands. A series
+66 pH and 1.38 pF resonator at 16.7 GHz is capacitive at 12.1 GHz and
+inductive at 24.1 GHz, so it turns the I arm by +2.6 and -3 deg and closes
+the spread between the bands. With the balun and the quad stand-in, the
+phase error is then within 2.9 deg and Q against I within 0.75 dB at the
+typical and both extreme cap corners, and a quad input of 239 or 337 ohm moves
+the phase by 0.5 deg. The routes from the hybrid to the two baluns must match
+within 20 um (1.2 deg in SHM) apart from the trim.
+
+The two cores double the gate load on both LO baluns (44 fF differential on
+LO-I, 34 fF on LO-Q in SHM). At the same LO power the swing would fall by
+3 dB, since the balun's loss sets the tank resistance. The pair's LO port
+therefore takes 0 dBm, so that each core sees the -3 dBm that drives one core.
+With both secondaries at half the inductance and half the series R, the
+primary sees the same impedance as in figduo, and the gates swing as in figduo.
+The hybrid sits at the centre of a symmetric LO tree. figduo_iq holds an
+estimated 100 um of 2 um Metal5 from the tree to each core on every LO line
+(7 fF to vss for each core). With that load the halved secondaries left
+0.74 V of LO-I and 0.60 V of LO-Q at typical, so they were shortened by a
+further 13% (LO-I) and 15% (LO-Q), which gives 0.86 and 0.67 V, as in figduo.
+The LO-on conversion runs of the pair print both swings.
+
+Each channel keeps its own figduo_bias with its own 50 uA reference pin
+(ibias_i, ibias_q), and its own figduo_mode. vg1 and va are the centre taps of
+the shared LO baluns, so the two bias blocks' vg1 outputs are tied, and so are
+the two mode blocks' va outputs. Each bias block drives vg1 through its
+6.2 kOhm divider, so the tied node settles at the mean of the two. In SHM each
+mode switch joins its channel's vg2 to va, so vg2 of the two channels is tied
+through two pass gates. vb and every IF node stay inside their channel.
+bias_en, shm_en and fm_en are shared.
+
+### Ports of the pair
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V, both channels |
+| rf | input | RF, 50 ohm |
+| lo | input | LO, 12 GHz, 0 dBm, 50 ohm |
+| ifi_p, ifi_n | output | I channel IF, 50 ohm each side |
+| ifq_p, ifq_n | output | Q channel IF, 50 ohm each side |
+| ibias_i, ibias_q | input | 50 uA reference for each channel |
+| bias_en, shm_en, fm_en | input | as in figduo |
+
+### Budgets of the pair
+
+| Quantity | Budget |
+|---|---|
+| Loss of figduo_rfquad into each balun, beyond the 3 dB division | about 1 dB |
+| Gain of each channel, typical | the single mixer's less about 4 dB: -3 dB SHM, +4.7 dB FM |
+| Amplitude of Q against I, every corner | within 1 dB in each mode |
+| Phase of Q against I, every corner | -90 deg within 5 deg in each mode |
+| Supply power | 16.2 mW at typical, 20.3 mW at fast_hot |
+
+An amplitude error of 1 dB with a phase error of 5 deg still rejects the
+image by about 23 dB. The pair draws twice the single mixer's current, so its
+supply row holds it at twice the specification's 15 mW, at typical.
+
+### Benches of the pair
+
+bench/conv_iq_shm.sp and bench/conv_iq_fm.sp run the whole pair like the
+conversion benches: LO ramped over 20 ns, 70 ns in all, RF -40 dBm at 24.1 or
+12.1 GHz, four IF loads of 50 ohm through 1 nF. They use trapezoidal
+integration with reltol 1e-3 and a 2 ps step, which read the single mixer's
+SHM gain at typical 0.002 dB away from the project's options (gear, 1e-4,
+1 ps) in 38% of the CPU time. figduo.iq takes the coherent FFT of each
+channel's differential IF at 100 MHz over the last 10 ns and prints the gain
+of each channel, the amplitude of Q against I in dB, and the phase error,
+which is the phase of Q against I plus 90 deg. It also prints both LO swings
+and the supply power. The project rows hold the phase error within 5 deg and
+the amplitude within 1 dB in each mode at every corner, and the supply power
+at typical. One run holds two extracted cores, about 170 CPU s. The ten runs
+fill the cores that the mode change leaves free. bench/power_down_iq.sp holds
+the pair's standby current at every corner, with vg1 and va tied.
+
+The pair's mode change is not run, because one run under the controller
+would cost about 2400 CPU s a corner. The tied vg1 and va are the same nodes
+that figduo's mode change drives, with twice the gate load on a 4 pF bypass.

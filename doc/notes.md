@@ -303,3 +303,64 @@ second CI run, after a change that only shares code, took 34 min 18 s. It is
 still above 30 minutes. The mode change's 766 ns are set by the controller's
 counts (power-up, BIAS_WAIT, both overlaps), so what remains is its CPU per
 nanosecond on the extracted core.
+
+The next attempts looked at that CPU per nanosecond. Each was timed with
+ngspice on one core at typical, on copies of the run folders of the last CI
+run.
+- KLU in place of Sparse 1.3 (`.options klu`): 218 against 220 CPU s for
+  conv_shm, and no change for the mode change. The matrix solve is not where
+  the time goes. Not kept.
+- Looser vntol, or a lower abstol with chgtol: every run takes three Newton
+  iterations per step at the 2 ps maximum (150,186 iterations for 50,071
+  steps in 100 ns), and neither setting changed that. Not kept.
+- The controller in d_cosim costs nothing measurable: the same 100 ns with
+  the enables from PWL sources took 128.7 against 128.7 CPU s.
+- The extracted core is simulated finger by finger, 138 transistors where the
+  schematic has 12, and that is where the time goes. Merging the parallel
+  fingers of Magic's extraction into multi-finger devices with the summed
+  junction areas cut conv_shm from 220 to 78 CPU s, but read its gain 3.63 dB
+  against 0.91 dB. An AC check of one 20 um device shows the merged device
+  with given junction areas carrying less drain-side charge at 12 GHz than
+  ten single fingers, so the two netlists are not the same circuit to the
+  model. Not kept, because the figures would move with the netlist and not
+  with the design.
+- The trapezoidal rule in place of gear. At reltol 1e-3 and 2 ps it read
+  conv_shm's gain at 0.911 dB against 0.909 dB (gear, 1e-4, 1 ps) in 83
+  against 220 CPU s, where gear at 1e-3 read 0.714 dB, and 0.264 dB at 4 ps.
+  Gear damps the 24 GHz tone, the trapezoidal rule does not. The mode change
+  at 4 ps took 627 CPU s against 1129 s, with its steps within 0.003 dB of
+  the gear run's and its SHM gain within 0.06 dB of the 1e-4 run. Kept for
+  the mode change (4 ps) and for the I/Q pair's runs (2 ps).
+
+## I/Q pair
+
+The pair shares the quadrature LO, so its quadrature comes from an RF split
+(doc/architecture.md). Its rows hold the phase error within 5 deg and Q
+against I within 1 dB at every corner. The attempts, with the transistor
+figures from `signoff sim` of conv_iq_shm and conv_iq_fm:
+
+| Attempt | RF split | Result |
+|---|---|---|
+| 1 | High-pass and low-pass T arms in parallel | Worked by hand at review (IQ-1): 26.5 deg and 2.9 dB of error at 12.1 GHz, 23.6 deg and 6.2 dB at 24.1 GHz with the real load. Dropped before it was built. |
+| 2 | Coupled-line hybrid, quarter wave at 19 GHz, coupling 0.76, 0.94 ps trim | AC with the balun and quad stand-in: +5.1 and -5.3 deg at the wcs cap corner. Not simulated on transistors. |
+| 3 | The same at 20 GHz, 0.9 ps | At typical: SHM -2.39 deg and -0.74 dB, FM +2.07 deg and +0.22 dB. LO swings 0.74 and 0.60 V, so the LO secondaries were shortened. |
+| 4 | 19.5 GHz, coupling 0.75, 0.9 ps, LO retuned | Phase error -5.6 and -5.8 deg (SHM) and +4.95 and +5.38 deg (FM) at slow_cold and slow_hot, within 2.7 deg elsewhere. Missed at the slow corners. |
+| 5 | As 4, with a series resonator at 16.7 GHz on the coupled port | SHM -2.03 to +2.47 deg and -0.64 to -0.31 dB, FM -2.58 to +3.89 deg and +0.22 to +0.72 dB over the five corners. Kept. |
+
+The lossy odd mode of the Q 10 lines is what separates the bands: the
+coupled port leads by about 10 deg more at 24.1 GHz than at 12.1 GHz, and a
+plain delay can only share that error between the bands. Over the corners of
+attempt 4 the spread between the bands ran from 0.2 deg (fast) to 11 deg
+(slow), so no delay held both within 5 deg. The resonator turns the I arm one
+way below its resonance and the other way above it, so it closes the spread
+instead of moving it.
+
+With both LO secondaries at half of figduo's, the 7 fF of estimated LO route
+per core left the swings at 0.74 V (LO-I) and 0.60 V (LO-Q) at typical, below
+figduo's 0.86 and 0.69 V. Shortening them by a further 13% and 15% gave 0.86
+and 0.67 V.
+
+With the mode change on the trapezoidal rule and the I/Q pair's ten runs
+added, run 7 (`signoff run signoff/figduo.toml`) took 19 min 25 s for the
+benches and 3 min 31 s for the faults. The mode change started 7.5 min in and
+took 11 min of wall time at typical, and the pair's runs finished inside it.
