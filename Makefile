@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim iq test pytest signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
+.PHONY: sim iq iq-mode-change test pytest signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
 sim:
@@ -19,6 +19,10 @@ sim:
 iq:
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_fm --corner $(CORNER)
+
+# The pair's FM to SHM to FM change under the controller at one corner, outside CI (about 20 min)
+iq-mode-change:
+	$(SIGNOFF) sim signoff/figduo.toml mode_change_iq --corner $(CORNER)
 
 # Measurement tests, then every sign-off configuration, then what is open
 test: pytest signoff

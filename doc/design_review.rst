@@ -364,6 +364,7 @@ arm in parallel. Each finding changed the plan before the pair was built.
        pair's power-down, and the benches' options were not given.
      - low
      - Plan corrected. power_down_iq holds the pair's standby current at every
-       corner. The pair's mode change is not run (about 2400 CPU s a corner),
-       which the plan states.
-     - Project row ``iq_standby_current`` on power_down_iq.
+       corner. mode_change_iq runs the pair's mode change under the
+       controller outside CI (about 24 min a corner).
+     - Project row ``iq_standby_current`` on power_down_iq at every corner;
+       ``make iq-mode-change`` at typical and slow_cold (doc/notes.md).

@@ -71,14 +71,14 @@ def windows(sequence, end, length, delay, margin):
     return starts
 
 
-def measure(plot, f_if, delay, margin, load_resistance, power_dbm):
+def measure(plot, f_if, delay, margin, load_resistance, power_dbm, loads=("v(loadp)", "v(loadn)")):
     """Gains of every window and the steps between them, in dB."""
     length = 1.0 / f_if
     sequence = edges(plot)
     starts = windows(sequence, float(plot["time"][-1]), length, delay, margin)
     gains = {
         name: gain.window_gain_db(
-            plot["time"], plot["v(loadp)"], plot["v(loadn)"], f_if, start, start + length, load_resistance, power_dbm
+            plot["time"], plot[loads[0]], plot[loads[1]], f_if, start, start + length, load_resistance, power_dbm
         )
         for name, start in starts.items()
     }

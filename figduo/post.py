@@ -174,7 +174,7 @@ def passive_models(arguments):
 def mode_changes(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
     figures, sequence, starts = mode_change.measure(
-        plot, arguments.f_if, arguments.delay, arguments.margin, arguments.rl, arguments.prf_dbm
+        plot, arguments.f_if, arguments.delay, arguments.margin, arguments.rl, arguments.prf_dbm, arguments.loads
     )
     print("  enables: " + ", ".join(f"{name} {1e9 * at:.2f} ns" for name, at in sequence.items()), file=sys.stderr)
     print("  windows: " + ", ".join(f"{name} from {1e9 * at:.2f} ns" for name, at in starts.items()), file=sys.stderr)
@@ -190,7 +190,7 @@ def mode_changes(arguments):
         print(f"  vg1 {1e3 * vg1_change:.1f} mV as shm_en rises, {1e3 * vg1_late:.1f} mV before fm_en rises", file=sys.stderr)
 
     for name, value in figures.items():
-        _say(name, value)
+        _say(arguments.prefix + name, value)
 
 
 LOOP_STATES = [(mode, phase) for mode in ("shm", "fm") for phase in ("0", "45", "90", "off")]
@@ -262,6 +262,8 @@ def main(argv=None):
     command.add_argument("--rl", type=float, default=50.0)
     command.add_argument("--delay", type=float, default=5e-9, help="after-change window start behind the old enable's fall, s")
     command.add_argument("--margin", type=float, default=1e-9, help="steady window end ahead of the next enable edge, s")
+    command.add_argument("--loads", nargs=2, default=["v(loadp)", "v(loadn)"], help="the two IF load vectors")
+    command.add_argument("--prefix", default="", help="put before every figure's name")
     command.set_defaults(run=mode_changes)
 
     command = commands.add_parser("leakage")

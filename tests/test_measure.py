@@ -302,3 +302,14 @@ def test_pair_with_truncated_raw_fails(cases):
     result = post(cases, "iq", "--raw", "pair_truncated.raw")
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+def test_mode_change_of_named_loads_with_prefix(cases):
+    plain = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw")
+    named = post(
+        cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--loads", "v(loadp)", "v(loadn)", "--prefix", "i_"
+    )
+    assert plain.returncode == 0 and named.returncode == 0, named.stderr
+    assert figures(named.stdout)["i_shm_step_db"] == figures(plain.stdout)["shm_step_db"]
+    missing = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--loads", "v(loadip)", "v(loadin)")
+    assert missing.returncode != 0

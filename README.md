@@ -140,6 +140,7 @@ off.
 |---|---|
 | `make sim` | runs both conversion benches at typical and prints their figures |
 | `make iq` | runs both conversion benches of the I/Q pair at typical and prints their figures |
+| `make iq-mode-change CORNER=slow_cold` | runs the I/Q pair's mode change under the controller at one corner (outside CI, about 20 min, results in doc/notes.md) |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
 | `make plot` | remakes doc/core_layout.png from that GDS |

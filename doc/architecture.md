@@ -351,7 +351,7 @@ bias_en, shm_en and fm_en are shared.
 | Gain of each channel, typical | the single mixer's less about 4 dB: -3 dB SHM, +4.7 dB FM |
 | Amplitude of Q against I, every corner | within 1 dB in each mode |
 | Phase of Q against I, every corner | -90 deg within 5 deg in each mode |
-| Supply power | 16.2 mW at typical, 20.3 mW at fast_hot |
+| Supply power | 16.2 mW at typical, 20.3 mW at fast_hot (14.3 and 18.1 mW in run 7) |
 
 An amplitude error of 1 dB with a phase error of 5 deg still rejects the
 image by about 23 dB. The pair draws twice the single mixer's current, so its
@@ -370,10 +370,13 @@ of each channel, the amplitude of Q against I in dB, and the phase error,
 which is the phase of Q against I plus 90 deg. It also prints both LO swings
 and the supply power. The project rows hold the phase error within 5 deg and
 the amplitude within 1 dB in each mode at every corner, and the supply power
-at typical. One run holds two extracted cores, about 170 CPU s. The ten runs
+at typical. One run holds two extracted cores, about 190 CPU s. The ten runs
 fill the cores that the mode change leaves free. bench/power_down_iq.sp holds
 the pair's standby current at every corner, with vg1 and va tied.
 
-The pair's mode change is not run, because one run under the controller
-would cost about 2400 CPU s a corner. The tied vg1 and va are the same nodes
-that figduo's mode change drives, with twice the gate load on a 4 pF bypass.
+bench/mode_change_iq.sp runs the pair through the same FM to SHM to FM
+sequence under the controller as figduo's mode change, and prints the steps
+of each channel. It runs outside CI (`make iq-mode-change`), because one run
+takes about 24 min at a corner and would start after figduo's, past the 30
+minutes that CI aims at. doc/notes.md records its figures at typical and
+slow_cold.

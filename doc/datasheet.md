@@ -263,10 +263,10 @@ The pair's rows hold the phase error within 5 deg and Q against I within
 the single mixer's 15 mW, and its standby current within twice the single
 mixer's 50 uA. They are in the results table above. An amplitude error of
 1 dB with a phase error of 5 deg still rejects the image by about 23 dB. The
-pair's mode change under the controller is not run, because one run would
-cost about 2400 CPU s a corner. The tied vg1 and va are the nodes that
-figduo's mode change drives, with twice the gate load on the same 4 pF of
-bypass.
+pair's mode change under the controller runs outside CI (`make
+iq-mode-change`). At typical and slow_cold every step of either channel is at
+most 0.057 dB, and vg1 and va hold within 1 mV between the mode changes
+(doc/notes.md).
 
 ## Layout
 

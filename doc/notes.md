@@ -364,3 +364,29 @@ With the mode change on the trapezoidal rule and the I/Q pair's ten runs
 added, run 7 (`signoff run signoff/figduo.toml`) took 19 min 25 s for the
 benches and 3 min 31 s for the faults. The mode change started 7.5 min in and
 took 11 min of wall time at typical, and the pair's runs finished inside it.
+
+CI on a clean clone of f415435 with an empty HOME took 27 min 53 s: 23 min
+28 s for the benches of signoff/figduo.toml, 4 min 3 s for its faults, and
+the rest for the tools check, the tests, the layout and
+signoff/figduo_core.toml. The benches took 4 min more than in run 7 (19 min
+25 s). The mode change started 9 min in and took 785 s of wall time at
+typical, against 7.5 min and 660 s in run 7, and the last project runs
+waited for free cores until it ended. Two ngspice runs of a deck check shared
+one core with the CI run for about 6 minutes. The rest of the difference was
+not traced.
+
+### Mode change of the pair
+
+`make iq-mode-change` at typical and slow_cold (`signoff sim` of
+mode_change_iq, both corners at once, 24 min of wall time) gave these steps,
+each the gain in the 10 ns window from 5 ns after the old path's enable falls
+against the steady gain at the end of the mode:
+
+| Corner | I, SHM step (dB) | I, FM step (dB) | Q, SHM step (dB) | Q, FM step (dB) | va at fm_en fall and before fm_en rise (mV) | vg1 at shm_en rise and before fm_en rise (mV) |
+|---|---|---|---|---|---|---|
+| typical | 0.018 | 0.057 | 0.029 | 0.018 | 884.7, 884.6 | 465.7, 465.0 |
+| slow_cold | 0.008 | 0.019 | 0.025 | 0.009 | 921.6, 921.5 | 523.9, 523.9 |
+
+The tied vg1 and va settle as they do in figduo (884 mV of va at typical in
+both), so the controller's counts serve the pair as they are. These runs are
+outside CI, and no row holds them.
