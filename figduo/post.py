@@ -57,27 +57,32 @@ def conversion(arguments):
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
 
 
+def lo_swings(plot, start):
+    """Peak differential LO-I and LO-Q swings at the quad gates from start to the end of the run, in V."""
+    last = plot["time"] >= start
+    swing_i = float(np.max(np.abs(plot["v(x1.loip)"][last] - plot["v(x1.loin)"][last])))
+    swing_q = float(np.max(np.abs(plot["v(x1.loqp)"][last] - plot["v(x1.loqn)"][last])))
+    return swing_i, swing_q
+
+
 def pair(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
     time = plot["time"]
     stop = time[-1]
     start = stop - 1.0 / arguments.f_if
-    tones = {
-        channel: iq.differential_tone(
-            time, plot[f"v(load{channel}p)"], plot[f"v(load{channel}n)"], arguments.f_if, start, stop
-        )
+    sides = {
+        channel: [spectrum.tone(time, plot[f"v(load{channel}{side})"], arguments.f_if, start, stop) for side in "pn"]
         for channel in ("i", "q")
     }
-    amplitude_db, phase_error = iq.quadrature(tones["i"], tones["q"])
+    differential = {channel: (tone_p - tone_n) / 2.0 for channel, (tone_p, tone_n) in sides.items()}
+    amplitude_db, phase_error = iq.quadrature(differential["i"], differential["q"])
 
     # LO swing and supply over the same window
-    last = time >= start
-    swing_i = float(np.max(np.abs(plot["v(x1.loip)"][last] - plot["v(x1.loin)"][last])))
-    swing_q = float(np.max(np.abs(plot["v(x1.loqp)"][last] - plot["v(x1.loqn)"][last])))
+    swing_i, swing_q = lo_swings(plot, start)
     supply = spectrum.mean(time, plot["v(vdd)"], start, stop) * spectrum.mean(time, plot["i(vip)"], start, stop)
 
-    for channel in ("i", "q"):
-        _say(f"gain_{channel}_db", iq.channel_gain_db(tones[channel], arguments.rl, arguments.prf_dbm))
+    for channel, (tone_p, tone_n) in sides.items():
+        _say(f"gain_{channel}_db", gain.conversion_gain_db(tone_p, tone_n, arguments.rl, arguments.prf_dbm))
     _say("amplitude_db", amplitude_db)
     _say("phase_error_deg", phase_error)
     _say("lo_swing_i_v", swing_i)
@@ -160,10 +165,7 @@ def passive_models(arguments):
         raise raw.RawError(f"balun runs at {[f for f, _ in losses]} Hz, expected {expected}")
 
     swing = raw.read_one(_path(arguments, arguments.swing))
-    time = swing["time"]
-    last = time >= time[-1] - arguments.window
-    swing_i = float(np.max(np.abs(swing["v(x1.loip)"][last] - swing["v(x1.loin)"][last])))
-    swing_q = float(np.max(np.abs(swing["v(x1.loqp)"][last] - swing["v(x1.loqn)"][last])))
+    swing_i, swing_q = lo_swings(swing, swing["time"][-1] - arguments.window)
 
     for (frequency, loss), label in zip(losses, ("11g", "12g1", "24g1", "25g")):
         _say(f"balun_loss_{label}_db", loss)
