@@ -64,7 +64,7 @@ gm_map:
 	done
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
-CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs
+CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs,slow_hot_bcs,fast_hot_wcs
 crossings:
 	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
 	  --corner $(CROSSINGS) -j 4 --out build/crossings

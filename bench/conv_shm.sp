@@ -13,6 +13,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)
+save v(vdd) v(x1.vg1) v(x1.vg2) v(x1.xcore.x) v(x1.xcore.y) v(x1.loqp) v(x1.loqn)
 tran 1p 70n 49.5n 1p
 write conv_shm.raw
 .endc

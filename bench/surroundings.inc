@@ -2,8 +2,9 @@
 * Set before including: en_bias, en_shm, en_fm (0 or 1).
 
 * reference current from a PMOS mirror
-* The 50 uA reference scales with the supply, so it also follows the start-up ramp.
-gref refd 0 vdd 0 {50u/vdd}
+* The reference scales with the supply, so it also follows the start-up ramp.
+.param iref=50u
+gref refd 0 vdd 0 {iref/vdd}
 xrefd refd refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xrefo ibias_m refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 vibias ibias_m ibias 0

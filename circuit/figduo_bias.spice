@@ -42,14 +42,12 @@ Xdivtop bottom vg1 vss rppd w=0.5u l=14.8u
 Xdivbottom vg1 vss vss rppd w=0.5u l=63u
 
 * Set vg2 from the top-quad replica stack
-* 12.5 uA/um, VGS 0.655 V at slow_cold
-Xreptop top top drop vss sg13_lv_nmos w=8u l=0.13u ng=4
-* 0.30 V drop at typical, which sets the x/y level at the peak quad current
-* Half of it is rsil, so the drop rises from cold to hot. At slow_cold vdd - vg2 allows no more, while
-* at the hot corners x/y read 0.138 and 0.148 V on the extracted core with an all-rppd 2.74 kOhm.
-* 1.52 kOhm rppd and 1.5 kOhm rsil keep slow_cold as before and give 0.152 V at slow_hot.
-Xrdrop drop dropsil vss rppd w=2u l=11.55u
-Xrdropt dropsil vss vss rsil w=0.5u l=106u
+* 16.7 uA/um, VGS 0.68 V at slow_cold
+Xreptop top top drop vss sg13_lv_nmos w=6u l=0.13u ng=3
+* Stacked under the replica with its gate on top, so it runs in triode as a self-cascode.
+* Its drop (0.25 V at typical) follows the replica's overdrive instead of ibias times a resistor,
+* and rises with temperature as the mobility falls.
+Xdrop drop top vss vss sg13_lv_nmos w=1u l=0.16u ng=1
 
 * Filter the outputs
 * The divider's 6.2 kOhm and 1 pF filter vg1

@@ -49,12 +49,16 @@ def conversion(arguments):
         lo_powers.append(gain.tone_power(spectrum.tone(time, load, arguments.f_lo, stop - window, stop), arguments.rl))
         lo2_powers.append(gain.tone_power(spectrum.tone(time, load, 2 * arguments.f_lo, stop - window, stop), arguments.rl))
 
+    levels = stack_levels(plot, stop - arguments.levels_window) if arguments.levels else {}
+
     # Print only once every figure is computed
     _say("gain_db", last)
     _say("buffer_offset_mv", 1e3 * buffer_offset(plot, stop - window, stop))
     _say("settle_db", abs(last - before))
     _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
+    for name, value in levels.items():
+        _say(name, value)
 
 
 def lo_swings(plot, start):
@@ -136,19 +140,22 @@ def startup(arguments):
     _say("buffer_offset_mv", 1e3 * offset)
 
 
+def stack_levels(plot, start):
+    """Bias and stack levels from start to the end of a subharmonic run, in V."""
+    last = plot["time"] >= start
+    return {
+        "vg1_v": float(np.mean(plot["v(x1.vg1)"][last])),
+        "vg2_v": float(np.mean(plot["v(x1.vg2)"][last])),
+        "headroom_v": float(np.min(plot["v(vdd)"][last] - plot["v(x1.vg2)"][last])),
+        "xy_min_v": float(min(np.min(plot["v(x1.xcore.x)"][last]), np.min(plot["v(x1.xcore.y)"][last]))),
+        "gate_peak_v": float(max(np.max(plot["v(x1.loqp)"][last]), np.max(plot["v(x1.loqn)"][last]))),
+    }
+
+
 def operating_point(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
-    time = plot["time"]
-    last = time >= time[-1] - arguments.window
-    vg2 = float(np.mean(plot["v(x1.vg2)"][last]))
-    headroom = float(np.min(plot["v(vdd)"][last] - plot["v(x1.vg2)"][last]))
-    lowest = float(min(np.min(plot["v(x1.xcore.x)"][last]), np.min(plot["v(x1.xcore.y)"][last])))
-    peak = float(max(np.max(plot["v(x1.loqp)"][last]), np.max(plot["v(x1.loqn)"][last])))
-    _say("vg1_v", float(np.mean(plot["v(x1.vg1)"][last])))
-    _say("vg2_v", vg2)
-    _say("headroom_v", headroom)
-    _say("xy_min_v", lowest)
-    _say("gate_peak_v", peak)
+    for name, value in stack_levels(plot, plot["time"][-1] - arguments.window).items():
+        _say(name, value)
 
 
 def passive_models(arguments):
@@ -248,6 +255,8 @@ def main(argv=None):
     command.add_argument("--prf-dbm", type=float, default=-40.0)
     command.add_argument("--rl", type=float, default=50.0)
     command.add_argument("--f-lo", type=float, default=12e9)
+    command.add_argument("--levels", action="store_true", help="also print the bias and stack levels")
+    command.add_argument("--levels-window", type=float, default=1e-9)
     command.set_defaults(run=conversion)
 
     command = commands.add_parser("iq")

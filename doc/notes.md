@@ -390,3 +390,78 @@ against the steady gain at the end of the mode:
 The tied vg1 and va settle as they do in figduo (884 mV of va at typical in
 both), so the controller's counts serve the pair as they are. These runs are
 outside CI, and no row holds them.
+
+## Settled operating point and the vg2 drop
+
+The op bench used to start the LO at full amplitude and read x/y 10 to 12 ns
+later, while the core output was still rising (0.27 V at 10 ns against 0.51 V
+settled at slow_hot). With the LO ramped over 20 ns as in the conversion
+benches, the lowest x/y at slow_hot dips to 0.146 V at 20 ns and settles
+within 1 mV from about 38 ns (`signoff sim signoff/figduo.toml op --corner
+slow_hot`, a 50 ns probe run of the bench). Read over 41-42 ns on the design
+as it was, the figures at the five corners were:
+
+| Corner | vdd - vg2 (V) | Lowest x/y, settled (V) | Lowest x/y, 10-12 ns (V), run 7 |
+|---|---|---|---|
+| typical | 0.315 | 0.191 | 0.175 |
+| slow_cold | 0.158 | 0.188 | 0.157 |
+| slow_hot | 0.151 | 0.221 | 0.152 |
+| fast_cold | 0.492 | 0.168 | 0.168 |
+| fast_hot | 0.503 | 0.185 | 0.163 |
+
+The unsettled bench had read x/y up to 69 mV low, so the x/y rows had far
+more margin at the hot corners than the attempts in "Lowest x/y node below
+0.15 V" assumed. The half-rsil drop of attempt 4 there was chosen against
+the unsettled figure. vdd - vg2 is a DC figure and was real.
+
+### Reference current range
+
+The benches now take the reference current from the deck parameter iref
+(bench/surroundings.inc). On the design as it was, `signoff sim
+signoff/figduo.toml op --at iref=45u,55u` at the five corners gave vdd - vg2
+of 0.133 V at slow_cold and 0.130 V at slow_hot with 55 uA, and the lowest
+x/y 0.156 V at fast_cold with 45 uA. The drop was 100 uA through 3 kohm of
+rppd and rsil, so it moved 25 to 30 mV for every 5 uA of reference, on top of
+the replica's own 8 to 10 mV.
+
+The drop is now a device. Xdrop is stacked under the top-quad replica with its
+gate on the replica's drain, so it runs in triode as a self-cascode. Its drop
+scales with the replica's overdrive and moves about half as much with the
+reference. It rises with temperature, as the rsil half of the old drop did,
+and it has no resistor corner, which is what left x/y short at slow_cold_bcs
+in the crossings. The replica went from 8 to 6 um (16.7 uA/um), which raised
+vg2 at the fast corners, where x/y is lowest, against the slow ones, where
+vdd - vg2 is tightest.
+
+The sizes were chosen from DC runs of 172 bias variants (replica 4 to 12 um,
+Xdrop 0.8 to 3 um at L 0.13 to 0.5 um) at the five corners and three
+currents, a scratch deck of the bias block alone. Each variant's lowest x/y
+was estimated as the old x/y plus its change in vg2, because the top quad is
+a source follower. The best worst figure over both rows was 0.161 V (a 5 um
+replica in one finger). The 6 um replica in three 2 um fingers, like the
+quad's, read 0.160 V and was kept. The op bench then gave, at 45 / 50 /
+55 uA (vdd - vg2 and lowest x/y in V, old design and then new, read over
+41-42 ns of a run with the LO ramped over 20 ns):
+
+| Corner | 45 uA | 50 uA | 55 uA |
+|---|---|---|---|
+| typical | 0.351 / 0.176, 0.362 / 0.171 | 0.315 / 0.191, 0.342 / 0.178 | 0.281 / 0.206, 0.324 / 0.184 |
+| slow_cold | 0.188 / 0.176, 0.192 / 0.174 | 0.158 / 0.188, 0.176 / 0.179 | 0.133 / 0.198, 0.160 / 0.183 |
+| slow_hot | 0.181 / 0.209, 0.202 / 0.198 | 0.151 / 0.221, 0.182 / 0.205 | 0.130 / 0.229, 0.165 / 0.210 |
+| fast_cold | 0.524 / 0.156, 0.515 / 0.160 | 0.492 / 0.168, 0.497 / 0.166 | 0.462 / 0.181, 0.480 / 0.172 |
+| fast_hot | 0.541 / 0.171, 0.533 / 0.174 | 0.503 / 0.185, 0.511 / 0.182 | 0.465 / 0.200, 0.490 / 0.190 |
+
+vg2 is 27 mV lower at typical (0.858 V against 0.885 V). The worst figure of
+both rows over the 15 cases rose from 0.130 V to 0.160 V.
+
+### Shorter op runs
+
+The op bench runs at the two ends of the reference range, and the nominal
+levels are read in conv_shm, which is settled by then (the `--levels` option
+of the conversion post). With a 5 ns LO ramp the levels at slow_hot settle
+within 0.3 mV by 32 ns, against 38 ns with the 20 ns ramp, so op runs 36 ns
+and reads over 35-36 ns. On the trapezoidal rule at reltol 1e-3 the lowest
+x/y read 0.75 mV from gear at 1e-4 (slow_cold), at a 1 ps step as at 2 ps, so
+the error is the tolerance and not the step. At reltol 1e-4 and 2 ps it
+reads within 0.05 mV. A 4 ps step read the gate peak 3.6 mV low, because the
+peak falls between steps.
