@@ -6,6 +6,9 @@ import numpy as np
 
 from . import spectrum
 
+# ngspice's default vntol, below which a transient does not resolve a voltage
+RESOLVED_V = 1e-6
+
 
 def available_power(source_amplitude, source_resistance):
     """Available power of a sine source of peak open-circuit amplitude."""
@@ -35,17 +38,25 @@ def tone_power(amplitude, load_resistance):
 
 
 def dbm(power):
-    """Power in dBm, with zero kept finite for printing."""
-    return 10.0 * math.log10(max(power, 1e-30) / 1e-3)
+    """Power in dBm; a power of zero has no level and fails."""
+    if not power > 0:
+        raise ValueError(f"a power of {power:g} W has no level in dBm")
+    return 10.0 * math.log10(power / 1e-3)
 
 
 def db(ratio):
-    """Power ratio in dB, with -inf kept finite for printing."""
-    return 10.0 * math.log10(max(ratio, 1e-30))
+    """Power ratio in dB; a ratio of zero fails."""
+    if not ratio > 0:
+        raise ValueError(f"a power ratio of {ratio:g} has no level in dB")
+    return 10.0 * math.log10(ratio)
 
 
 def conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm):
     """Differential IF power over available RF power, in dB."""
+    # A differential tone below what the transient resolves is a dead IF, not a low gain
+    differential = abs(tone_p - tone_n) / 2.0
+    if differential < RESOLVED_V:
+        raise ValueError(f"the differential IF tone is {differential:.3g} V, below the {RESOLVED_V:g} V that a transient resolves")
     available = 1e-3 * 10 ** (power_dbm / 10.0)
     return db(differential_power(tone_p, tone_n, load_resistance) / available)
 

@@ -81,8 +81,14 @@ def pair(arguments):
     swing_i, swing_q = lo_swings(plot, start)
     supply = spectrum.mean(time, plot["v(vdd)"], start, stop) * spectrum.mean(time, plot["i(vip)"], start, stop)
 
-    for channel, (tone_p, tone_n) in sides.items():
-        _say(f"gain_{channel}_db", gain.conversion_gain_db(tone_p, tone_n, arguments.rl, arguments.prf_dbm))
+    gains = {
+        channel: gain.conversion_gain_db(tone_p, tone_n, arguments.rl, arguments.prf_dbm)
+        for channel, (tone_p, tone_n) in sides.items()
+    }
+
+    # Print only once every figure is computed
+    for channel, value in gains.items():
+        _say(f"gain_{channel}_db", value)
     _say("amplitude_db", amplitude_db)
     _say("phase_error_deg", phase_error)
     _say("lo_swing_i_v", swing_i)

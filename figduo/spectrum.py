@@ -2,6 +2,9 @@
 
 import numpy as np
 
+# Variation below this share of the full scale is rounding, so the waveform is flat
+FLAT = 1e-12
+
 
 class WindowError(Exception):
     """A window that cannot give a coherent tone."""
@@ -43,6 +46,8 @@ def tone(time, values, frequency, start, stop, samples=None):
     grid, uniform = window(time, values, start, stop, samples)
     if bin_index >= len(grid) // 2:
         raise WindowError(f"{frequency:g} Hz is above half the resampled rate")
+    if np.ptp(uniform) <= FLAT * np.max(np.abs(uniform)):
+        raise WindowError(f"waveform is flat over {start:g}..{stop:g} s, so it carries no tone")
     phase = np.exp(-2j * np.pi * bin_index * np.arange(len(grid)) / len(grid))
     return 2.0 * np.sum(uniform * phase) / len(grid)
 

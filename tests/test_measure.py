@@ -63,12 +63,13 @@ def test_swapped_side_reads_as_common_mode(cases):
     tone_p = spectrum.tone(time, plot["v(loadp)"], F_IF, 10e-9, 20e-9)
     tone_n = spectrum.tone(time, plot["v(loadn)"], F_IF, 10e-9, 20e-9)
     assert gain.differential_power(tone_p, tone_n, 50.0) < 1e-6 * gain.common_power(tone_p, tone_n, 50.0)
-    assert gain.conversion_gain_db(tone_p, tone_n, 50.0, -40.0) < -60.0
+    with pytest.raises(ValueError, match="differential IF tone"):
+        gain.conversion_gain_db(tone_p, tone_n, 50.0, -40.0)
 
 
 def test_buffer_offset_takes_the_worse_side_in_both_orders(cases):
     # 20 mV and 50 mV offsets, n side worse in one case and p side in the other
-    for name in ("tone_known.raw", "if_swapped.raw"):
+    for name in ("tone_known.raw", "tone_reversed.raw"):
         result = post(cases, "conversion", "--raw", name)
         assert result.returncode == 0, result.stderr
         assert abs(figures(result.stdout)["buffer_offset_mv"] - 50.0) < 0.5
@@ -78,7 +79,7 @@ def test_lo_and_2lo_take_the_worse_load_in_both_orders(cases):
     # 4 mV of LO on both loads, 2LO 6 mV on one load and 3 mV on the other
     lo_dbm = 10 * math.log10(0.004 ** 2 / (2 * 50) / 1e-3)
     lo2_dbm = 10 * math.log10(0.006 ** 2 / (2 * 50) / 1e-3)
-    for name in ("tone_known.raw", "if_swapped.raw"):
+    for name in ("tone_known.raw", "tone_reversed.raw"):
         result = post(cases, "conversion", "--raw", name)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
@@ -313,3 +314,167 @@ def test_mode_change_of_named_loads_with_prefix(cases):
     assert figures(named.stdout)["i_shm_step_db"] == figures(plain.stdout)["shm_step_db"]
     missing = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--loads", "v(loadip)", "v(loadin)")
     assert missing.returncode != 0
+
+
+def failed(result):
+    return result.returncode != 0 and result.stdout == "" and "error" in result.stderr
+
+
+def test_if_tone_of_zero_power_fails_the_conversion_post(cases):
+    # LO and 2LO on both loads but no IF, then one side's sign swapped so that the IF is common mode
+    for name in ("if_dead.raw", "if_swapped.raw"):
+        result = post(cases, "conversion", "--raw", name)
+        assert failed(result), result.stdout
+        assert "differential IF tone" in result.stderr
+
+
+def test_flat_if_fails_the_conversion_post(cases):
+    result = post(cases, "conversion", "--raw", "if_flat.raw")
+    assert failed(result), result.stdout
+    assert "flat" in result.stderr
+
+
+def test_dead_or_flat_channel_fails_the_pair_post(cases):
+    for name, reason in (("pair_dead.raw", "differential IF tone"), ("pair_flat.raw", "flat")):
+        result = post(cases, "iq", "--raw", name)
+        assert failed(result), result.stdout
+        assert reason in result.stderr
+
+
+def test_zero_power_has_no_level():
+    for function in (gain.dbm, gain.db):
+        with pytest.raises(ValueError):
+            function(0.0)
+    assert abs(gain.dbm(1e-3)) < 1e-12
+    assert abs(gain.db(0.5) + 3.0103) < 1e-4
+
+
+def exact_margin(forward_gain, second_pole):
+    """Phase margin of a synthetic loop from its last unity crossing, found by bisection."""
+    frequency = np.logspace(6, 11, 5001)
+    magnitude = np.abs(make_cases.loop_gain(frequency, forward_gain, second_pole))
+    index = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0][-1]
+    low, high = frequency[index], frequency[index + 1]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(make_cases.loop_gain(middle, forward_gain, second_pole)) > 1.0 else (low, middle)
+    return 180.0 + math.degrees(np.angle(make_cases.loop_gain(low, forward_gain, second_pole)))
+
+
+LOOP_SETS = [
+    ("loop_first", make_cases.LOOP_FIRST_WORST, ["--driver", "fbp", "--load", "outp", "--zt"]),
+    ("loop_last", make_cases.LOOP_LAST_WORST, ["--driver", "vcma", "--load", "vcm"]),
+]
+
+
+@pytest.mark.parametrize("prefix, states, options", LOOP_SETS)
+def test_loop_of_known_margin_takes_the_worst_state(prefix, states, options, cases):
+    # Driver 1 kohm into 3 kohm and 0.2 pF, so the loaded loop gain is not the voltage ratio alone
+    result = post(cases, "loop", "--prefix", prefix, *options)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    margins = [exact_margin(forward_gain, pole) for forward_gain, pole, _, _ in states]
+    assert len(set(round(margin) for margin in margins)) > 4
+    assert abs(values["pm_deg"] - min(margins)) < 0.2
+    shm_45 = make_cases.LOOP_STATES.index(("shm", "45"))
+    assert abs(values["core_ma"] - states[shm_45][2]) < 1e-6
+    if "--zt" in options:
+        assert abs(values["zt_ohm"] - min(state[3] for state in states)) < 0.01
+        at_if = [abs(make_cases.loop_gain(F_IF, forward_gain, pole)) for forward_gain, pole, _, _ in states]
+        assert abs(values["loop_gain_if"] - min(at_if)) < 1e-3
+    else:
+        assert "zt_ohm" not in values and "loop_gain_if" not in values
+
+
+def test_loop_with_a_missing_state_fails(cases, tmp_path):
+    for mode, phase in make_cases.LOOP_STATES:
+        if (mode, phase) != ("fm", "90"):
+            name = f"loop_first_{mode}_{phase}.raw"
+            (tmp_path / name).write_bytes(open(os.path.join(cases, name), "rb").read())
+    result = post(str(tmp_path), "loop", "--prefix", "loop_first", "--driver", "fbp", "--load", "outp", "--zt")
+    assert failed(result), result.stdout
+    assert "missing" in result.stderr
+
+
+@pytest.mark.parametrize("prefix, reason", [
+    ("loop_truncated", "truncated"), ("loop_short", "3 plots"), ("loop_novector", "v(outp)"), ("loop_none", "missing"),
+])
+def test_loop_with_a_bad_run_fails(prefix, reason, cases):
+    result = post(cases, "loop", "--prefix", prefix, "--driver", "fbp", "--load", "outp", "--zt")
+    assert failed(result), result.stdout
+    assert reason in result.stderr
+
+
+def test_loop_with_nodes_swapped_fails_or_reads_another_margin(cases):
+    result = post(cases, "loop", "--prefix", "loop_first", "--driver", "outp", "--load", "fbp", "--zt")
+    if result.returncode == 0:
+        assert abs(figures(result.stdout)["pm_deg"] - exact_margin(*make_cases.LOOP_FIRST_WORST[0][:2])) > 5
+
+
+@pytest.mark.parametrize("order", [["power_high.raw", "power_low.raw"], ["power_low.raw", "power_high.raw"]])
+def test_supply_takes_the_larger_power_in_both_orders(order, cases):
+    # 5.80 mA and 4.60 mA at 1.2 V, less the 50 uA reference branch
+    result = post(cases, "supply", "--raw", *order)
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["supply_mw"] - 1.2 * (5.80 - 0.05)) < 0.002
+
+
+@pytest.mark.parametrize("order", [
+    ["power_high.raw", "no_such_file.raw"], ["power_low.raw", "power_truncated.raw"], ["power_novector.raw", "power_low.raw"],
+])
+def test_supply_with_a_bad_run_fails(order, cases):
+    assert failed(post(cases, "supply", "--raw", *order))
+
+
+def test_leakage_of_known_tone(cases):
+    # 0.8 mV of 24 GHz across the source resistor, under a 2 mV 24 GHz tone on both of its nodes
+    result = post(cases, "leakage", "--raw", "leak_known.raw")
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["rf_dbm"] - 10 * math.log10(0.8e-3 ** 2 / (2 * 50) / 1e-3)) < 0.02
+    result = post(cases, "leakage", "--raw", "leak_known.raw", "--rs", "100")
+    assert result.returncode == 0, result.stderr
+    assert abs(figures(result.stdout)["rf_dbm"] - 10 * math.log10(0.8e-3 ** 2 / (2 * 100) / 1e-3)) < 0.02
+
+
+@pytest.mark.parametrize("name", ["leak_truncated.raw", "leak_novector.raw", "no_such_file.raw"])
+def test_leakage_with_a_bad_run_fails(name, cases):
+    assert failed(post(cases, "leakage", "--raw", name))
+
+
+@pytest.mark.parametrize("name", ["op_y_lower.raw", "op_x_lower.raw"])
+def test_operating_point_of_known_levels_in_both_orders(name, cases):
+    # The first nanosecond is unsettled: vg2 30 mV high, x at 0.15 V and loqn 0.2 V high
+    result = post(cases, "op", "--raw", name)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["vg1_v"] - 0.62) < 1e-4
+    assert abs(values["vg2_v"] - 0.95) < 1e-4
+    assert abs(values["headroom_v"] - (1.2 - 0.954)) < 1e-4
+    assert abs(values["xy_min_v"] - 0.21) < 1e-3
+    assert abs(values["gate_peak_v"] - 1.25) < 1e-3
+
+
+@pytest.mark.parametrize("name", ["op_truncated.raw", "op_novector.raw", "no_such_file.raw"])
+def test_operating_point_with_a_bad_run_fails(name, cases):
+    assert failed(post(cases, "op", "--raw", name))
+
+
+def test_passives_of_known_loss_and_swing(cases):
+    # Differential output under a common-mode part, into 280 ohm, from 1 V behind 50 ohm
+    result = post(cases, "passives", "--balun", "balun_known.raw", "--swing", "swing_known.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for label, loss in zip(("11g", "12g1", "24g1", "25g"), (1.2, 0.8, 1.5, 1.9)):
+        assert abs(values[f"balun_loss_{label}_db"] - loss) < 0.01
+    assert abs(values["lo_swing_i_v"] - 0.92) < 2e-3
+    assert abs(values["lo_swing_q_v"] - 0.71) < 2e-3
+
+
+@pytest.mark.parametrize("balun, swing", [
+    ("balun_short.raw", "swing_known.raw"), ("balun_moved.raw", "swing_known.raw"),
+    ("balun_truncated.raw", "swing_known.raw"), ("balun_novector.raw", "swing_known.raw"),
+    ("no_such_file.raw", "swing_known.raw"), ("balun_known.raw", "swing_truncated.raw"),
+    ("balun_known.raw", "no_such_file.raw"),
+])
+def test_passives_with_a_bad_run_fails(balun, swing, cases):
+    assert failed(post(cases, "passives", "--balun", balun, "--swing", swing))
