@@ -86,16 +86,12 @@ harmonics I_p[k], I_n[k] of (1); the loads see
 
     V_load,p = Z_pp(f) 2 I_p[k] + Z_pn(f) 2 I_n[k]                                 (14)
 
-with Z_pp, Z_pn the load voltages per current injected into one core output. At the RF port
-the quads' differential source current D[k] is a Norton source in parallel with the quad's
-input admittance Y_q and the balun's Z_th:
-
-    V_rf = H_rev (2 D[k]) / (Y_q + 1 / Z_th)                                       (15)
-
-The frozen operating points carry no displacement current, and the drawn quads are
-symmetric at DC, so D[k] is zero without mismatch and (15) prints the -200 dBm floor. For
-the same reason (14) misses the LO that reaches the IF through the layout's capacitance.
-The transistor benches carry both: lo2_leak with mismatch samples, and the conversion benches.
+with Z_pp, Z_pn the load voltages per current injected into one core output. The frozen
+operating points carry no displacement current, so (14) misses the LO that reaches the IF
+through the layout's capacitance. For the same reason, and because the drawn quads are
+symmetric at DC, the quads' differential source current is zero at every LO harmonic
+without mismatch, and the model gives no LO or 2LO at the RF port. The transistor benches
+carry both: lo2_leak with mismatch samples, and the conversion benches.
 
 Noise. ngspice has no periodic noise analysis, so the noise figure is an estimate from
 .noise at frozen LO phases. The output noise density S_o(theta) of the differential IF
@@ -204,7 +200,9 @@ def first_zone(order):
 
 
 def dbm(power):
-    return 10 * math.log10(max(power, 1e-23) / 1e-3)
+    if not power > 0:
+        raise ModelError(f"a power of {power:g} W has no level in dBm")
+    return 10 * math.log10(power / 1e-3)
 
 
 def intercept_dbm(input_dbm, fundamental_dbm, third_dbm):
@@ -464,20 +462,6 @@ class Model:
         load_n = cross_z * current_p + self_z * current_n
         return dbm(max(abs(load_p), abs(load_n)) ** 2 / (2 * R_LOAD))
 
-    def feedthrough_rf_dbm(self, mode, harmonic):
-        """LO (1) or 2LO (2) power delivered to the RF source, (15)."""
-        block, _ = self.blocks[mode]
-        diagonal = [index for index, (i, j) in enumerate(block["points"]) if i == j]
-        source = (np.asarray(block["source_p"]) - np.asarray(block["source_n"]))[diagonal] / 2
-        norton = 2 * fourier(source, harmonic)
-        frequency = harmonic * self.f_lo
-        admittance = np.mean(self._at(mode, "current", frequency)[diagonal] / self._at(mode, "voltage", frequency)[diagonal])
-        balun = self.p["balun"]
-        thevenin = interpolate(balun["frequency"], _complex(balun, "impedance"), frequency)
-        reverse = interpolate(balun["frequency"], _complex(balun, "reverse"), frequency)
-        secondary = norton / (admittance + 1 / thevenin)
-        return dbm(abs(reverse * secondary) ** 2 / (2 * R_SOURCE))
-
     # Noise
     def resistor_noise_ratio(self, kind):
         """Thermal noise of one resistor kind over 4kTR at the corner temperature."""
@@ -504,6 +488,4 @@ class Model:
             "shm_nf_dsb_db": self.nf_dsb_db(),
             "lo_at_if_dbm": max(self.feedthrough_if_dbm(mode, 1) for mode in ("shm", "fm")),
             "lo2_at_if_dbm": max(self.feedthrough_if_dbm(mode, 2) for mode in ("shm", "fm")),
-            "lo_at_rf_dbm": max(self.feedthrough_rf_dbm(mode, 1) for mode in ("shm", "fm")),
-            "lo2_at_rf_dbm": max(self.feedthrough_rf_dbm(mode, 2) for mode in ("shm", "fm")),
         }

@@ -24,7 +24,6 @@ NOMINAL_GHZ = 12.0
 MODEL_RUNS = "build/signoff/figduo.sim.model/spec/model"
 MODEL_COMMAND = "signoff sim signoff/figduo.toml model --corner {corner}"
 LIMITS = "signoff/figduo.limits.toml"
-RF_FLOOR_DBM = figduo_model.dbm(0.0)
 
 
 class SweepError(Exception):
@@ -171,22 +170,17 @@ def write_document(path, started, wall, cpu, results, failures, if_tables, runs)
             lines += ["", f"The 3 dB IF bandwidth is {number(bandwidth[0], 0)} MHz in SHM and "
                       f"{number(bandwidth[1], 0)} MHz in FM.", ""]
         lines += ["### Feedthrough", "",
-                  "Each figure is the larger of the two modes. The IF figures are in the worse 50 ohm",
-                  "load, and the RF figures are delivered to the 50 ohm RF source."]
-        rf_figures = [figures[name] for (where, _, _), figures in results.items() if where == corner
-                      for name in ("lo_at_rf_dbm", "lo2_at_rf_dbm")]
-        if rf_figures and max(rf_figures) < RF_FLOOR_DBM + 0.5:
-            lines += ["The quads of the model are exactly symmetric at DC and it holds no mismatch, so its",
-                      f"RF figures fall to {RF_FLOOR_DBM:.0f} dBm, the floor of its power conversion. The 2LO at the RF",
-                      "port is judged on the mismatch samples of the lo2_leak bench instead."]
-        lines.append("")
+                  "Each figure is the larger of the two modes, in the worse 50 ohm IF load. The quads of",
+                  "the model are exactly symmetric at DC and it holds no mismatch, so it gives no LO or",
+                  "2LO at the RF port. The 2LO at the RF port is judged on the mismatch samples of the",
+                  "lo2_leak bench instead.", ""]
         lines += [
-            "| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) | LO at RF (dBm) | 2LO at RF (dBm) |",
-            "|---|---|---|---|---|---|",
+            "| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) |",
+            "|---|---|---|---|",
         ]
         for power, frequency in points():
             row = [figure(results, corner, power, frequency, name)
-                   for name in ("lo_at_if_dbm", "lo2_at_if_dbm", "lo_at_rf_dbm", "lo2_at_rf_dbm")]
+                   for name in ("lo_at_if_dbm", "lo2_at_if_dbm")]
             lines.append(f"| {power:+.0f} | {frequency:.2f} | " + " | ".join(number(value, 1) for value in row) + " |")
         lines.append("")
     lines += ["## Failed runs", ""]

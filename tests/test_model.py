@@ -123,3 +123,19 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(characterise.SimulationError, match="block.raw"):
         characterise.read_results(str(tmp_path), ["block.raw"])
+
+
+def test_feedthrough_of_known_output_current():
+    # 10 uA of LO on the p output alone reaches both loads through 800 ohm
+    parameters = copy.deepcopy(model_cases.ideal())
+    block = parameters["shm_commutation"]
+    block["out_p"] = [1e-5 * math.cos(2 * math.pi * i / model_cases.PHASES) if i == j else 0.0 for i, j in block["points"]]
+    model = figduo_model.Model(parameters)
+    expected = 10 * math.log10((model_cases.TRANSIMPEDANCE * 1e-5) ** 2 / (2 * R) / 1e-3)
+    assert model.feedthrough_if_dbm("shm", 1) == pytest.approx(expected, abs=0.01)
+
+
+def test_zero_feedthrough_fails_instead_of_printing_a_floor():
+    model = figduo_model.Model(model_cases.ideal())
+    with pytest.raises(figduo_model.ModelError, match="no level"):
+        model.feedthrough_if_dbm("fm", 2)

@@ -63,23 +63,22 @@ The 3 dB IF bandwidth is 270 MHz in SHM and 272 MHz in FM.
 
 ### Feedthrough
 
-Each figure is the larger of the two modes. The IF figures are in the worse 50 ohm
-load, and the RF figures are delivered to the 50 ohm RF source.
-The quads of the model are exactly symmetric at DC and it holds no mismatch, so its
-RF figures fall to -200 dBm, the floor of its power conversion. The 2LO at the RF
-port is judged on the mismatch samples of the lo2_leak bench instead.
+Each figure is the larger of the two modes, in the worse 50 ohm IF load. The quads of
+the model are exactly symmetric at DC and it holds no mismatch, so it gives no LO or
+2LO at the RF port. The 2LO at the RF port is judged on the mismatch samples of the
+lo2_leak bench instead.
 
-| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) | LO at RF (dBm) | 2LO at RF (dBm) |
-|---|---|---|---|---|---|
-| -9 | 12.00 | -105.4 | -56.6 | -200.0 | -200.0 |
-| -6 | 12.00 | -102.1 | -51.5 | -200.0 | -200.0 |
-| -3 | 12.00 | -95.2 | -47.7 | -200.0 | -200.0 |
-| +0 | 12.00 | -87.9 | -46.0 | -200.0 | -200.0 |
-| +3 | 12.00 | -83.1 | -45.4 | -200.0 | -200.0 |
-| -3 | 11.50 | -93.0 | -46.3 | -200.0 | -200.0 |
-| -3 | 11.75 | -93.5 | -46.9 | -200.0 | -200.0 |
-| -3 | 12.25 | -96.5 | -48.6 | -200.0 | -200.0 |
-| -3 | 12.50 | -97.8 | -49.5 | -200.0 | -200.0 |
+| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) |
+|---|---|---|---|
+| -9 | 12.00 | -105.4 | -56.6 |
+| -6 | 12.00 | -102.1 | -51.5 |
+| -3 | 12.00 | -95.2 | -47.7 |
+| +0 | 12.00 | -87.9 | -46.0 |
+| +3 | 12.00 | -83.1 | -45.4 |
+| -3 | 11.50 | -93.0 | -46.3 |
+| -3 | 11.75 | -93.5 | -46.9 |
+| -3 | 12.25 | -96.5 | -48.6 |
+| -3 | 12.50 | -97.8 | -49.5 |
 
 ## slow_hot
 
@@ -127,23 +126,22 @@ The 3 dB IF bandwidth is 219 MHz in SHM and 212 MHz in FM.
 
 ### Feedthrough
 
-Each figure is the larger of the two modes. The IF figures are in the worse 50 ohm
-load, and the RF figures are delivered to the 50 ohm RF source.
-The quads of the model are exactly symmetric at DC and it holds no mismatch, so its
-RF figures fall to -200 dBm, the floor of its power conversion. The 2LO at the RF
-port is judged on the mismatch samples of the lo2_leak bench instead.
+Each figure is the larger of the two modes, in the worse 50 ohm IF load. The quads of
+the model are exactly symmetric at DC and it holds no mismatch, so it gives no LO or
+2LO at the RF port. The 2LO at the RF port is judged on the mismatch samples of the
+lo2_leak bench instead.
 
-| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) | LO at RF (dBm) | 2LO at RF (dBm) |
-|---|---|---|---|---|---|
-| -9 | 12.00 | -105.7 | -60.7 | -200.0 | -200.0 |
-| -6 | 12.00 | -104.1 | -55.6 | -200.0 | -200.0 |
-| -3 | 12.00 | -101.8 | -51.7 | -200.0 | -200.0 |
-| +0 | 12.00 | -93.1 | -49.2 | -200.0 | -200.0 |
-| +3 | 12.00 | -87.3 | -48.1 | -200.0 | -200.0 |
-| -3 | 11.50 | -97.9 | -49.9 | -200.0 | -200.0 |
-| -3 | 11.75 | -99.3 | -50.7 | -200.0 | -200.0 |
-| -3 | 12.25 | -103.5 | -52.6 | -200.0 | -200.0 |
-| -3 | 12.50 | -104.6 | -53.4 | -200.0 | -200.0 |
+| LO power (dBm) | LO (GHz) | LO at IF (dBm) | 2LO at IF (dBm) |
+|---|---|---|---|
+| -9 | 12.00 | -105.7 | -60.7 |
+| -6 | 12.00 | -104.1 | -55.6 |
+| -3 | 12.00 | -101.8 | -51.7 |
+| +0 | 12.00 | -93.1 | -49.2 |
+| +3 | 12.00 | -87.3 | -48.1 |
+| -3 | 11.50 | -97.9 | -49.9 |
+| -3 | 11.75 | -99.3 | -50.7 |
+| -3 | 12.25 | -103.5 | -52.6 |
+| -3 | 12.50 | -104.6 | -53.4 |
 
 ## Failed runs
 
