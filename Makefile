@@ -8,20 +8,20 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim iq iq-mode-change test pytest signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
+.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/figduo.toml conv_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_fm --corner $(CORNER)
 
 # I/Q pair in both modes at one corner, figures printed
-iq:
+iq: layout
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_fm --corner $(CORNER)
 
 # The pair's FM to SHM to FM change under the controller at one corner, outside CI (about 20 min)
-iq-mode-change:
+iq-mode-change: layout
 	$(SIGNOFF) sim signoff/figduo.toml mode_change_iq --corner $(CORNER)
 
 # Measurement tests, then every sign-off configuration, then what is open
@@ -29,8 +29,16 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-pytest:
+pytest: python-packages
 	$(PYTHON) -m pytest -q tests
+
+# Python packages of the measures and their tests, and of the datasheet figures
+PIP ?= $(PYTHON) -m pip install -q --disable-pip-version-check
+python-packages:
+	$(PIP) numpy scipy pytest
+
+plot-packages:
+	$(PIP) numpy matplotlib
 
 signoff: layout
 	@set -e; for config in $(CONFIGS); do \
@@ -65,7 +73,7 @@ gm_map:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs
-crossings:
+crossings: layout
 	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
 	  --corner $(CROSSINGS) -j 4 --out build/crossings
 
@@ -93,7 +101,7 @@ model-sweep:
 GAIN_SCHEMATIC ?= build/signoff/figduo.sim.conv_shm/spec/values.csv build/signoff/figduo.sim.conv_fm/spec/values.csv
 GAIN_EXTRACTED ?= build/signoff/figduo/spec/values.csv
 PLOT_MODEL_RUNS ?= build/signoff/figduo/spec/model
-datasheet-plots:
+datasheet-plots: plot-packages
 	$(PYTHON) model/plots.py --schematic $(GAIN_SCHEMATIC) --extracted $(GAIN_EXTRACTED) --model-runs $(PLOT_MODEL_RUNS)
 
 clean:

@@ -126,6 +126,23 @@ controller's SHM overlap rounded down (logic bench). Every row not met and
 every part not built yet is listed in signoff/pending with its reason, and
 doc/notes.md holds the design failures and the attempts.
 
+## Set-up
+
+On a machine with the tools listed under Running, two commands cover the
+usual work from a fresh clone:
+
+```
+bash .ci/run
+make pytest
+```
+
+The first is the whole check, as CI runs it. It installs the Debian tools
+and Python packages that are missing, builds the layout, runs the tests and
+`signoff run` on each configuration in signoff/, and prints signoff/pending
+and its own wall and CPU time. It takes about half an hour on 8 cores (Run
+time, below). The second installs numpy, scipy and pytest where they are
+missing and runs the measurement and model tests alone, in under a minute.
+
 ## Running
 
 You need ngspice 45 with its XSPICE code models and Icarus support, Magic
@@ -141,6 +158,7 @@ off.
 | `make sim` | runs both conversion benches at typical and prints their figures |
 | `make iq` | runs both conversion benches of the I/Q pair at typical and prints their figures |
 | `make iq-mode-change CORNER=slow_cold` | runs the I/Q pair's mode change under the controller at one corner (outside CI, about 20 min, results in doc/notes.md) |
+| `make pytest` | installs numpy, scipy and pytest where they are missing and runs the measurement and model tests |
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
 | `make plot` | remakes doc/core_layout.png from that GDS |
@@ -151,8 +169,8 @@ off.
 | `make model CORNER=slow_hot` | runs the model bench at one corner: block runs, model figures and the transistor reference |
 | `make results RUN="..."` | rewrites the datasheet's results table from the last whole run's values.csv |
 | `make model-sweep` | characterises the model over LO power and LO frequency at typical and slow_hot (outside CI, results in Model sweep) |
-| `make datasheet-plots` | redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
-| `.ci/run` | installs what CI needs and calls `make test` |
+| `make datasheet-plots` | installs matplotlib where it is missing and redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
+| `.ci/run` | installs what CI needs, calls `make test` and prints the run's wall and CPU time |
 
 ## Run time
 
