@@ -390,3 +390,90 @@ against the steady gain at the end of the mode:
 The tied vg1 and va settle as they do in figduo (884 mV of va at typical in
 both), so the controller's counts serve the pair as they are. These runs are
 outside CI, and no row holds them.
+
+## Known-answer tests
+
+Every measure of figduo/post.py is held against a signal whose answer is
+known, in tests/test_measure.py. tests/cases/make_cases.py writes the inputs
+into pytest's temporary folder at each run, in the layout that the benches
+write: four plots in one raw file for each of the eight loop states, one
+single-point AC plot for each balun frequency, and transients with uneven
+steps near 1 ps. Where a measure picks a worst, the cases hold unequal values
+in both orders. Each measure is also given a missing file, a missing vector
+and a truncated raw, and it must then fail and print no figure.
+
+| Measure | Known answer |
+|---|---|
+| loop, as loop_tia and loop_cm write it | Forward gain of 160 to 240 with poles at 2 MHz and 0.7 to 8 GHz, driving 3 kohm and 0.2 pF from 1 kohm. The margin is read from the exact loaded loop gain at its last unity crossing: 57.8 deg in the worst state, 75.5 deg in the best, with the worst state first in one set and last in the other. The transimpedance, the loop gain at 100 MHz and the core current differ in every state. |
+| supply | 5.80 mA and 4.60 mA at 1.2 V under LO ripple, 9 mA before the window, less the 50 uA reference: 6.900 mW in both orders |
+| leakage | 0.8 mV of 24 GHz across the source resistor, under a 2 mV 24 GHz tone on both of its nodes and 1.6 mV before the window: -51.94 dBm into 50 ohm, 3.01 dB less into 100 ohm |
+| op | vg1 0.62 V, vg2 0.95 V under 4 mV of 2LO, x and y lowest at 0.21 and 0.22 V and the two LO-Q peaks at 1.25 and 1.23 V, each pair in both orders, with an unsettled first nanosecond |
+| passives | Balun losses of 1.2, 0.8, 1.5 and 1.9 dB into 280 ohm under a common-mode part, LO-I 0.92 V and LO-Q 0.71 V with a larger first nanosecond |
+| conversion and iq | A dead IF (LO and 2LO without the IF tone), flat loads, and one side's sign swapped must fail |
+
+Each slip below was made as a one-line change on a scratch copy of figduo/
+and tests/, and `python3 -m pytest -q tests` was run there. None was
+committed.
+
+| Slip | Caught by |
+|---|---|
+| Current ratio flipped (load over driver current) | test_loop_of_known_margin_takes_the_worst_state |
+| Current ratio of the wrong sign | test_loop_of_known_margin_takes_the_worst_state |
+| Voltage ratio taken as the loop gain | test_loop_of_known_margin_takes_the_worst_state |
+| Sign of the 1 in the double-injection formula | test_loop_of_known_margin_takes_the_worst_state, test_double_injection_recovers_known_loop |
+| Highest margin printed in place of the lowest | test_loop_of_known_margin_takes_the_worst_state |
+| Highest transimpedance or loop gain at 100 MHz in place of the lowest | test_loop_of_known_margin_takes_the_worst_state |
+| Core current of shm 0 in place of shm 45 | test_loop_of_known_margin_takes_the_worst_state |
+| Lower supply power in place of the higher | test_supply_takes_the_larger_power_in_both_orders |
+| Reference branch not subtracted, current of the wrong sign, mean over the whole run | test_supply_takes_the_larger_power_in_both_orders |
+| Twice rs, or v(rf) alone in place of the voltage across the source resistor | test_leakage_of_known_tone |
+| Leakage over the whole run | test_leakage_of_known_tone |
+| Tone power over R in place of 2R | test_leakage_of_known_tone, test_lo_and_2lo_take_the_worse_load_in_both_orders |
+| Tone amplitude without its factor of 2 | seven tests, test_leakage_of_known_tone among them |
+| Mean in place of the lowest vdd - vg2 | test_operating_point_of_known_levels_in_both_orders |
+| Higher of x and y, lower of the LO-Q peaks, levels over the whole run | test_operating_point_of_known_levels_in_both_orders |
+| Available power with 4 in place of 8, one balun side alone, the load taken as half, swing over the whole run, LO-I and LO-Q swapped | test_passives_of_known_loss_and_swing |
+| No check of the differential IF tone | test_if_tone_of_zero_power_fails_the_conversion_post, test_dead_or_flat_channel_fails_the_pair_post, test_swapped_side_reads_as_common_mode |
+| No check of a flat waveform | test_flat_if_fails_the_conversion_post, test_dead_or_flat_channel_fails_the_pair_post |
+| Power floored at 1e-30 W again | test_zero_power_has_no_level |
+| The pair's gains printed as they are computed | test_dead_or_flat_channel_fails_the_pair_post |
+
+### Dead IF
+
+The conversion post used to floor a power of zero at 1e-30 W, so a flat IF
+read -300 dB of gain and -270 dBm of LO and 2LO, and four of the conversion
+bench's five rows passed. Now a power of zero has no level in dB or dBm and
+fails, a waveform that is flat over its window carries no tone and fails,
+and a differential IF tone below 1 uV fails as a dead IF. 1 uV is ngspice's
+default vntol, below which a transient does not resolve a voltage, and at
+-40 dBm of available RF it stands for -67 dB of gain, far below any gain that
+a row judges. The same holds for the pair, whose post now prints its figures
+only once all of them are computed. With one side's sign swapped, both loads
+carry the IF in phase, so the conversion post now fails on that case too.
+
+The changed posts were run on the transistors with `signoff sim
+signoff/figduo.toml conv_fm power op passives lo2_leak --corner typical
+--samples 2 -j 2` (extracted core), and every row that they feed was met:
+FM gain 8.66 dB, LO and 2LO at the IF -60.3 and -55.5 dBm, supply 6.97 mW,
+vdd - vg2 0.316 V, lowest x/y 0.175 V, balun loss at most 1.84 dB (11 GHz),
+LO swings 0.865 and 0.686 V, and 2LO at the RF port -70.2 and -65.7 dBm on
+two mismatch samples.
+
+## Figures the model no longer prints
+
+The model bench printed lo_at_rf_dbm and lo2_at_rf_dbm, the LO and 2LO
+delivered to the RF source. The model's quads are exactly symmetric at DC and
+hold no mismatch, so their differential source current is zero at every LO
+harmonic, and both figures were the -200 dBm floor of the model's conversion
+to dBm, not results. No row uses them (the model's rows are
+model.shm_iip3_dbm, model.shm_gain_error_db and model.shm_nf_dsb_db), so the
+model no longer prints them, and a power of zero now fails there instead of
+reading -200 dBm. The 2LO at the RF port is judged on the 20 mismatch
+samples of the lo2_leak bench. The model still prints lo_at_if_dbm and
+lo2_at_if_dbm, which it computes from the output currents at the frozen
+phases. Note that they miss the LO that reaches the IF through the layout's
+capacitance, so they read far below the conversion benches: `signoff sim
+signoff/figduo.toml model --corner typical` (model, extracted core) read
+-95.2 and -47.7 dBm, against -60.3 and -55.5 dBm from conv_fm at the same
+corner. Its rows were met in that run: IIP3 4.77 dBm, 0.20 dB from the
+transistors and a noise figure estimate of 18.6 dB.
