@@ -2,6 +2,7 @@ FIGDUO fundamental conversion
 * RF -40 dBm at 12.1 GHz, LO -3 dBm at 12 GHz, LO ramped over 20 ns, 70 ns from the operating point
 
 .param en_bias=1 en_shm=0 en_fm=1 alo=0.4472 ramp=20n arf=6.325m frf=12.1e9
+.options method=trap reltol=1e-3
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc
@@ -13,7 +14,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)
-tran 1p 70n 49.5n 1p
+tran 2p 70n 49.5n 2p
 write conv_fm.raw
 .endc
 .end

@@ -49,16 +49,12 @@ def conversion(arguments):
         lo_powers.append(gain.tone_power(spectrum.tone(time, load, arguments.f_lo, stop - window, stop), arguments.rl))
         lo2_powers.append(gain.tone_power(spectrum.tone(time, load, 2 * arguments.f_lo, stop - window, stop), arguments.rl))
 
-    levels = stack_levels(plot, stop - arguments.levels_window) if arguments.levels else {}
-
     # Print only once every figure is computed
     _say("gain_db", last)
     _say("buffer_offset_mv", 1e3 * buffer_offset(plot, stop - window, stop))
     _say("settle_db", abs(last - before))
     _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
-    for name, value in levels.items():
-        _say(name, value)
 
 
 def lo_swings(plot, start):
@@ -261,8 +257,6 @@ def main(argv=None):
     command.add_argument("--prf-dbm", type=float, default=-40.0)
     command.add_argument("--rl", type=float, default=50.0)
     command.add_argument("--f-lo", type=float, default=12e9)
-    command.add_argument("--levels", action="store_true", help="also print the bias and stack levels")
-    command.add_argument("--levels-window", type=float, default=1e-9)
     command.set_defaults(run=conversion)
 
     command = commands.add_parser("iq")

@@ -394,8 +394,9 @@ def start_transient(runner, power_dbm, f_lo=F_LO):
     """Start the transistor subharmonic conversion, as the conversion bench runs it."""
     sources = f"alo={lo_amplitude(power_dbm):.6f} ramp=20n arf=6.325m frf={2 * f_lo + F_IF:.6g}"
     body = _whole_mixer(True, sources, f_lo) + (
+        ".options method=trap reltol=1e-3\n"
         ".control\n"
-        "tran 1p 70n 49.5n 1p\n"
+        "tran 2p 70n 49.5n 2p\n"
         "write transient.raw v(loadp) v(loadn)\n"
         ".endc\n"
     )

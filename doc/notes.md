@@ -454,17 +454,22 @@ quad's, read 0.160 V and was kept. The op bench then gave, at 45 / 50 /
 vg2 is 27 mV lower at typical (0.858 V against 0.885 V). The worst figure of
 both rows over the 15 cases rose from 0.130 V to 0.160 V.
 
-### Shorter op runs
+### Length and integration of the op bench
 
-The op bench runs at the two ends of the reference range, and the nominal
-levels are read in conv_shm, which is settled by then (the `--levels` option
-of the conversion post). With a 5 ns LO ramp the levels at slow_hot settle
-within 0.3 mV by 32 ns, against 38 ns with the 20 ns ramp, so op runs 36 ns
-and reads over 35-36 ns. On the trapezoidal rule at reltol 1e-3 the lowest
-x/y read 0.75 mV from gear at 1e-4 (slow_cold), at a 1 ps step as at 2 ps, so
-the error is the tolerance and not the step. At reltol 1e-4 and 2 ps it
-reads within 0.05 mV. A 4 ps step read the gate peak 3.6 mV low, because the
-peak falls between steps.
+The op bench runs at 45, 50 and 55 uA at every corner. With a 5 ns LO ramp
+the levels at slow_hot settle within 0.3 mV by 32 ns, against 38 ns with the
+20 ns ramp, so op runs 36 ns and reads over 35-36 ns. On the trapezoidal rule
+at reltol 1e-3 the lowest x/y read 0.75 mV above gear at 1e-4 (op at
+slow_cold), at a 1 ps step as at 2 ps, so the error comes from the tolerance
+and not from the step. At reltol 1e-4 and 2 ps it read within 0.05 mV, and
+op uses that. A 4 ps step read the gate peak 3.6 mV low, because the peak
+falls between steps.
+
+Reading the nominal levels inside conv_shm was tried, to save five op runs.
+On the trapezoidal rule at reltol 1e-3, which holds its gain within 0.02 dB,
+conv_shm read the lowest x/y 0.94 mV below gear at 1e-4 and 1 ps at
+slow_cold (0.1753 against 0.1763 V). At reltol 1e-4 it read within 0.08 mV
+but took 146 against 83 CPU s. The levels stayed in op.
 
 ## Known-answer tests
 
