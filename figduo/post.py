@@ -151,6 +151,46 @@ def operating_point(arguments):
     _say("gate_peak_v", peak)
 
 
+# Frequencies at which each lumped model's winding Q is judged, in GHz
+WINDING_BANDS = {"balun": (11.0, 17.0, 25.0), "lohybrid": (12.0,), "rfquad": (12.1, 24.1)}
+
+
+def _label(gigahertz):
+    text = f"{gigahertz:g}"
+    return text.replace(".", "g") if "." in text else text + "g"
+
+
+def winding_q(plots):
+    """Q of every winding of each model at its frequencies, from z_MODEL_WINDING = Z / R_series."""
+    found = {}
+    for plot in plots:
+        frequency = np.real(plot["frequency"])
+        if len(frequency) != 1:
+            raise raw.RawError(f"winding run {plot.name!r} holds {len(frequency)} points where one was expected")
+        gigahertz = round(float(frequency[0]) / 1e9, 1)
+        for name, vector in plot.vectors.items():
+            if not name.startswith("z_"):
+                continue
+            model, _, winding = name[2:].partition("_")
+            ratio = complex(vector[0])
+            if not winding or not np.isfinite(ratio) or ratio.real <= 0.0:
+                raise raw.RawError(f"winding vector {name} at {gigahertz} GHz not understood: {ratio}")
+            found.setdefault(model, {}).setdefault(gigahertz, {})[winding] = ratio.imag / ratio.real
+
+    result = {}
+    for model, bands in WINDING_BANDS.items():
+        result[model] = {}
+        for gigahertz in bands:
+            windings = found.get(model, {}).get(gigahertz)
+            if not windings:
+                raise raw.RawError(f"no {model} windings at {gigahertz} GHz")
+            result[model][gigahertz] = windings
+        names = [set(windings) for windings in result[model].values()]
+        if any(group != names[0] for group in names):
+            raise raw.RawError(f"{model} windings differ between frequencies")
+    return result
+
+
 def passive_models(arguments):
     available = 1.0 / (8.0 * 50.0)
     losses = []
@@ -164,11 +204,26 @@ def passive_models(arguments):
     if [round(frequency / 1e8) for frequency, _ in losses] != [round(value / 1e8) for value in expected]:
         raise raw.RawError(f"balun runs at {[f for f, _ in losses]} Hz, expected {expected}")
 
+    quality = winding_q(raw.read(_path(arguments, arguments.windings)))
+
     swing = raw.read_one(_path(arguments, arguments.swing))
     swing_i, swing_q = lo_swings(swing, swing["time"][-1] - arguments.window)
 
+    # Every winding to the log, lowest and highest as figures
+    for model, bands in quality.items():
+        for gigahertz, windings in bands.items():
+            line = ", ".join(f"{name} {value:.3f}" for name, value in sorted(windings.items()))
+            print(f"  {model} Q at {gigahertz:g} GHz: {line}", file=sys.stderr)
+
     for (frequency, loss), label in zip(losses, ("11g", "12g1", "24g1", "25g")):
         _say(f"balun_loss_{label}_db", loss)
+    for model, bands in quality.items():
+        if len(bands) > 1:
+            for gigahertz, windings in bands.items():
+                _say(f"{model}_q_{_label(gigahertz)}", min(windings.values()))
+        values = [value for windings in bands.values() for value in windings.values()]
+        _say(f"{model}_q_min", min(values))
+        _say(f"{model}_q_max", max(values))
     _say("lo_swing_i_v", swing_i)
     _say("lo_swing_q_v", swing_q)
 
@@ -302,6 +357,7 @@ def main(argv=None):
 
     command = commands.add_parser("passives")
     command.add_argument("--balun", required=True)
+    command.add_argument("--windings", required=True)
     command.add_argument("--swing", required=True)
     command.add_argument("--window", type=float, default=1e-9)
     command.set_defaults(run=passive_models)

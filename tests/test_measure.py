@@ -313,3 +313,31 @@ def test_mode_change_of_named_loads_with_prefix(cases):
     assert figures(named.stdout)["i_shm_step_db"] == figures(plain.stdout)["shm_step_db"]
     missing = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--loads", "v(loadip)", "v(loadin)")
     assert missing.returncode != 0
+
+
+def passives(cases, windings):
+    return post(cases, "passives", "--balun", "balun_known.raw", "--windings", windings, "--swing", "swing_known.raw")
+
+
+def test_passives_of_known_loss_and_winding_q(cases):
+    result = passives(cases, "windings_known.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for label in ("11g", "12g1", "24g1", "25g"):
+        assert abs(values[f"balun_loss_{label}_db"] - 1.5) < 1e-6
+    assert abs(values["balun_q_11g"] - 10.4) < 1e-9
+    assert abs(values["balun_q_17g"] - 10.4) < 1e-9
+    assert abs(values["balun_q_25g"] - 10.1) < 1e-9
+    assert abs(values["balun_q_min"] - 10.1) < 1e-9
+    assert abs(values["balun_q_max"] - 10.8) < 1e-9
+    assert abs(values["lohybrid_q_min"] - 10.4) < 1e-9
+    assert abs(values["rfquad_q_12g1"] - 10.4) < 1e-9
+    assert abs(values["rfquad_q_max"] - 10.6) < 1e-9
+    assert abs(values["lo_swing_i_v"] - 0.8) < 0.01
+
+
+@pytest.mark.parametrize("name", ["windings_no_17g.raw", "windings_truncated.raw", "windings_negative.raw", "no_such_file.raw"])
+def test_passives_with_missing_or_garbled_windings_fail(cases, name):
+    result = passives(cases, name)
+    assert result.returncode != 0
+    assert result.stdout == ""
