@@ -1,27 +1,30 @@
 * FIGDUO RF balun model
 .subckt figduo_rfbalun rf rfp rfn vss
 
-* Each L carries a series R for Q 10 at 17 GHz, the band centre.
+* Each L carries a series R and a parallel R for a flat Q over the band
+* Rs/L = 3.07e9 /s and Rp/L = 2.27e12 /s give Q 10.02 at 11 and 25 GHz and 10.88 at 16.6 GHz.
 * The secondary halves are held to 0.69 nH so that the centre tap drops under 10 mV at 2.5 mA.
 
 * primary
 LP rf np 0.641n
-RP np vss 6.85
+RP np vss 3.070
+RPP rf np 1456
 
 * secondary halves, centre tap on vss
 LS1 rfp ns1 0.691n
-RS1 ns1 vss 7.38
+RS1 ns1 vss 3.310
+RS1P rfp ns1 1569
 LS2 vss ns2 0.691n
-RS2 ns2 rfn 7.38
+RS2 ns2 rfn 3.310
+RS2P vss ns2 1569
 
 * coupling, turns ratio about 1:1.9 into the quad sources
-* 0.90 between primary and secondary, as stacked windings give. At 0.849 the leakage left 2.09 dB at 25 GHz and wcs.
+* 0.90 between primary and secondary, as stacked windings give
 KP1 LP LS1 0.90
 KP2 LP LS2 0.90
 KS LS1 LS2 0.744
 
-* input tuning, 63 fF
-* Retuned with the tighter coupling: 1.83 dB at 25 GHz (slow_hot) and 1.94 dB at 11 GHz (fast_cold).
+* input tuning, 63 fF, centred between the band edges over the cap corners
 XC1 rf vss cap_cmim w=6.4u l=6.4u
 
 .ends figduo_rfbalun
