@@ -43,10 +43,16 @@ cut converted at every corner, but its SHM gain ran from 0.70 dB (slow_hot) to
 | figduo_rfbalun | circuit/figduo_rfbalun.spice | lumped transformer balun, Q 10 | model |
 | figduo_lohybrid | circuit/figduo_lohybrid.spice | lumped 90 deg coupler and two LO baluns | model |
 
-The passive models use ideal L and K with a series R for Q 10, because the kit
-has no inductor model for ngspice. Every capacitor in them is the kit's
-cap_cmim. The quads and the common-gate pair use L = 0.13 um. The buffer,
-load, amplifier, bias and switches use longer channels. Sizes come from the
+The passive models use ideal L and K with resistors for their Q, because the
+kit has no inductor model for ngspice. Each winding of the RF balun and the RF
+quadrature hybrid carries a series R and a parallel R across its L. With
+1/Q = Rs/(omega L) + omega L/Rp and Rs/L close to omega1 omega2 L/Rp (omega1
+and omega2 at 11 and 25 GHz), its Q reads 10.02 at both band edges and 10.88
+at 16.6 GHz. The passives bench prints each model's winding Q with its
+couplings removed. The LO hybrids carry a series R for Q 10 at 12 GHz. Every
+capacitor in them is the kit's cap_cmim. The quads and the common-gate pair
+use L = 0.13 um. The buffer, load, amplifier, bias and switches use longer
+channels. Sizes come from the
 gm map (bench/gm_map.sp, tables in doc/gm_map at typical and slow_cold).
 
 ## Operating point
@@ -282,7 +288,7 @@ that lags by 90 deg, in either mode.
 
 | Block | Contents | View |
 |---|---|---|
-| figduo_rfquad | coupled-line quadrature hybrid, quarter wave at 19.5 GHz, six lumped sections, isolated port in 50 ohm rppd, a 0.9 ps trim and a series resonator on the coupled port | model |
+| figduo_rfquad | coupled-line quadrature hybrid, quarter wave at 17.8 GHz, six lumped sections, isolated port in 50 ohm rppd, a 0.27 ps trim and a series resonator on the coupled port | model |
 | figduo_lohybrid_iq | figduo_lohybrid with both balun secondaries shortened for two cores and their LO routes | model |
 | figduo_iq | rfquad, two RF baluns, one LO hybrid, estimated LO route loads, two channels | schematic, cores extracted |
 
@@ -295,19 +301,17 @@ plain pair of high-pass and low-pass arms was dropped at review (IQ-1),
 because it has no isolated port and its phase moved 26 deg with the real load.
 
 The load of each output is the RF balun with its core, which the passives
-bench represents by 280 ohm and 26 fF differential at the quad sources. With
-Q 10 lines the odd mode loses more than the even mode, so the coupled port
-leads by more than 90 deg, by about 10 deg more at 24.1 GHz than at 12.1 GHz,
-and the cap corners move the two bands apart by another 2.5 deg each way. Two
-elements on the coupled port correct it. A 45 pH and 18 fF section (0.9 ps, a
-route about 130 um longer) splits the error between the bands. A series
-66 pH and 1.38 pF resonator at 16.7 GHz is capacitive at 12.1 GHz and
-inductive at 24.1 GHz, so it turns the I arm by +2.6 and -3 deg and closes
-the spread between the bands. With the balun and the quad stand-in, the
-phase error is then within 2.9 deg and Q against I within 0.75 dB at the
-typical and both extreme cap corners, and a quad input of 239 or 337 ohm moves
-the phase by 0.5 deg. The routes from the hybrid to the two baluns must match
-within 20 um (1.2 deg in SHM) apart from the trim.
+bench represents by 280 ohm and 26 fF differential at the quad sources. The
+lines hold nearly the same Q in both bands, so the phase error that is left
+comes from the cap corners, which turn the two bands opposite ways. Two elements on the coupled
+port centre it. A 13.7 pH and 5.5 fF section (0.27 ps, about 40 um of route)
+sets the I arm's phase in both bands. A series 57.3 pH and 1.99 pF resonator
+at 14.9 GHz is capacitive at 12.1 GHz and inductive at 24.1 GHz, so it splits
+the corner spread evenly between the bands. In `signoff sim
+signoff/figduo.toml conv_iq_shm` and `conv_iq_fm` at the five corners
+(extracted cores, lumped passives), the phase error reads -2.13 to +2.65 deg
+and Q against I -0.32 to +0.27 dB. The routes from the hybrid to the two
+baluns must match within 20 um (1.2 deg in SHM) apart from the trim.
 
 The two cores double the gate load on both LO baluns (44 fF differential on
 LO-I, 34 fF on LO-Q in SHM). At the same LO power the swing would fall by
