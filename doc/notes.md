@@ -390,3 +390,117 @@ against the steady gain at the end of the mode:
 The tied vg1 and va settle as they do in figduo (884 mV of va at typical in
 both), so the controller's counts serve the pair as they are. These runs are
 outside CI, and no row holds them.
+
+## Balun with a flat Q
+
+Each winding of the RF balun carried a series R alone, set for Q 10 at
+17 GHz, so its Q ran from 6.5 at 11 GHz to 14.7 at 25 GHz. The specification
+gives the balun as a lumped model of Q 10 over 11 to 25 GHz, and the loss
+rows at 24.1 and 25 GHz were met on the higher Q. Each winding now carries a
+series R and a parallel R across its L, with 1/Q = Rs/(omega L) + omega L/Rp.
+The values are solved on the exact network for Q 10.02 at 11 and 25 GHz,
+which leaves 10.87 at 17 GHz. The RF quadrature hybrid had the same
+series-only windings and was given the same Q.
+
+The passives bench now measures each model's windings on their own. A copy
+of each model is driven through 50 ohm with every coupling altered to zero,
+so each winding is a plain two-terminal branch, and its Q is read from the
+node voltages at its ends and between its L and its series R. The figures
+below come from `signoff sim signoff/figduo.toml passives` at the five
+corners (lumped models). The Q does not move with the corner.
+
+| Model | Frequencies | Q before | Q after |
+|---|---|---|---|
+| figduo_rfbalun | 11, 17, 25 GHz | 6.47, 10.00, 14.71 | 10.02, 10.87, 10.02 |
+| figduo_rfquad | 12.1, 24.1 GHz | 7.10, 14.28 | 10.36, 10.16 |
+| figduo_lohybrid | 12 GHz | 9.99 to 10.02 | 9.99 to 10.02 (not changed) |
+
+The LO hybrid's series resistors are rounded values for Q 10 at 12 GHz. LA1
+and LA2 read 9.989, LB1 and LB2 9.998 and LPI 9.987, so three of its
+windings lie just under 10. Its Q is printed (lohybrid_q_min and
+lohybrid_q_max) and no row holds it.
+
+### Balun loss
+
+The worst corner of each loss row, from `signoff sim signoff/figduo.toml
+passives` at the five corners (lumped balun, quad stand-in):
+
+| Row | Before | After |
+|---|---|---|
+| balun_loss_11g | 1.94 dB, fast_cold | 1.78 dB, fast_cold |
+| balun_loss_12g1 | 1.63 dB, fast_cold | 1.53 dB, fast_cold |
+| balun_loss_24g1 | 1.71 dB, slow_hot | 1.64 dB, slow_hot |
+| balun_loss_25g | 1.83 dB, slow_hot | 1.74 dB, slow_hot |
+
+The loss falls at every frequency, at 24.1 and 25 GHz too where the Q falls
+from 14 to 10. The series R carries the load current and the parallel R only
+sees the winding voltage, so at equal Q the new split loses less into the
+280 ohm stand-in. A series R alone for Q 10 at each frequency reads 2.08 dB
+at 24.1 GHz and 2.24 dB at 25 GHz at cap_wcs (ngspice AC of the balun alone
+into the passives stand-in). The rows therefore depend on how the model
+splits its loss between series and parallel R, and this model states that
+split in its file.
+
+| Attempt | Change | Worst 11 GHz | Worst 25 GHz | Run |
+|---|---|---|---|---|
+| 1 | flat Q, L, K and the 6.4 um input capacitor kept | 1.78 dB (bcs) | 1.74 dB (wcs) | `signoff sim ... passives` at the five corners |
+| 2 | input capacitor 6.0, 6.2 and 6.6 um | 1.82, 1.80 and 1.76 dB | 1.64, 1.69 and 1.80 dB | ngspice AC of the balun alone into the passives stand-in at cap_typ, cap_wcs and cap_bcs |
+
+With the input capacitor at 6.4 um the two band edges lie within 0.04 dB of
+each other, so the balun stays centred and attempt 1 is kept.
+
+### RF quadrature hybrid
+
+With a flat Q the lines no longer lose more in one band than in the other,
+and the trim and resonator that corrected that turned the pair's phase error
+the wrong way. The AC figures come from ngspice AC of figduo_rfquad with a
+figduo_rfbalun on each output into the passives stand-in, at cap_typ, cap_wcs
+and cap_bcs. The transistor figures come from `signoff sim
+signoff/figduo.toml conv_iq_shm` and `conv_iq_fm` at the five corners
+(extracted cores).
+
+| Attempt | Hybrid | Phase error, 12.1 GHz | Phase error, 24.1 GHz | Q against I |
+|---|---|---|---|---|
+| 0 | series R only (before), AC | -2.74 to +2.81 deg | -1.71 to +2.99 deg | -0.63 to +0.73 dB |
+| 1 | flat Q, every other value kept, AC | -0.70 to +4.13 deg | +5.98 to +8.74 deg | -0.55 to +0.88 dB |
+| 2 | flat Q, no resonator, 20 pH trim, AC | +0.09 to +3.89 deg | -2.50 to +2.23 deg | -0.55 to +0.95 dB |
+| 3 | as 2, line and trim searched (quarter wave at 19.0 GHz, coupling 0.762, 17.3 pH trim), AC | -0.08 to +3.61 deg | -3.61 to +1.39 deg | -0.71 to +0.72 dB |
+| 4 | flat Q, quarter wave at 17.8 GHz, coupling 0.764, 13.7 pH trim, 57.3 pH and 36.4 um resonator, AC | -2.14 to +2.16 deg | -2.15 to +2.00 deg | -0.43 to +0.29 dB |
+| 4 | the same on transistors (FM at 12.1 GHz, SHM at 24.1 GHz) | -1.92 to +2.65 deg | -2.13 to +1.72 deg | -0.32 to +0.27 dB |
+
+Attempts 3 and 4 were found by a Nelder-Mead search over the AC figures.
+Attempt 4 is kept. Before this change the pair read SHM -2.03 to +2.47 deg
+and -0.64 to -0.31 dB, FM -2.58 to +3.89 deg and +0.22 to +0.72 dB (I/Q pair,
+attempt 5). Every pair row holds at the five corners:
+
+| Corner | SHM phase (deg) | SHM Q/I (dB) | FM phase (deg) | FM Q/I (dB) |
+|---|---|---|---|---|
+| typical | +0.11 | -0.12 | -0.03 | -0.13 |
+| slow_cold | -1.85 | +0.15 | +2.37 | -0.32 |
+| slow_hot | -2.13 | +0.16 | +2.65 | -0.31 |
+| fast_cold | +1.50 | -0.31 | -1.51 | +0.27 |
+| fast_hot | +1.72 | -0.28 | -1.92 | +0.23 |
+
+### Conversion gain
+
+`signoff sim signoff/figduo.toml conv_shm` and `conv_fm` at typical and
+slow_hot (extracted core), before and after the new balun:
+
+| Bench | Corner | Before | After | Change |
+|---|---|---|---|---|
+| conv_shm | typical | 0.909 dB | 1.255 dB | +0.35 dB |
+| conv_shm | slow_hot | -1.692 dB | -1.455 dB | +0.24 dB |
+| conv_fm | typical | 8.659 dB | 8.832 dB | +0.17 dB |
+| conv_fm | slow_hot | 7.346 dB | 7.408 dB | +0.06 dB |
+
+The subharmonic gain rises by more than the 0.07 dB that the stand-in's loss
+at 24.1 GHz gives, because the core's LO-on input is not the stand-in's
+280 ohm.
+
+The model bench (`signoff sim signoff/figduo.toml model` at the five
+corners) follows the new balun as well. Its SHM IIP3 reads 5.24 dBm at
+slow_cold and 2.63 dBm at slow_hot (5.3 and 2.65 dBm in run 7), and the noise
+figure estimate 17.0 to 20.3 dB (17.2 to 20.4 dB). The model's distance from
+the transistors grows at slow_cold, from 1.12 to 1.30 dB, because the
+transistor gain rises by 0.34 dB there and the model's by 0.17 dB. It reads
+0.37, 0.57, 0.52 and 0.56 dB at typical, slow_hot, fast_cold and fast_hot.
