@@ -2,7 +2,7 @@
 .subckt figduo_rfbalun rf rfp rfn vss
 
 * Each L carries a series R and a parallel R for a flat Q over the band
-* Rs/L = 3.07e9 /s and Rp/L = 2.27e12 /s give Q 10.02 at 11 and 25 GHz and 10.88 at 16.6 GHz.
+* Rs/L = 4.79e9 /s and Rp/L = 2.27e12 /s give Q 10.02 at 11 and 25 GHz and 10.88 at 16.6 GHz.
 * The secondary halves are held to 0.69 nH so that the centre tap drops under 10 mV at 2.5 mA.
 
 * primary
