@@ -461,7 +461,7 @@ def test_operating_point_with_a_bad_run_fails(name, cases):
 
 def test_passives_of_known_loss_and_swing(cases):
     # Differential output under a common-mode part, into 280 ohm, from 1 V behind 50 ohm
-    result = post(cases, "passives", "--balun", "balun_known.raw", "--swing", "swing_known.raw")
+    result = post(cases, "passives", "--balun", "balun_known.raw", "--windings", "windings_known.raw", "--swing", "swing_known.raw")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     for label, loss in zip(("11g", "12g1", "24g1", "25g"), (1.2, 0.8, 1.5, 1.9)):
@@ -477,4 +477,27 @@ def test_passives_of_known_loss_and_swing(cases):
     ("balun_known.raw", "no_such_file.raw"),
 ])
 def test_passives_with_a_bad_run_fails(balun, swing, cases):
-    assert failed(post(cases, "passives", "--balun", balun, "--swing", swing))
+    assert failed(post(cases, "passives", "--balun", balun, "--windings", "windings_known.raw", "--swing", swing))
+def passives(cases, windings):
+    return post(cases, "passives", "--balun", "balun_known.raw", "--windings", windings, "--swing", "swing_known.raw")
+
+
+def test_passives_of_known_winding_q(cases):
+    result = passives(cases, "windings_known.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["balun_q_11g"] - 10.4) < 1e-9
+    assert abs(values["balun_q_17g"] - 10.4) < 1e-9
+    assert abs(values["balun_q_25g"] - 10.1) < 1e-9
+    assert abs(values["balun_q_min"] - 10.1) < 1e-9
+    assert abs(values["balun_q_max"] - 10.8) < 1e-9
+    assert abs(values["lohybrid_q_min"] - 10.4) < 1e-9
+    assert abs(values["rfquad_q_12g1"] - 10.4) < 1e-9
+    assert abs(values["rfquad_q_max"] - 10.6) < 1e-9
+
+
+@pytest.mark.parametrize("name", ["windings_no_17g.raw", "windings_truncated.raw", "windings_negative.raw", "no_such_file.raw"])
+def test_passives_with_missing_or_garbled_windings_fail(cases, name):
+    result = passives(cases, name)
+    assert result.returncode != 0
+    assert result.stdout == ""

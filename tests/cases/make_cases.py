@@ -56,6 +56,39 @@ def write_raw(folder, name, vectors, binary=True, truncate=0):
     print(f"wrote {name}: {len(vectors[next(iter(vectors))])} points")
 
 
+def write_ac_raw(folder, name, plots, truncate=0):
+    """One single-point AC plot for each (frequency, complex vectors) entry."""
+    write_plots(
+        folder,
+        name,
+        [
+            ("AC Analysis", {"frequency": np.array([complex(frequency)]), **{k: np.array([complex(v)]) for k, v in vectors.items()}})
+            for frequency, vectors in plots
+        ],
+        truncate,
+    )
+
+
+WINDING_FREQUENCIES = (11e9, 12e9, 12.1e9, 17e9, 24.1e9, 25e9)
+
+
+def winding_runs(quality, skip=()):
+    """Winding vectors of the three models at each frequency, Q from quality(model, winding, frequency)."""
+    windings = {"balun": ("lp", "ls1", "ls2"), "lohybrid": ("la1", "lpi"), "rfquad": ("la1", "lb1", "lt")}
+    plots = []
+    for frequency in WINDING_FREQUENCIES:
+        if frequency in skip:
+            continue
+        # A winding of series R alone reads 1 + jQ
+        vectors = {
+            f"z_{model}_{name}": 1.0 + 1j * quality(model, name, frequency)
+            for model, names in windings.items()
+            for name in names
+        }
+        plots.append((frequency, vectors))
+    return plots
+
+
 def if_outputs(time, sign_n, lo2_p, lo2_n, amplitude=AMPLITUDE):
     # 10 mV IF tone per side, 4 mV of LO, unequal 2LO and a DC level
     tone = amplitude * np.cos(2 * np.pi * F_IF * time + 0.3)
@@ -363,6 +396,21 @@ def write_all(folder):
     pair_flat = pair_run(time, 0.009, -87.0)
     pair_flat.update({name: 0.5 + 0 * time for name in ("v(loadip)", "v(loadin)", "v(loadqp)", "v(loadqn)")})
     write_raw(folder, "pair_flat.raw", pair_flat)
+
+    # Winding Q 10.4 everywhere, except balun ls2 at 10.1 (25 GHz) and 10.8 (17 GHz), rfquad lt 10.6 at 12.1 GHz
+    def quality(model, name, frequency):
+        if (model, name) == ("balun", "ls2"):
+            return {25e9: 10.1, 17e9: 10.8}.get(frequency, 10.4)
+        if (model, name, frequency) == ("rfquad", "lt", 12.1e9):
+            return 10.6
+        return 10.4
+
+    write_ac_raw(folder, "windings_known.raw", winding_runs(quality))
+    write_ac_raw(folder, "windings_no_17g.raw", winding_runs(quality, skip=(17e9,)))
+    write_ac_raw(folder, "windings_truncated.raw", winding_runs(quality), truncate=40)
+    negative = winding_runs(quality)
+    negative[3][1]["z_balun_lp"] = -1.0 + 10.4j
+    write_ac_raw(folder, "windings_negative.raw", negative)
 
 
 if __name__ == "__main__":
