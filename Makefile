@@ -47,12 +47,17 @@ signoff: layout
 	done
 
 # Core layout from the kit's device generators, with the resistors' EXTBlock added
-layout: build/layout/figduo_core.gds
+layout: build/layout/figduo_core.gds build/layout/figduo_core_merged.spice
 
 build/layout/figduo_core.gds: layout/figduo_core.tcl layout/extblock.py
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/figduo_core.tcl > magic.log 2>&1
 	$(LAYOUT_PYTHON) layout/extblock.py $@
+
+# Extracted core with its identical parallel fingers merged, for the benches
+build/layout/figduo_core_merged.spice: build/layout/figduo_core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/figduo_core.toml figduo_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/figduo_core.spice $@
 
 # Core layout picture for the documentation
 plot: build/layout/figduo_core.gds

@@ -671,3 +671,37 @@ figure estimate 17.0 to 20.3 dB (17.2 to 20.4 dB). The model's distance from
 the transistors grows at slow_cold, from 1.12 to 1.30 dB, because the
 transistor gain rises by 0.34 dB there and the model's by 0.17 dB. It reads
 0.37, 0.57, 0.52 and 0.56 dB at typical, slow_hot, fast_cold and fast_hot.
+
+## Merged extraction
+
+Magic's extraction holds the core finger by finger, 138 transistors where the
+schematic has 12, and that was most of the CPU time of every bench on the
+extracted core. An earlier merge summed the junction areas of a device's
+fingers into one multi-finger device and moved conv_shm by 2.7 dB, because
+the kit takes given areas as they are, with no adjustment for ng (Length of a
+whole run).
+
+layout/merge_fingers.py merges only fingers that are the same device: the
+same nets (drain and source in either order), the same width, length and
+junction areas. Each group becomes one instance with m= its count, which the
+kit passes to the model as its multiplier, so the merged netlist is exactly
+the extracted circuit. A finger whose source area is 0 keeps its
+orientation, because the kit then computes both areas itself. The 138
+fingers become 36 devices. `make layout` writes the merged netlist from
+`signoff extract signoff/figduo_core.toml figduo_core`, and signoff/figduo.toml
+gives it to signoff as the core's extracted netlist. The drawn core's own
+configuration still signs off Magic's netlist.
+
+| Check | Result | Run |
+|---|---|---|
+| 8 bottom-quad fingers against one device with m=8, and 4 load fingers against m=4: drain current, drain and gate currents with the gate or the drain driven at 12 and 24 GHz | largest difference 2.8e-9 % (slow_cold) | `signoff sim signoff/figduo.toml finger_merge --corner typical,slow_cold,fast_hot` |
+| conv_shm at typical and slow_cold, fingers against merged | 1.3752 and -0.12537 dB in both, and every other figure the same to five digits | `signoff sim` of conv_shm with and without the merged netlist |
+| conv_shm CPU time | 40 s a corner merged, 84 s finger by finger (trapezoidal rule, 2 ps) | the same runs |
+
+The project row finger_merge holds the device check at every corner (at most
+1%). In the mismatch runs a merged group draws its threshold and mobility
+shifts once, scaled by the kit with 1/sqrt(m w l), so their spread over the
+group is the same as that of its single fingers. The kit's width and length
+draws are not scaled with m, which widens that small term (4 nm on a 2 um
+finger) for a merged group. The mismatch samples of lo2_leak and
+buffer_offset_mismatch are therefore other draws than before.
