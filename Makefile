@@ -8,20 +8,20 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
+.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout extracted plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
-sim: layout
+sim: extracted
 	$(SIGNOFF) sim signoff/figduo.toml conv_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_fm --corner $(CORNER)
 
 # I/Q pair in both modes at one corner, figures printed
-iq: layout
+iq: extracted
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_shm --corner $(CORNER)
 	$(SIGNOFF) sim signoff/figduo.toml conv_iq_fm --corner $(CORNER)
 
 # The pair's FM to SHM to FM change under the controller at one corner, outside CI (about 20 min)
-iq-mode-change: layout
+iq-mode-change: extracted
 	$(SIGNOFF) sim signoff/figduo.toml mode_change_iq --corner $(CORNER)
 
 # Measurement tests, then every sign-off configuration, then what is open
@@ -40,14 +40,14 @@ python-packages:
 plot-packages:
 	$(PIP) numpy matplotlib
 
-signoff: layout
+signoff: extracted
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
 
 # Core layout from the kit's device generators, with the resistors' EXTBlock added
-layout: build/layout/figduo_core.gds build/layout/figduo_core_merged.spice
+layout: build/layout/figduo_core.gds
 
 build/layout/figduo_core.gds: layout/figduo_core.tcl layout/extblock.py
 	mkdir -p build/layout
@@ -55,6 +55,8 @@ build/layout/figduo_core.gds: layout/figduo_core.tcl layout/extblock.py
 	$(LAYOUT_PYTHON) layout/extblock.py $@
 
 # Extracted core with its identical parallel fingers merged, for the benches
+extracted: build/layout/figduo_core_merged.spice
+
 build/layout/figduo_core_merged.spice: build/layout/figduo_core.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/figduo_core.toml figduo_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/figduo_core.spice $@
@@ -78,7 +80,7 @@ gm_map:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs,slow_hot_bcs,fast_hot_wcs
-crossings: layout
+crossings: extracted
 	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
 	  --corner $(CROSSINGS) -j 4 --out build/crossings
 
@@ -90,7 +92,7 @@ flow:
 	$(SIGNOFF) sim signoff/figduo.toml flow --corner typical
 
 # Model bench at one corner: block runs, the model's figures and the transistor reference
-model: layout
+model: extracted
 	$(SIGNOFF) sim signoff/figduo.toml model --corner $(CORNER)
 
 # Datasheet tables from the last whole sign-off run; RUN names that run in the text

@@ -687,10 +687,12 @@ junction areas. Each group becomes one instance with m= its count, which the
 kit passes to the model as its multiplier, so the merged netlist is exactly
 the extracted circuit. A finger whose source area is 0 keeps its
 orientation, because the kit then computes both areas itself. The 138
-fingers become 36 devices. `make layout` writes the merged netlist from
+fingers become 36 devices. `make extracted` writes the merged netlist from
 `signoff extract signoff/figduo_core.toml figduo_core`, and signoff/figduo.toml
 gives it to signoff as the core's extracted netlist. The drawn core's own
-configuration still signs off Magic's netlist.
+configuration still signs off Magic's netlist. `make layout` builds only the
+GDS, because `signoff extract` refuses a layout that does not match its
+schematic, and the planted crossed-drains fault must reach LVS.
 
 | Check | Result | Run |
 |---|---|---|
