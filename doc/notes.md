@@ -707,3 +707,33 @@ group is the same as that of its single fingers. The kit's width and length
 draws are not scaled with m, which widens that small term (4 nm on a 2 um
 finger) for a merged group. The mismatch samples of lo2_leak and
 buffer_offset_mismatch are therefore other draws than before.
+
+## Integration of the transient benches
+
+Each transient bench was run at the five corners on the design of commit
+3028dd7 (before the changes of this section's neighbours), once as it stood
+(gear at reltol 1e-4, the step given in each deck) and once on the
+trapezoidal rule at reltol 1e-3 with a 2 ps step where the deck had 1 ps.
+Both runs were `signoff sim signoff/figduo.toml BENCH --corner
+typical,slow_cold,slow_hot,fast_cold,fast_hot`, lo2_leak with its first five
+mismatch samples at each corner. A bench moved only where every figure
+agreed: gains and losses within 0.02 dB, tones 40 dB or more below the IF
+within 0.1 dB, levels within 0.5 mV, times within 1 ns, powers and currents
+within 0.5%.
+
+| Bench | Largest difference, trapezoidal minus gear (corner) | Moved |
+|---|---|---|
+| conv_shm | gain +0.0077 dB (slow_cold), LO at the IF +0.038 dB, 2LO at the IF -0.055 dB, buffer offset +0.017 mV | yes |
+| conv_fm | gain +0.010 dB (fast_cold), 2LO at the IF -0.083 dB (slow_cold), buffer offset +0.018 mV | yes |
+| model, transistor reference | the same deck as conv_shm | yes, with conv_shm |
+| startup | settling -0.02 ns (slow_cold), buffer offset 0 | yes |
+| power (2 ps already) | supply +0.073 mW of 7.4 mW, 1.0% (fast_cold) | no |
+| power_down (2 ps already) | vdd current +0.031 uA of 2.41 uA, 1.3% (fast_hot) | no |
+| power_down_iq (2 ps already) | vdd current +0.10 uA of 4.82 uA, 2.1% (fast_hot) | no |
+| passives | LO-Q swing -0.57 mV (slow_hot), balun loss 0 (AC) | no |
+| lo2_leak | 2LO at the RF port 0.104 dB (slow_hot, sample 1), 0.073 dB at typical | no |
+| op, settled (new deck) | trapezoidal at 1e-4 and 2 ps against gear at 1e-4 and 1 ps: lowest x/y 0.05 mV at slow_cold | on the trapezoidal rule at 1e-4 |
+
+The mode change (4 ps) and the pair's benches (2 ps) were already on the
+trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
+are AC, core_dc a 6 ns run at 10 ps) were left as they are.
