@@ -711,7 +711,7 @@ buffer_offset_mismatch are therefore other draws than before.
 ## Integration of the transient benches
 
 Each transient bench was run at the five corners on the design of commit
-3028dd7 (before the changes of this section's neighbours), once as it stood
+3028dd7, before the balun, bias and LO-path changes above, once as it stood
 (gear at reltol 1e-4, the step given in each deck) and once on the
 trapezoidal rule at reltol 1e-3 with a 2 ps step where the deck had 1 ps.
 Both runs were `signoff sim signoff/figduo.toml BENCH --corner
