@@ -137,6 +137,27 @@ proc gate_stub {x y_bus y_track} {
     rect via2 [expr {$x - 0.1}] [expr {$y_track - 0.15}] [expr {$x + 0.1}] [expr {$y_track + 0.15}]
 }
 
+# x of a gate stub: at the device centre, or at the end of its gate bus that faces the core's
+# centre line or its edge
+proc stub_x {device place} {
+    set x [dict get $device x]
+    if {$place eq "middle"} {
+        return $x
+    }
+    set reach [expr {([dict get $device nf] / 2.0 - 0.5) * [pitch $device] - 0.01}]
+    set outward [expr {$x < 0 ? -1 : 1}]
+    if {$place eq "centre"} {
+        set outward [expr {-$outward}]
+    }
+    return [expr {$x + $outward * $reach}]
+}
+
+# Paint a Metal3 gate track over the span of its stubs
+proc track {y xs} {
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.25}]
+}
+
 # Tie a dummy's drains, sources and gates together and to the ring below it
 proc tie_dummy {device ring_y} {
     set x [dict get $device x]
@@ -234,27 +255,36 @@ foreach device [concat $bottom $top $load] {
     }
 }
 
-# Tracks: LO-I gates and RF below the bottom row
-set track_loin -2.8
-set track_loip -3.6
-set track_rfp -3.0
-set track_rfn -4.4
-rect m3 -$x_ring [expr {$track_loin - 0.25}] $x_ring [expr {$track_loin + 0.25}]
-rect m3 -$x_ring [expr {$track_loip - 0.25}] $x_ring [expr {$track_loip + 0.25}]
+# Tracks: LO-I gates below the bottom row, RF below them
+# Each LO pair is fed from the centre line. Its outer devices take their stubs at the inner end
+# of the gate bus and its inner devices at the outer end, so both lines stay short. The line with
+# the longer track runs nearer the row and the other gets the longer stubs, which balances p and n.
+set stub_place {loip centre loin edge loqp centre loqn edge vb middle}
+set track_loin -3.8
+set track_loip -2.8
+set track_rfp -5.2
+set track_rfn -6.6
 rect m5 -$x_ring [expr {$track_rfp - 0.5}] $x_ring [expr {$track_rfp + 0.5}]
 rect m5 -$x_ring [expr {$track_rfn - 0.5}] $x_ring [expr {$track_rfn + 0.5}]
 
 # Bottom quad wiring
+set stubs_loip {}
+set stubs_loin {}
 foreach {name gate source} {M1 loip rfp M3 loin rfn M2 loin rfp M4 loip rfn} {
     set device [find $bottom $name]
     set x [dict get $device x]
     set y_bus [gate_bus $device -1]
     gate_bus $device 1
-    gate_stub $x $y_bus [set track_$gate]
+    set x_stub [stub_x $device [dict get $stub_place $gate]]
+    gate_stub $x_stub $y_bus [set track_$gate]
+    lappend stubs_$gate $x_stub
     foreach offset {-1.5 1.5} {
         riser $device source [expr {$x + $offset}] [set track_$source]
         riser $device drain [expr {$x + $offset}] 1.5
     }
+}
+foreach net {loip loin} {
+    track [set track_$net] [set stubs_$net]
 }
 
 # Inner nodes x and y between the rows
@@ -265,29 +295,38 @@ label x c m5
 box values 5.9 1.9 6.0 2.0
 label y c m5
 
-# Tracks: LO-Q and vb gates and outputs above the top row
-set track_loqn 6.8
-set track_loqp 7.6
-set track_vb 8.4
+# Tracks: LO-Q gates and outputs above the top row, then vb and vcm
+# vb and vcm stay about 2 um clear of the LO-Q pair, so that neither loads one side of it.
+set track_loqn 8.0
+set track_loqp 6.8
 set track_outp 7.1
 set track_outn 8.6
-set track_vcm 9.6
-foreach net {loqn loqp vb} {
-    rect m3 -$x_ring [expr {[set track_$net] - 0.25}] $x_ring [expr {[set track_$net] + 0.25}]
-}
+set track_vcm 11.4
+set track_vb 10.4
 
 # Top quad and common-gate wiring, sources to x or y, drains to the outputs
+# Two risers a device, because M11 and M12 carry the whole core current in FM.
 set risers_outp {}
 set risers_outn {}
+set stubs_loqp {}
+set stubs_loqn {}
+set stubs_vb {}
 foreach {name gate drain} {M11 vb outp M5 loqp outp M6 loqn outn M7 loqn outp M8 loqp outn M12 vb outn} {
     set device [find $top $name]
     set x [dict get $device x]
     set y_bus [gate_bus $device 1]
     gate_bus $device -1
-    gate_stub $x $y_bus [set track_$gate]
-    riser $device source $x 2.5
-    riser $device drain $x [set track_$drain]
-    lappend risers_$drain $x
+    set x_stub [stub_x $device [dict get $stub_place $gate]]
+    gate_stub $x_stub $y_bus [set track_$gate]
+    lappend stubs_$gate $x_stub
+    foreach offset {-0.7 0.7} {
+        riser $device source [expr {$x + $offset}] 2.5
+        riser $device drain [expr {$x + $offset}] [set track_$drain]
+        lappend risers_$drain [expr {$x + $offset}]
+    }
+}
+foreach net {loqp loqn vb} {
+    track [set track_$net] [set stubs_$net]
 }
 
 # Load wiring, risers kept clear of the top quad's crossing drains
@@ -337,11 +376,11 @@ pin vdd m5 0.0 $track_vdd
 pin vss m1 -20.0 0.0
 pin rfp m5 -$x_ring $track_rfp
 pin rfn m5 $x_ring $track_rfn
-pin loip m3 -$x_ring $track_loip
-pin loin m3 $x_ring $track_loin
-pin loqp m3 -$x_ring $track_loqp
-pin loqn m3 $x_ring $track_loqn
-pin vb m3 -$x_ring $track_vb
+pin loip m3 0.0 $track_loip
+pin loin m3 0.0 $track_loin
+pin loqp m3 0.0 $track_loqp
+pin loqn m3 0.0 $track_loqn
+pin vb m3 [expr {[lindex [lsort -real $stubs_vb] 0] + 0.05}] $track_vb
 pin vcm m3 -$x_well $track_vcm
 pin outp m5 [lindex [lsort -real $risers_outp] 0] $track_outp
 pin outn m5 [lindex [lsort -real $risers_outn] end] $track_outn
