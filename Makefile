@@ -41,9 +41,18 @@ signoff: layout
 # Core layout from the kit's device generators, with the resistors' EXTBlock added
 layout: build/layout/figduo_core.gds
 
+# Magic exits 0 after an error in the script and leaves any older GDS in place, so the old
+# GDS is removed first and an error in the log fails the recipe.
 build/layout/figduo_core.gds: layout/figduo_core.tcl layout/extblock.py
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/figduo_core.tcl > magic.log 2>&1
+	@if grep -q -i "error" build/layout/magic.log; then \
+	  grep -i -m 5 "error" build/layout/magic.log; \
+	  echo "layout: Magic reported an error, see build/layout/magic.log"; \
+	  rm -f $@; exit 1; \
+	fi
+	@test -s $@ || { echo "layout: Magic wrote no $@"; exit 1; }
 	$(LAYOUT_PYTHON) layout/extblock.py $@
 
 # Core layout picture for the documentation
