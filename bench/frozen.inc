@@ -13,10 +13,16 @@ bip loip_s 0 v = v(vg1) + agate*cos(phase*pi/180)
 bin loin_s 0 v = v(vg1) - agate*cos(phase*pi/180)
 bqp loqp_s 0 v = v(va) + agate*sin(phase*pi/180)
 bqn loqn_s 0 v = v(va) - agate*sin(phase*pi/180)
-rip loip_s loip 5
-rin loin_s loin 5
-rqp loqp_s loqp 5
-rqn loqn_s loqn 5
+rip loip_s loip_a 5
+rin loin_s loin_a 5
+rqp loqp_s loqp_a 5
+rqn loqn_s loqn_a 5
+
+* AC drives, off unless a bench sets acmag
+vacip loip_a loip dc 0 ac 0
+vacin loin_a loin dc 0 ac 0 180
+vacqp loqp_a loqp dc 0 ac 0
+vacqn loqn_a loqn dc 0 ac 0 180
 
 * blocks of the top level
 xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
