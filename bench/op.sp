@@ -2,7 +2,6 @@ FIGDUO operating point and headroom
 * Subharmonic mode, LO on, no RF
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=5n arf=0 frf=24.1e9
-.options method=trap reltol=1e-4
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc
@@ -14,7 +13,7 @@ vdd vdd 0 {vdd}
 .control
 set num_threads=1
 save v(vdd) v(x1.vg1) v(x1.vg2) v(x1.xcore.x) v(x1.xcore.y) v(x1.loqp) v(x1.loqn)
-tran 2p 36n 34n 2p
+tran 1p 36n 34n 1p
 write op.raw
 .endc
 .end

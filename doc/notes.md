@@ -458,12 +458,14 @@ both rows over the 15 cases rose from 0.130 V to 0.160 V.
 
 The op bench runs at 45, 50 and 55 uA at every corner. With a 5 ns LO ramp
 the levels at slow_hot settle within 0.3 mV by 32 ns, against 38 ns with the
-20 ns ramp, so op runs 36 ns and reads over 35-36 ns. On the trapezoidal rule
-at reltol 1e-3 the lowest x/y read 0.75 mV above gear at 1e-4 (op at
-slow_cold), at a 1 ps step as at 2 ps, so the error comes from the tolerance
-and not from the step. At reltol 1e-4 and 2 ps it read within 0.05 mV, and
-op uses that. A 4 ps step read the gate peak 3.6 mV low, because the peak
-falls between steps.
+20 ns ramp, so op runs 36 ns and reads over 35-36 ns. It stays on gear at
+reltol 1e-4 and 1 ps, as before. On the trapezoidal rule at reltol 1e-3 the
+lowest x/y read 0.75 mV above gear (slow_cold, 42 ns deck), at a 1 ps step as
+at 2 ps. At reltol 1e-4 and 2 ps it read within 0.05 mV there, but on the
+36 ns deck with the LO path drawn short it read x/y up to 0.71 mV and the gate
+peak up to 1.0 mV from gear over the five corners (`signoff sim` of op and of
+a gear copy, iref 50 uA), above the 0.5 mV that a move needs. A 4 ps step read
+the gate peak 3.6 mV low, because the peak falls between steps.
 
 Reading the nominal levels inside conv_shm was tried, to save five op runs.
 On the trapezoidal rule at reltol 1e-3, which holds its gain within 0.02 dB,
@@ -732,7 +734,7 @@ within 0.5%.
 | power_down_iq (2 ps already) | vdd current +0.10 uA of 4.82 uA, 2.1% (fast_hot) | no |
 | passives | LO-Q swing -0.57 mV (slow_hot), balun loss 0 (AC) | no |
 | lo2_leak | 2LO at the RF port 0.104 dB (slow_hot, sample 1), 0.073 dB at typical | no |
-| op, settled (new deck) | trapezoidal at 1e-4 and 2 ps against gear at 1e-4 and 1 ps: lowest x/y 0.05 mV at slow_cold | on the trapezoidal rule at 1e-4 |
+| op, settled (new deck) | trapezoidal at 1e-4 and 2 ps against gear at 1e-4 and 1 ps: lowest x/y -0.71 mV (typical), gate peak +1.0 mV (fast_cold) | no |
 
 The mode change (4 ps) and the pair's benches (2 ps) were already on the
 trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
