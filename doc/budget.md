@@ -24,8 +24,8 @@ the benches named beside it. Figures are from the schematic.
 | figduo_cmfb | Xcomp | cap_cmim 36 x 36 | 1.9 pF, 67.9-73.9 deg over the corners (run 5) |
 | figduo_bias | Xrepbottom | 2 / 0.13 | 15 uA/um, vg1 is 0.81 of its VGS (0.464 V at typical) |
 | figduo_bias | Xdivtop, Xdivbottom | rppd 0.5 / 14.8 and 0.5 / 63 | ratio 0.81, independent of the resistor corner |
-| figduo_bias | Xreptop | 8 / 0.13 | 12.5 uA/um, VGS 0.655 V at slow_cold |
-| figduo_bias | Xrdrop, Xrdropt | rppd 2 / 11.55 and rsil 0.5 / 106 | 0.30 V at typical, rising with temperature, sets the x/y level |
+| figduo_bias | Xreptop | 6 / 0.13 | 16.7 uA/um, VGS 0.68 V at slow_cold |
+| figduo_bias | Xdrop | 1 / 0.16 | self-cascode under the replica, 0.25 V at typical, rising with temperature, sets the x/y level |
 | figduo_mode | Xgaten, Xgatep | 4 / 0.3 | pass gate from vg2 to va, va settles in 204 ns at slow_cold |
 
 ## Gain budget
