@@ -137,6 +137,19 @@ review RC-3). A replica at the LO peak density with a fixed drop below it was
 tried first and dropped, because its drop followed the resistor corner and its
 current moved more over process (doc/notes.md).
 
+### Top-quad bias over the reference range
+
+vg2 is the VGS of a top-quad replica (6 um, 100 uA, 16.7 uA/um) stacked on a
+self-cascode device whose gate sits on the replica's drain. That device runs
+in triode, and its drop (0.25 V at typical) sets the x/y level at the peak
+quad current. The drop follows the replica's overdrive instead of ibias times
+a resistor, so vg2 moves about half as much over the 45 to 55 uA reference
+range as the resistive drop did, and it has no resistor corner. The drop rises
+with temperature as the mobility falls, where the top quad's VGS at the LO
+peak rises too. The rows on vdd - vg2 and on the lowest x/y hold at 45, 50 and
+55 uA at every corner (doc/notes.md, Settled operating point and the vg2
+drop).
+
 ### LO hybrid centred on the cap corners
 
 The LO-I swing at the bottom-quad gates was 0.88 V at wcs and 1.04 V at bcs,
