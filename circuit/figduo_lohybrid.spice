@@ -23,26 +23,29 @@ XCN4 iso vss cap_cmim w=19.76u l=19.76u
 XRISO iso vss vss rppd w=6u l=0.88u b=0
 
 * LO-I balun
-* Tuned with 22 fF differential bottom-quad gate load, taken from the LO-on transient.
+* Secondary set on the extracted bottom-quad gate load and its route, 61 and 7 fF a line at 12 GHz.
+* 1.02 nH sits below the 1.4 nH swing peak: the lower LO-I keeps the lowest x/y at 0.16 V at
+* slow_cold, and the lead it gives LO-I is worth more SHM gain than the swing it costs.
 LPI thru npi 0.355n
 RPI npi vss 2.68
-LSI1 loip nsi1 1.893n
-RSI1 nsi1 vg1 14.27
-LSI2 vg1 nsi2 1.893n
-RSI2 nsi2 loin 14.27
+LSI1 loip nsi1 1.02n
+RSI1 nsi1 vg1 7.69
+LSI2 vg1 nsi2 1.02n
+RSI2 nsi2 loin 7.69
 KI1 LPI LSI1 0.617
 KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
 XCPI thru vss cap_cmim w=12.09u l=12.09u
 
 * LO-Q balun
-* Tuned with 17 fF differential top-quad gate load in SHM. The load falls to 13 fF in FM.
+* Secondary set on the extracted top-quad gate load and its route, 44 and 7 fF a line in SHM.
+* 2.1 nH puts LO-Q about 150 deg behind LO-I at the gates, where the SHM gain peaks for that x/y.
 LPQ cpl npq 0.271n
 RPQ npq vss 2.04
-LSQ1 loqp nsq1 1.996n
-RSQ1 nsq1 va 15.05
-LSQ2 va nsq2 1.996n
-RSQ2 nsq2 loqn 15.05
+LSQ1 loqp nsq1 2.1n
+RSQ1 nsq1 va 15.83
+LSQ2 va nsq2 2.1n
+RSQ2 nsq2 loqn 15.83
 KQ1 LPQ LSQ1 0.753
 KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871
