@@ -16,6 +16,23 @@ xcrli2 loin vss cparasitic c=14f
 xcrlq1 loqp vss cparasitic c=14f
 xcrlq2 loqn vss cparasitic c=14f
 
+* routes inside each channel, as in figduo
+* RF: about 40 um of 2 um Metal5 from each RF balun to the ends of its core's source tracks
+xcrrpi rfpi vss cparasitic c=2.8f
+xcrrni rfni vss cparasitic c=2.8f
+xcrrpq rfpq vss cparasitic c=2.8f
+xcrrnq rfnq vss cparasitic c=2.8f
+* core outputs: about 30 um of 1 um Metal5 to the buffer inputs
+xcropi outpi vss cparasitic c=1.9f
+xcroni outni vss cparasitic c=1.9f
+xcropq outpq vss cparasitic c=1.9f
+xcronq outnq vss cparasitic c=1.9f
+* IF: about 60 um of 2 um Metal5 from each buffer output to its sense resistor head and the IF pin
+xcripi ifi_p vss cparasitic c=4.2f
+xcrini ifi_n vss cparasitic c=4.2f
+xcripq ifq_p vss cparasitic c=4.2f
+xcrinq ifq_n vss cparasitic c=4.2f
+
 * channel I
 * vg1 and va are shared with channel Q through the LO baluns' centre taps.
 xbiasi vdd vss ibias_i bias_en vg1 vg2i ibcmi ibbufi figduo_bias

@@ -4,8 +4,8 @@
 * Each L carries a series R for Q 10 at 12 GHz.
 * The coupler and both primaries are figduo_lohybrid's. Half of each secondary's inductance and
 * series R takes twice the gate load at twice the LO power (0 dBm), and the primary sees the same load.
-* Both secondaries are shorter still for the LO routes to the two cores: at half, the swings read
-* 0.74 V (LO-I) and 0.60 V (LO-Q) at typical, against 0.86 and 0.67 V now.
+* Each line carries two cores and two 7 fF routes where figduo's carries one of each, so the halves
+* give both quads the swings and the LO-I to LO-Q phase of figduo.
 
 * lumped branch-line coupler, 35 and 50 ohm arms
 LA1 lo na1 0.469n
@@ -30,10 +30,10 @@ XRISO iso vss vss rppd w=6u l=0.88u b=0
 * two bottom quads
 LPI thru npi 0.355n
 RPI npi vss 2.68
-LSI1 loip nsi1 0.823n
-RSI1 nsi1 vg1 6.21
-LSI2 vg1 nsi2 0.823n
-RSI2 nsi2 loin 6.21
+LSI1 loip nsi1 0.51n
+RSI1 nsi1 vg1 3.85
+LSI2 vg1 nsi2 0.51n
+RSI2 nsi2 loin 3.85
 KI1 LPI LSI1 0.617
 KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
@@ -43,10 +43,10 @@ XCPI thru vss cap_cmim w=12.09u l=12.09u
 * two top quads
 LPQ cpl npq 0.271n
 RPQ npq vss 2.04
-LSQ1 loqp nsq1 0.848n
-RSQ1 nsq1 va 6.40
-LSQ2 va nsq2 0.848n
-RSQ2 nsq2 loqn 6.40
+LSQ1 loqp nsq1 1.05n
+RSQ1 nsq1 va 7.92
+LSQ2 va nsq2 1.05n
+RSQ2 nsq2 loqn 7.92
 KQ1 LPQ LSQ1 0.753
 KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871

@@ -368,3 +368,51 @@ arm in parallel. Each finding changed the plan before the pair was built.
        controller outside CI (about 24 min a corner).
      - Project row ``iq_standby_current`` on power_down_iq at every corner;
        ``make iq-mode-change`` at typical and slow_cold (doc/notes.md).
+
+
+Review of the drawn core
+------------------------
+
+The drawn core, its benches and a clean CI run were read and worked by hand,
+with short runs at slow_hot. The rows below are those of the LO path; they
+were fixed in the layout, the top level and the LO hybrid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-2
+     - Extraction cost 3.6 to 4.9 dB of SHM gain, mostly LO gate wiring. Each
+       LO track spanned the core 0.3 um from its partner, vb ran beside loqp
+       only, and the top level counted no route between the hybrid and the
+       core. LO-Q at slow_hot read 0.631 V, and 0.55 V with a 7 fF route.
+     - high
+     - LO pairs fed from the centre line, vb and vcm clear of LO-Q, 7 fF of
+       LO route and the other top-level routes counted in figduo, LO balun
+       secondaries retuned on the extracted load and route.
+     - Rows on gate_load in signoff/figduo_core.toml at every corner;
+       lo_swing_i and lo_swing_q on passives at every corner.
+   * - SR-8
+     - The top-quad and common-gate risers had one Via3 and one Via4 cut
+       each while M11/M12 carry 1.25 mA a side in FM, and the layout recipe
+       passed an old GDS on when Magic stopped on a script error.
+     - medium
+     - Two risers on each source and drain of every top-row device. The
+       recipe removes the GDS first and fails on an error in magic.log.
+     - figduo_core DRC and LVS; a broken script fails ``make layout``
+       (doc/notes.md).
+   * - RD-3
+     - Tracks from the pin to the farthest stub alone would leave loip at
+       23.3 um and loin at 17.4 um, about 19 fF on loip and 4 to 6 um between
+       p and n.
+     - medium
+     - Centre feed with the stubs at the facing ends of the gate buses, and
+       the longer track nearer the row. Wiring reads at most 14.5 fF a line
+       and p and n within 0.32 fF.
+     - Rows ``loip_load`` to ``loqn_load`` and ``lo_i_balance``,
+       ``lo_q_balance`` on gate_load.

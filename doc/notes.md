@@ -169,6 +169,187 @@ Moving the Metal3 straps to the outer half of each side won back 0.2 dB. The
 LO at the IF loads rose by about 29 dB, because x couples more to outp
 (7.6 fF) than to outn (4.4 fF) with M11 beside M5. It stays below -40 dBm.
 
+## LO path drawn short
+
+The LO lines of the drawn core were its largest extraction loss. Each LO
+track ran the whole 28.8 um of the core 0.3 um from its partner, with the
+p pins at one end and the n pins at the other, and vb ran beside loqp only.
+layout/figduo_core.tcl now feeds each pair from the centre line of its row.
+The outer devices of a quad take their gate stubs at the inner end of their
+gate bus and the inner devices at the outer end, so the LO-I tracks are
+13.4 and 10.8 um long and the LO-Q tracks 10.4 and 7.7 um. The line with the
+longer track runs nearer the row and its partner gets the longer stubs, which
+balances the pair. The RF tracks moved below the LO-I tracks, and vb and vcm
+moved about 2 um clear of the LO-Q pair. Every top-quad and common-gate device
+now has two risers on each of source and drain, as in the bottom row (Via3
+cuts 56 to 68 and Via4 cuts 44 to 56 in the core GDS). The quads keep their
+ABBA order with dummies, and x and y stay at 31.6 fF each.
+`signoff run signoff/figduo_core.toml` passes DRC, LVS, its rows and its
+fault, whose patch was regenerated for the moved lines.
+
+### Gate load of the LO lines
+
+bench/gate_load.sp holds the core at the frozen LO phases of bench/frozen.inc
+(subharmonic mode, 0.45 V a side, 0 to 315 deg in 45 deg steps), drives each
+pair differentially at 12 GHz through series sources in frozen.inc, and
+prints each line's capacitance Im(I/V)/omega averaged over the eight phases,
+with the p minus n imbalance of each pair. Figures are from
+`signoff sim signoff/figduo_core.toml gate_load` at the five corners
+(extracted) and the same with `--schematic`. The wiring column is the
+extracted load minus the schematic load at the same corner.
+
+| Line | Schematic, typical / range (fF) | Extracted before (fF) | Extracted now (fF) | Wiring before / now, typical (fF) | Wiring now, worst corner (fF) |
+|---|---|---|---|---|---|
+| loip | 47.5 / 45.1 to 50.7 | 68.9 | 61.3 | 21.4 / 13.7 | 14.5 (slow_hot) |
+| loin | 47.5 / 45.1 to 50.7 | 68.7 | 61.1 | 21.1 / 13.6 | 14.4 (slow_hot) |
+| loqp | 34.5 / 33.3 to 36.2 | 55.3 | 43.9 | 20.8 / 9.4 | 9.8 (slow_hot) |
+| loqn | 34.5 / 33.3 to 36.2 | 52.2 | 43.6 | 17.7 / 9.1 | 9.5 (slow_hot) |
+
+The imbalance reads 0.26 fF (LO-I) and 3.10 fF (LO-Q) before and 0.15 fF and
+0.32 fF now, the same within 0.01 fF at every corner, because Magic's wire
+capacitors do not follow the corner. Of what remains on LO-I, about 5 fF is to
+vss, 3.4 fF to rfp and rfn and 2.8 fF to x and y, most of it at the gate buses
+inside the rows, and 1.3 fF to the partner line. The rows in
+signoff/figduo_core.toml hold each line below the lowest schematic load over
+the five corners plus 20 fF (65 fF on LO-I, 53 fF on LO-Q), which is never
+looser than 20 fF of wiring at any corner, and each pair within 1 fF.
+
+### Layout recipe
+
+Magic exits 0 after an error in its script and leaves an older GDS in place.
+The layout recipe now removes the GDS first and fails when magic.log holds an
+error. On a scratch copy of the worktree with a call to an unknown proc added
+to figduo_core.tcl, `make layout` stopped with "invalid command name
+"no_such_proc"" and exit status 2, and left no GDS. The old recipe on the same
+copy exited 0 and passed the previous GDS on to extblock.py.
+
+### Route estimates
+
+circuit/figduo.spice now counts the routes between the blocks as kit
+cparasitic loads. The LO pins sit at the centre line of the core, the RF
+pins at the ends of the 28.8 um source tracks and the outputs at the ends of
+their tracks, with the passives and buffers beside the core. Metal5 2 um wide
+is taken at 69 aF/um to substrate and 1 um wide at 62 aF/um (the kit's Magic
+extraction values).
+
+| Net | Estimate | Load a line |
+|---|---|---|
+| loip, loin, loqp, loqn | 100 um of 2 um Metal5 | 7 fF |
+| rfp, rfn | 40 um of 2 um Metal5 | 2.8 fF |
+| outp, outn | 30 um of 1 um Metal5 | 1.9 fF |
+| if_p, if_n | 60 um of 2 um Metal5 | 4.2 fF |
+
+figduo_iq carries the same RF, output and IF estimates in each channel, beside
+its 14 fF of LO route a line. With the short LO lines and the old hybrid, the
+SHM gain at typical read 1.53 dB without routes, 0.83 dB with the LO routes
+alone and 0.74 dB with all of them, so the 7 fF LO routes cost 0.70 dB
+(scratch copies of conv_shm on the trapezoidal rule, see below).
+
+### LO hybrid retuned
+
+With the new layout and the routes, the old secondaries left the swings at
+0.79 to 0.93 V (LO-I) and 0.66 to 0.78 V (LO-Q) over the corners
+(`signoff sim signoff/figduo.toml passives` at the five corners), and the SHM
+gain at -1.91 dB at slow_hot. The secondaries were retuned on scratch copies
+of the run decks that `signoff sim` writes: conv_shm on the trapezoidal rule at
+reltol 1e-3 and a 2 ps step (within 0.02 dB of the project's options on the
+final tune), and op as it stands, each with the two secondaries set as listed
+and their series R kept at Q 10 at 12 GHz. An AC model of the hybrid loaded by
+the extracted gate load and route of each line predicted the swings within
+0.02 V and the phase within 3 deg, and chose the points to run. The amplitudes
+and the phase of LO-Q against LO-I are taken from the gate voltages over the
+last 10 ns of the conversion run.
+
+Two findings set the tune. The SHM gain follows the phase of LO-Q against
+LO-I at the gates far more than either swing: at typical it rose from 0.07 dB
+at -71 deg to 2.60 dB at -118 deg at nearly equal swings, while a stronger
+LO-Q at the same phase lowered it. The lowest x/y (op, read 10 to 12 ns into
+an unramped run) falls as the gain rises, because x is then lowest where the
+LO-Q crossing meets the bottom quad's current peak, and a larger LO-I raises
+that peak. Every tune that passed 0 dB at slow_hot took the lowest x/y at
+slow_cold below the 0.15 V row, so the secondaries were set for the most gain
+that holds x/y with about 10 mV to spare.
+
+| Attempt | LO-I / LO-Q secondary half (nH) | slow_hot: LO-I / LO-Q amplitude (V), phase (deg) | SHM gain at slow_hot (dB) | Lowest x/y at slow_cold (V) |
+|---|---|---|---|---|
+| old | 1.893 / 1.996 | 0.815 / 0.689, -84 | -1.91 | 0.160 |
+| P1 | 1.0 / 1.2 | 0.713 / 0.807, -116 | -2.00 | 0.180 |
+| P2 | 1.1 / 1.2 | 0.782 / 0.802, -109 | -1.56 | 0.149 |
+| P3 | 1.2 / 1.2 | 0.838 / 0.793, -101 | -1.35 | 0.132 |
+| P4 | 1.0 / 1.4 | 0.730 / 0.834, -126 | -1.65 | 0.174 |
+| P5 | 1.1 / 1.4 | 0.801 / 0.828, -119 | -1.18 | 0.141 |
+| P6 | 1.2 / 1.4 | 0.857 / 0.819, -111 | -0.93 | 0.122 |
+| O | 1.05 / 1.3 | 0.758 / 0.822, -117 | -1.55 | 0.159 |
+| R1 | 1.05 / 1.5 | 0.776 / 0.833, -127 | -1.26 | 0.153 |
+| R2 | 1.1 / 1.6 | 0.818 / 0.825, -128 | -0.95 | 0.135 |
+| R3 | 1.0 / 1.6 | 0.746 / 0.831, -135 | -1.44 | 0.170 |
+| S1 | 1.0 / 1.8 | 0.759 / 0.809, -142 | -1.36 | 0.169 |
+| S2 | 1.0 / 2.0 | 0.768 / 0.777, -148 | -1.35 | 0.170 |
+| T1 | 1.05 / 2.0 | 0.806 / 0.774, -144 | -1.08 | 0.149 |
+| T2 | 1.05 / 2.3 | 0.815 / 0.718, -151 | -1.19 | 0.151 |
+| T3 | 1.1 / 2.3 | 0.850 / 0.714, -148 | -1.00 | 0.134 |
+| V | 1.0 / 2.5 | 0.780 / 0.685, -158 | -1.51 | 0.173 |
+| Q4 | 1.1 / 1.8 | 0.831 / 0.802, -135 | -0.86 | 0.132 |
+| Q2 | 1.2 / 1.8 | 0.889 / 0.792, -127 | -0.57 | 0.111 |
+| Q1 | 1.3 / 2.0 | 0.935 / 0.746, -125 | -0.43 | 0.100 |
+| kept | 1.02 / 2.1 | 0.787 / 0.758, -149 | -1.26 | 0.162 |
+
+Q1 also reads 0.134 V of lowest x/y at slow_cold in the settled conversion
+run, so the miss is not only the op bench's early read. At typical, the
+halves at the swing peaks (1.4 and 1.5 nH, 1.06 and 0.82 V in the AC model)
+read 2.25 dB. A 14 um LO-Q primary capacitor with a 1.65 nH LO-Q half raised
+LO-Q to 1.03 V but read 1.91 dB, so the primaries were left as they are. In fundamental mode the top-quad fingers
+carry 2.5 nA on average (12 nA at most) at fast_cold with the kept tune,
+against 2.55 mA in the common-gate pair, so the top quad stays off.
+
+The kept secondaries give these figures on the extracted core, against run 7
+(the last whole `signoff run signoff/figduo.toml`, old layout, no routes, old
+secondaries). The rows are from `signoff sim signoff/figduo.toml BENCH` at the
+five corners (conv_shm, conv_fm, passives, op).
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| SHM gain, run 7 (dB) | 0.909 | -0.558 | -1.69 | 0.76 | -0.428 |
+| SHM gain, now (dB) | 1.447 | -0.128 | -1.278 | 1.513 | -0.198 |
+| FM gain, run 7 (dB) | 8.66 | 6.67 | 7.35 | 7.85 | 7.83 |
+| FM gain, now (dB) | 8.709 | 6.724 | 7.418 | 7.855 | 7.941 |
+| LO-I swing, run 7 / now (V) | 0.865 / 0.830 | 0.795 / 0.791 | 0.813 / 0.789 | 0.882 / 0.842 | 0.909 / 0.835 |
+| LO-Q swing, run 7 / now (V) | 0.686 / 0.872 | 0.653 / 0.743 | 0.631 / 0.728 | 0.713 / 1.045 | 0.692 / 1.026 |
+| top gate peak, run 7 / now (V) | 1.23 / 1.312 | 1.25 / 1.284 | 1.25 / 1.285 | 1.19 / 1.341 | 1.17 / 1.326 |
+| lowest x/y, run 7 / now (V) | 0.175 / 0.199 | 0.157 / 0.162 | 0.152 / 0.162 | 0.168 / 0.201 | 0.163 / 0.199 |
+| LO / 2LO at the IF, SHM, now (dBm) | -80.6 / -54.3 | -83.0 / -58.8 | -82.8 / -60.1 | -77.4 / -50.2 | -78.1 / -51.9 |
+| LO / 2LO at the IF, FM, now (dBm) | -78.8 / -55.2 | -81.6 / -60.3 | -82.0 / -62.4 | -75.9 / -49.4 | -76.6 / -52.0 |
+
+The SHM spread is 2.79 dB (2.60 dB in run 7), inside the 4 dB row and above
+the 2.5 dB stretch row. Two aims are missed. The SHM gain stays below 0 dB at
+slow_cold (-0.13 dB), slow_hot (-1.28 dB) and fast_hot (-0.20 dB), and the
+spread stays above 2.5 dB. Both are held by the lowest x/y at the slow corners,
+whose row binds before the hybrid can reach them, as the table of attempts
+shows. More x/y headroom (the vg2 drop, or the op bench read after it has
+settled) is the lever that would free the hybrid for more gain.
+
+### LO hybrid of the I/Q pair
+
+Each LO line of the pair carries two cores and 14 fF of route, which is twice
+figduo's line with its 7 fF route, at twice the LO power. The pair's
+secondaries are therefore half of figduo's (0.51 and 1.05 nH), and the AC
+model of the hybrid gave the same swings within 0.005 V and the same phase
+within 0.5 deg as figduo's. With the old halves (0.823 and 0.848 nH) on the
+new layout, the AC model read LO-Q at -83 deg against LO-I at typical. The
+figures below are from `signoff sim signoff/figduo.toml conv_iq_shm` and
+`conv_iq_fm` at the five corners (extracted cores), against run 7.
+
+| Corner | SHM gain I / Q, run 7 (dB) | SHM gain I / Q, now (dB) | SHM phase error / amplitude, now (deg / dB) | FM gain I / Q, now (dB) | FM phase error / amplitude, now (deg / dB) | LO-I / LO-Q swing, SHM, now (V) |
+|---|---|---|---|---|---|---|
+| typical | -3.00 / -3.51 | -2.54 / -2.98 | 0.44 / -0.44 | 4.85 / 5.23 | 0.24 / 0.38 | 0.83 / 0.89 |
+| slow_cold | -4.80 / -5.15 | -4.27 / -4.55 | -1.60 / -0.27 | 2.88 / 3.15 | 3.54 / 0.27 | 0.79 / 0.77 |
+| slow_hot | -5.97 / -6.29 | -5.43 / -5.71 | -2.03 / -0.27 | 3.61 / 3.88 | 4.03 / 0.26 | 0.79 / 0.77 |
+| fast_cold | -2.82 / -3.47 | -2.33 / -2.95 | 2.07 / -0.62 | 3.80 / 4.53 | -2.31 / 0.73 | 0.84 / 1.05 |
+| fast_hot | -4.03 / -4.63 | -4.06 / -4.64 | 2.28 / -0.58 | 3.99 / 4.69 | -2.40 / 0.70 | 0.83 / 1.05 |
+
+Every row of the pair holds at every corner. The FM phase error at slow_hot
+(4.03 deg, 3.89 deg in run 7) is the closest to its 5 deg row.
+
 ## Crossings of the ranges
 
 The shortest bench of each block ran once at the crossings that the ranges
