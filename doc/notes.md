@@ -328,6 +328,12 @@ whose row binds before the hybrid can reach them, as the table of attempts
 shows. More x/y headroom (the vg2 drop, or the op bench read after it has
 settled) is the lever that would free the hybrid for more gain.
 
+With the kept tune, `signoff sim signoff/figduo.toml power --corner typical`
+reads 6.99 mW (6.97 mW in run 7) and `signoff sim signoff/figduo.toml lo2_leak
+--corner typical` reads -58.5 dBm of 2LO at the RF port on the worst of 20
+mismatch samples (-59.8 dBm in run 7). The model bench and the mode change
+were not rerun on it.
+
 ### LO hybrid of the I/Q pair
 
 Each LO line of the pair carries two cores and 14 fF of route, which is twice
