@@ -9,13 +9,13 @@
 
 * lumped branch-line coupler, 35 and 50 ohm arms
 LA1 lo na1 0.469n
-RA1 na1 thru 3.54
+RA1 na1 thru 3.536
 LA2 iso na2 0.469n
-RA2 na2 cpl 3.54
+RA2 na2 cpl 3.536
 LB1 lo nb1 0.663n
-RB1 nb1 iso 5.0
+RB1 nb1 iso 4.998
 LB2 thru nb2 0.663n
-RB2 nb2 cpl 5.0
+RB2 nb2 cpl 4.998
 * Centred for the cap corners: at 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs.
 * 8% less area gives 1.01 to 1.09 V over the corners.
 XCN1 lo vss cap_cmim w=19.76u l=19.76u
@@ -29,7 +29,7 @@ XRISO iso vss vss rppd w=6u l=0.88u b=0
 * LO-I balun
 * two bottom quads
 LPI thru npi 0.355n
-RPI npi vss 2.68
+RPI npi vss 2.676
 LSI1 loip nsi1 0.51n
 RSI1 nsi1 vg1 3.85
 LSI2 vg1 nsi2 0.51n
