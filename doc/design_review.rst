@@ -374,8 +374,11 @@ Review of the drawn core
 ------------------------
 
 The drawn core, its benches and a clean CI run were read and worked by hand,
-with short runs at slow_hot. The rows below are those of the LO path; they
-were fixed in the layout, the top level and the LO hybrid.
+with short runs at slow_hot, and the revised plan was read once more against
+the specification (RD rows). SR-1, SR-10 and RD-5 are left to the next
+change, which rebuilds the model and corrects the documents. Figures named
+run 8 come from the whole ``signoff run`` of ``signoff/figduo.toml`` after
+these fixes.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +419,110 @@ were fixed in the layout, the top level and the LO hybrid.
        and p and n within 0.32 fF.
      - Rows ``loip_load`` to ``loqn_load`` and ``lo_i_balance``,
        ``lo_q_balance`` on gate_load.
+   * - SR-1
+     - The model solves nine node harmonics on twelve frozen LO phases, which
+       resolve the fifth at most, so higher orders read aliased samples. With
+       five harmonics it reads 1.19 dB from the transistors at slow_cold and
+       1.15 dB at fast_cold, and a tanh(4 cos) commutation reads -9.77 dB
+       against -3.64 dB converged.
+     - high
+     - Not fixed here. The next change rebuilds the model with at most
+       (phases - 1) / 2 harmonics, checked by the model, on the periodic
+       steady state of a settled LO-only run.
+     - ``model_agreement``, listed in signoff/pending with its figures; the
+       next change adds a test with a square-ish commutation.
+   * - SR-3
+     - The balun's series resistors gave Q 10 at 17 GHz and 14 at 24.1 GHz.
+       With Q 10 there, the loss read 2.08 and 2.24 dB at 24.1 and 25 GHz.
+     - medium
+     - A series and a parallel resistor on each winding hold Q 10.02 to 10.87
+       from 11 to 25 GHz. The loss rows hold without re-centring (1.78 dB
+       worst). The RF quadrature hybrid got the same flat Q (10.16 to 10.36)
+       and was retuned for the pair's rows. The LO hybrid's resistors were
+       rounded to Q 10.00 to 10.02 at 12 GHz.
+     - Rows ``balun_q_min``, ``balun_q_max``, ``rfquad_q_min``,
+       ``rfquad_q_max``, ``lohybrid_q_min``, ``lohybrid_q_max`` and the four
+       ``balun_loss`` rows on passives at every corner.
+   * - SR-4
+     - vg2 was VGS plus 100 uA through 3 kohm, so vdd - vg2 read 0.151 V at
+       slow_hot and 0.130 V at ibias 55 uA, and the x/y row rested on an
+       unsettled op run.
+     - medium
+     - The drop is a self-cascode device under the top-quad replica, 27 mV
+       shorter at typical and free of the resistor corner. The datasheet
+       gives the 45 to 55 uA range.
+     - Rows ``vg2_headroom``, ``xy_headroom`` and ``top_gate_peak`` on op at
+       45, 50 and 55 uA at every corner; ``make crossings`` at both
+       temperature ends (doc/notes.md).
+   * - SR-5
+     - The phase-margin, supply and leakage measures had no known-answer
+       tests, a dead IF printed -300 dB, and the model printed a -200 dBm
+       floor for LO and 2LO at the RF port.
+     - medium
+     - Known-answer and failing-input cases for loop, supply, leakage, op
+       and passives, a zero-power tone and a flat IF fail the posts, and the
+       model no longer prints the two floors.
+     - pytest (tests/test_measure.py, tests/test_model.py); the slips each
+       case catches are in doc/notes.md.
+   * - SR-6
+     - ``make sim``, ``make iq``, ``make iq-mode-change`` and ``make
+       crossings`` failed on a fresh clone, the README had no command for the
+       tests alone, and matplotlib was installed nowhere.
+     - medium
+     - Those targets build the layout and the merged netlist first. The
+       README's set-up gives ``bash .ci/run`` and ``make pytest``, and
+       ``make datasheet-plots`` installs matplotlib.
+     - ``make sim`` and ``make pytest`` on a fresh clone.
+   * - SR-7
+     - A whole CI run used 210 CPU minutes, more than 105 minutes on a
+       2-core machine.
+     - medium
+     - Each transient bench was compared on the trapezoidal rule at the five
+       corners, and conv_shm, conv_fm, startup and the model's reference
+       moved (doc/notes.md, Integration of the transient benches). The
+       extracted core's identical parallel fingers are merged into m=
+       devices, which is exactly the same circuit and halves the CPU time of
+       every bench on it.
+     - CPU time printed by .ci/run; row ``finger_merge`` at every corner.
+   * - SR-9
+     - The mode change ran at typical and slow_cold only.
+     - low
+     - It runs at slow_hot too.
+     - Rows ``mode_change_shm`` and ``mode_change_fm`` at typical, slow_cold
+       and slow_hot.
+   * - SR-10
+     - The datasheet counted two missed rows where three are, the README gave
+       no verdict, and several figures disagreed between documents.
+     - low
+     - Not fixed here; the documents are corrected with the next change.
+     - Reading, with the next change.
+   * - RD-1
+     - The op bench read x/y 11 to 12 ns after a hard LO start (0.143 V at
+       10-11 ns against 0.221 V settled at slow_hot), and on it no vg2 could
+       pass both rows at 55 uA.
+     - high
+     - op ramps the LO over 5 ns and reads over 35-36 ns, settled within
+       0.3 mV. The ibias cases were rerun on it before the drop was changed,
+       and the crossings after.
+     - Rows on op at 45, 50 and 55 uA; ``make crossings``.
+   * - RD-2
+     - Every transient on the trapezoidal rule still left about 137 CPU
+       minutes, and the additions of this change about 189.
+     - high
+     - The merged extraction and the benches that agree on the trapezoidal
+       rule. Run 8 (both configurations) used 75.7 CPU minutes and 10 min 17 s on 8 cores.
+     - CPU time printed by .ci/run against 150 minutes.
+   * - RD-4
+     - One inverter into 50 ohm cannot give a 1 GHz IF at 300 ohm: its
+       transimpedance-bandwidth product is about 100 ohm GHz.
+     - medium
+     - The plan dropped the 1 GHz lever and budgets the IF bandwidth at
+       250 MHz or more. No circuit changed.
+     - The model's ``if_bw_mhz`` at every corner (printed, no row).
+   * - RD-5
+     - The model fits every bottom phase against every top phase, while the
+       circuit visits 12 of the 144 points in SHM.
+     - medium
+     - Not fixed here. The next change linearises the model along the LO
+       trajectory of a settled LO-only run.
+     - ``model_agreement``, with the next change.

@@ -33,7 +33,7 @@ on each side drive the 50 ohm IF loads.
 | rf | input | RF from a 50 ohm source |
 | lo | input | 12 GHz LO from a 50 ohm source, -3 dBm |
 | if_p, if_n | output | IF, 50 ohm per side through a DC block |
-| ibias | input | 50 uA bias current into the chip |
+| ibias | input | 50 uA bias current into the chip (45 to 55 uA accepted) |
 | clk, rst_n | input | 40 MHz clock and active-low reset of the controller |
 | en | input | high: the IP is on; low: every block is off and the IP draws at most a few uA from vdd |
 | mode_fm | input | high: fundamental mode; low: subharmonic mode |
@@ -174,40 +174,13 @@ off.
 
 ## Run time
 
-Run 7 (`signoff run signoff/figduo.toml`) took 19 min 25 s of wall time on 8
-cores for the benches and 3 min 31 s for the faults. The benches that hold
-the extracted core run about four times slower than on the schematic, because
-the extracted core is simulated finger by finger: 138 transistors where the
-schematic has 12 (doc/notes.md, Length of a whole run).
+Run 8 (`make signoff`, both configurations) took 10 min 17 s of wall time on
+8 cores and 75.7 CPU minutes (user plus system). The benches on the extracted
+core run on a netlist whose identical parallel fingers are merged into m=
+devices (36 where Magic writes 138), which is the same circuit and halves
+their CPU time (doc/notes.md, Merged extraction). conv_shm, conv_fm, startup
+and the model's transistor reference run on the trapezoidal rule where it
+agreed with gear at every corner (doc/notes.md, Integration of the transient
+benches). The CPU time of each bench was not timed again after these changes;
+.ci/run prints the whole run's wall and CPU time.
 
-| Bench | CPU time at typical (s) |
-|---|---|
-| conv_shm, 70 ns | 230 |
-| conv_fm, 70 ns | 226 |
-| lo2_leak, per mismatch sample | 40 |
-| loop_tia, eight frozen states | 12 |
-| loop_cm, eight frozen states | 10 |
-| startup | 14 |
-| power, both modes | 178 |
-| power_down, both modes' pins | 56 |
-| op | 44 |
-| passives | 43 |
-| mode_change, 766 ns under the controller (trapezoidal rule, reltol 1e-3, 4 ps) | 627 |
-| model, block runs and model (the transistor reference runs beside them, 230 s) | about 200 |
-| logic, bench and reset test in Icarus | 2 |
-| flow, the controller through OpenROAD (wall time, two cores) | 52 |
-| conv_iq_shm, I/Q pair, 70 ns (trapezoidal rule, reltol 1e-3, 2 ps) | 186 |
-| conv_iq_fm, I/Q pair, 70 ns (as conv_iq_shm) | 188 |
-| power_down_iq, both modes' pins | 99 |
-
-Each bench up to flow was timed once at typical with `signoff sim` on one
-core (user plus system time of the whole command), except the model bench,
-whose two ngspice runs overlap: it took 238 s of wall time at slow_cold. The
-mode change and the pair's benches were timed as one ngspice run on its run
-folder. The mode change is the longest single run. It starts only after the
-locked rows' runs have started, about 7.5 min into a whole run, and the
-pair's ten runs finish within it.
-
-CI (`.ci/run`) adds to that the check of its tools, the tests, the layout and
-`signoff run signoff/figduo_core.toml`, which took under a minute together in
-the earlier CI runs.

@@ -110,3 +110,28 @@ swing to 0.63-0.71 V (passives, run 5). FM, which needs only the bottom quad
 to switch, gains slightly. Every corner stays at least 6.3 dB above the -8 dB
 SHM row and 10.6 dB above the -4 dB FM row.
 
+
+## Gain per corner after the LO path, balun and bias changes
+
+Before is the table above (schematic from `signoff sim ... --schematic`, extracted
+from run 5, the same figures as run 7). After, the schematic column comes from
+`signoff sim signoff/figduo.toml conv_shm conv_fm --schematic` at the five
+corners and the extracted column from run 8, a whole `signoff run
+signoff/figduo.toml` on the merged extraction of the core drawn with short LO
+lines. Both after columns hold the top-level route estimates and the LO hybrid
+retuned to the extracted gate load, so the schematic column is lower than before.
+
+| Corner | SHM, schematic, before / after (dB) | SHM, extracted, before / after (dB) | FM, schematic, before / after (dB) | FM, extracted, before / after (dB) |
+|---|---|---|---|---|
+| typical | 5.23 / 3.40 | 0.91 / 1.87 | 8.08 / 8.06 | 8.66 / 8.90 |
+| slow_cold | 3.06 / 1.82 | -0.56 / 0.24 | 6.24 / 6.32 | 6.67 / 6.87 |
+| slow_hot | 2.78 / 1.35 | -1.69 / -0.83 | 6.71 / 7.01 | 7.35 / 7.48 |
+| fast_cold | 5.09 / 2.99 | 0.76 / 1.88 | 7.49 / 6.70 | 7.85 / 8.12 |
+| fast_hot | 4.42 / 1.96 | -0.43 / 0.11 | 7.24 / 6.94 | 7.83 / 8.09 |
+| spread | 2.45 / 2.05 | 2.60 / 2.71 | 1.84 / 1.74 | 1.99 / 2.03 |
+
+Extraction now costs 1.1 to 2.2 dB of SHM gain, against 3.9 to 4.5 dB. The
+aim of at least 0 dB of SHM gain at every corner is missed at slow_hot
+(-0.83 dB), and the 2.5 dB stretch spread is missed by 0.21 dB; the lowest
+x/y row limits the LO tune that would raise them (doc/notes.md, LO path drawn
+short).

@@ -391,6 +391,43 @@ because the feedback resistor's lean then works against the devices; every
 crossing stays above the -8 dB row by more than 6 dB.
 
 
+### Crossings after the LO path, balun and bias changes
+
+`make crossings` was rerun on the merged extracted core with the settled op
+bench at 45, 50 and 55 uA, and with two crossings added at 105 C: slow devices
+with bcs passives (slow_hot_bcs) and fast devices with wcs passives
+(fast_hot_wcs). The command was `signoff sim bench/crossings.toml op startup
+loop_tia loop_cm passives power_down conv_shm` at the six crossings (-j 3).
+
+| Figure | slow_cold_1v32 | fast_hot_1v08 | slow_cold_bcs | fast_cold_wcs | slow_hot_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| conv_shm gain_db | 2.76 | -0.64 | -1.63 | 3.45 | -2.45 | 1.40 |
+| conv_shm lo2_at_if_dbm | -58.5 | -51.9 | -51.0 | -60.6 | -52.6 | -60.3 |
+| conv_shm settle_db | 0.0002 | 0.010 | 0.005 | 0.003 | 0.017 | 0.0002 |
+| loop_tia pm_deg | 123.0 | 131.9 | 142.4 | 121.3 | 128.3 | 124.3 |
+| loop_tia zt_ohm | 361 | 279 | 226 | 304 | 261 | 299 |
+| loop_cm pm_deg | 63.8 | 75.2 | 76.4 | 61.8 | 77.5 | 67.8 |
+| startup settle_ns | 322 | 353 | 360 | 289 | 328 | 341 |
+| power_down vdd_ua | 0.002 | 2.29 | 0.004 | 0.021 | 0.245 | 2.46 |
+| op xy_min_v, 45 / 50 / 55 uA | 0.192 / 0.197 / 0.202 | 0.206 / 0.212 / 0.218 | 0.251 / 0.249 / 0.249 | 0.146 / 0.152 / 0.158 | 0.276 / 0.278 / 0.279 | 0.180 / 0.189 / 0.197 |
+| op headroom_v, 45 / 55 uA | 0.410 / 0.375 | 0.310 / 0.269 | 0.192 / 0.160 | 0.515 / 0.480 | 0.202 / 0.165 | 0.534 / 0.490 |
+| op gate_peak_v, 55 uA | 1.32 | 1.33 | 1.47 | 1.19 | 1.47 | 1.18 |
+| passives worst balun loss (dB) | 1.74 | 1.78 | 1.78 | 1.74 | 1.78 | 1.74 |
+
+The device drop fixed both earlier misses: the lowest x/y reads 0.249 V at
+slow_cold_bcs (0.122 V before) and 0.212 V at fast_hot_1v08 (0.141 V). One
+case misses: fast_cold_wcs with a 45 uA reference reads 0.146 V, because the
+wcs caps detune the LO hybrid towards more LO-I at the fast devices' lower
+threshold. It holds at 50 and 55 uA there. It is listed in signoff/pending
+(crossings_xy). The top gate peak reaches 1.47 V with bcs caps, within the
+1.5 V row.
+
+The subharmonic gain over the five corners (run 8) and the six crossings
+together spans -2.45 dB (slow_hot_bcs) to 3.45 dB (fast_cold_wcs), 5.9 dB,
+because the feedback resistor's lean and the hybrid's tuning follow the
+passives corner and the core follows the devices. Every case stays more
+than 5.5 dB above the -8 dB row.
+
 ## Model against the transistors
 
 The model's subharmonic gain must lie within 1 dB of the extracted
