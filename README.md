@@ -68,7 +68,7 @@ goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
 ## Results
 
 doc/datasheet.md gives every row at every corner with its view, the enable
-sequence and the model's curves. The figures below come from run 7, a whole
+sequence and the model's curves. The figures below still come from run 7, before the LO path, balun and bias changes; doc/datasheet.md gives run 8 (SIGNOFF OPEN, model_agreement open, every other row met). Run 7 was a whole
 `signoff run signoff/figduo.toml`, and each names its view: "extracted" is
 the Magic extraction of the drawn core (capacitance only) with every other
 block on kit transistors from its schematic and the balun and LO hybrid as
