@@ -5,6 +5,10 @@ import os
 import sys
 import traceback
 
+# Keep numpy to one thread; the bench shares the machine with other ngspice runs
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from figduo import gain, spectrum  # noqa: E402
@@ -20,6 +24,31 @@ def transistor_gain_db(waveform):
     return gain.window_gain_db(
         waveform["time"], waveform["loadp"], waveform["loadn"], F_IF, stop - 1 / F_IF, stop, 50.0, RF_DBM
     )
+
+
+def transistor_load_dbm(waveform, frequency):
+    """Power of one tone in the worse IF load over the last 10 ns window, as the conversion post reads it."""
+    stop = waveform["time"][-1]
+    powers = [
+        gain.tone_power(spectrum.tone(waveform["time"], waveform[name], frequency, stop - 1 / F_IF, stop), 50.0)
+        for name in ("loadp", "loadn")
+    ]
+    return gain.dbm(max(powers))
+
+
+def feedthrough(model, waveform, f_lo):
+    """Model and transistor LO and 2LO at the IF loads and the RF port, with their differences."""
+    figures = {}
+    for harmonic, name in ((1, "lo"), (2, "lo2")):
+        pairs = {
+            f"{name}_at_if_dbm": (model.feedthrough_if_dbm("shm", harmonic), transistor_load_dbm(waveform, harmonic * f_lo)),
+            f"{name}_at_rf_dbm": (model.feedthrough_rf_dbm("shm", harmonic), model.steady_tone_dbm("shm", "rf", harmonic, 50.0)),
+        }
+        for figure, (modelled, transistor) in pairs.items():
+            figures[figure] = modelled
+            figures[f"transistor_{figure}"] = transistor
+            figures[f"{figure[:-4]}_difference_db"] = modelled - transistor
+    return figures
 
 
 def main(argv=None):
@@ -65,7 +94,8 @@ def main(argv=None):
             reference = None
             figures["transistor_shm_gain_db"] = transistor_gain_db(waveform)
             figures["shm_gain_error_db"] = abs(figures["shm_gain_db"] - figures["transistor_shm_gain_db"])
-    except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, OSError) as error:
+            figures.update(feedthrough(model, waveform, f_lo))
+    except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, ValueError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         return 1
     except Exception:

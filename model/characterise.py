@@ -15,11 +15,25 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 F_LO = 12e9
 F_IF = 100e6
 R_SOURCE = 50.0
-PHASES = 12
+
+# Frozen phases on the LO trajectory, and samples of the last steady-state period
+PHASES = 32
+PERIOD_SAMPLES = 256
+
+# Core pins as the top level names them, and the core's own x/y nodes
+PINS = ("rfp", "rfn", "loip", "loin", "loqp", "loqn", "vb", "vcm", "outp", "outn", "if_p", "if_n", "cms")
+NODES = ("x", "y")
+PORTS = PINS + NODES
+
+# Steady state: LO ramp, run length and the tolerance on its last period
+RAMP = 5e-9
+STOP = 36e-9
+SETTLED_V = 1e-3
 
 # AC grids
+SHELL_GRID = "dec 100 1e7 2e11"
+FROZEN_GRID = "dec 1 1e8 1e11"
 IF_GRID = "dec 20 1e6 5e10"
-XY_GRID = "dec 20 1e7 1e11"
 RF_GRID = "lin 61 8e9 38e9"
 
 
@@ -121,60 +135,52 @@ class Runner:
         return self.finish(self.start(name, body, raws))
 
 
-def _surroundings(shm):
-    return (
-        f".param en_bias=1 en_shm={1 if shm else 0} en_fm={0 if shm else 1}\n"
-        f".include {ROOT}/bench/surroundings.inc\n"
-        "vdd vdd 0 {vdd}\n"
-        "xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias\n"
-        "xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode\n"
-    )
+def _modes(shm):
+    return f".param en_bias=1 en_shm={1 if shm else 0} en_fm={0 if shm else 1}\n"
 
 
-def _gates(values):
-    loip, loin, loqp, loqn = values
-    return (
-        f"vgip loip 0 dc {loip:.6f}\nvgin loin 0 dc {loin:.6f}\n"
-        f"vgqp loqp 0 dc {loqp:.6f}\nvgqn loqn 0 dc {loqn:.6f}\n"
-    )
+def top_level(folder, name, core_lines):
+    """The product's top level with its core instance replaced by core_lines(instance tokens).
+
+    Returns the path of the written copy. The copy keeps the subcircuit name, so that the
+    bench's testbench.inc instantiates it as it does the product.
+    """
+    with open(os.path.join(ROOT, "circuit", "figduo.spice")) as stream:
+        lines = stream.read().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xcore"]]
+    if len(found) != 1 or lines[found[0]].split()[-1] != "figduo_core":
+        raise SimulationError("circuit/figduo.spice has no single xcore instance of figduo_core")
+    tokens = lines[found[0]].split()
+    pins = tokens[1:-1]
+    if [pin for pin in pins if pin not in ("vdd", "vss")] != list(PINS):
+        raise SimulationError(f"figduo_core pins {pins} are not the model's {PINS}")
+    lines[found[0]:found[0] + 1] = core_lines(tokens)
+    path = os.path.join(folder, f"{name}.spice")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+    return path
 
 
-def _alter_gates(values):
-    names = ("vgip", "vgin", "vgqp", "vgqn")
-    return "".join(f"alter {name} dc = {value:.6f}\n" for name, value in zip(names, values))
+def _sensed_core(tokens):
+    """Core instance with a 0 V source into each pin."""
+    pins = [pin if pin in ("vdd", "vss") else f"{pin}_core" for pin in tokens[1:-1]]
+    lines = [" ".join([tokens[0]] + pins + [tokens[-1]])]
+    lines += [f"vsense_{pin} {pin} {pin}_core 0" for pin in PINS]
+    return lines
 
 
-# Core outputs held at their rest voltage, so that the sense sources read the drain currents
-FORCED_OUTPUTS = (
-    "xcore vdd 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core\n"
-    "vsp outp outpf 0\nvfp outpf 0 dc {vout}\n"
-    "vsn outn outnf 0\nvfn outnf 0 dc {vout}\n"
-    "vifp if_p 0 dc {vout}\nvifn if_n 0 dc {vout}\n"
-    "vcmf vcm 0 dc {vcm}\n"
-)
-
-# Buffers, common-mode loop and the IF loads of the product
-BUFFERED_OUTPUTS = (
-    "xcore vdd 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core\n"
-    "xrail vdd 0 ibbuf bias_en bias_enb rail figduo_rail\n"
-    "xbufp rail 0 outp if_p outp bias_enb figduo_tia\n"
-    "xbufn rail 0 outn if_n outn bias_enb figduo_tia\n"
-    "xcmfb vdd 0 cms vcm ibcm rail bias_en figduo_cmfb\n"
-)
-
-# RF balun from a 50 ohm source, with sense sources into the quad
-BALUN_INPUT = (
-    "vrf rfsrc 0 dc 0 ac 0\nrrf rfsrc rf 50\n"
-    "xrfbalun rf rfbp rfbn 0 figduo_rfbalun\n"
-    "vsrp rfbp rfp 0\nvsrn rfbn rfn 0\n"
-)
+def _held_pins(levels):
+    """No core; each pin held at its steady-state mean by a source that AC runs drive."""
+    def lines(tokens):
+        return [f"vhold_{pin} {pin} vss dc {levels[pin]:.6f} ac 0" for pin in PINS]
+    return lines
 
 
-def _whole_mixer(shm, sources, f_lo):
+def _whole_mixer(shm, sources, f_lo, top=None):
     """The top level with the bench's sources, as the conversion benches build it."""
     return (
-        f".param en_bias=1 en_shm={1 if shm else 0} en_fm={0 if shm else 1} {sources}\n"
-        f".include {ROOT}/circuit/figduo.spice\n"
+        _modes(shm).rstrip("\n") + f" {sources}\n"
+        f".include {top or os.path.join(ROOT, 'circuit', 'figduo.spice')}\n"
         f".include {ROOT}/bench/surroundings.inc\n"
         f".include {ROOT}/bench/testbench.inc\n"
         f".param flo={f_lo:.6g}\n"
@@ -182,88 +188,148 @@ def _whole_mixer(shm, sources, f_lo):
     )
 
 
-def lo_drive(runner, shm, power_dbm, f_lo=F_LO):
-    """Gate waveforms of both quads over one LO period, the whole mixer with the LO on."""
+def fourier_resample(samples, count, derivative=False):
+    """Band-limited values (or d/dtheta) of one period of uniform samples at count phases."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples) / len(samples)
+    orders = np.arange(len(spectrum))
+    theta = 2 * np.pi * np.arange(count) / count
+    weights = np.where((orders == 0) | (2 * orders == len(samples)), 1.0, 2.0)
+    factor = 1j * orders if derivative else np.ones(len(orders))
+    return np.real(np.exp(1j * np.outer(theta, orders)) @ (weights * factor * spectrum))
+
+
+def steady_state(runner, shm, power_dbm, f_lo=F_LO):
+    """Settled LO-only run of the whole mixer: core pin voltages and currents over one period."""
     tag = "shm" if shm else "fm"
-    body = _whole_mixer(shm, f"alo={lo_amplitude(power_dbm):.6f} ramp=0 arf=0 frf=24.1e9", f_lo) + (
+    top = top_level(runner.folder, f"figduo_sensed_{tag}", _sensed_core)
+    sources = f"alo={lo_amplitude(power_dbm):.6f} ramp={RAMP:g} arf=0 frf={2 * f_lo + F_IF:.6g}"
+    # A pin that is also a top-level port takes the testbench's net of the same name
+    with open(top) as stream:
+        ports = next(line.split()[2:] for line in stream if line.lower().startswith(".subckt figduo "))
+    voltages = [f"v({pin})" if pin in ports else f"v(x1.{pin})" for pin in PINS]
+    voltages += [f"v(x1.xcore.{node})" for node in NODES]
+    currents = [f"i(v.x1.vsense_{pin})" for pin in PINS]
+    saved = voltages + currents + ["v(rf)", "v(loadp)", "v(loadn)"]
+    body = _whole_mixer(shm, sources, f_lo, top) + (
+        ".options method=trap reltol=1e-3\n"
         ".control\n"
-        "op\n"
-        "write lo_rest.raw v(x1.outp) v(x1.outn) v(x1.vcm) v(x1.vg1) v(x1.va)\n"
-        "tran 0.5p 3n 2n 0.5p\n"
-        "write lo_drive.raw v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn)\n"
+        f"save {' '.join(saved)}\n"
+        f"tran 1p {STOP:g} {STOP - 2e-9:g} 1p\n"
+        f"write steady_{tag}.raw\n"
         ".endc\n"
     )
-    plots = runner.run(f"lo_drive_{tag}", body, ["lo_rest.raw", "lo_drive.raw"])
-    rest = plots["lo_rest.raw"][0]
-    wave = plots["lo_drive.raw"][0]
-    time = np.real(wave["time"])
+    plot = runner.run(f"steady_{tag}", body, [f"steady_{tag}.raw"])[f"steady_{tag}.raw"][0]
+    time = np.real(plot["time"])
     period = 1.0 / f_lo
     stop = time[-1]
-    grid = stop - period + period * np.arange(PHASES) / PHASES
-    gates = np.array([np.interp(grid, time, np.real(wave[f"v(x1.{name})"])) for name in ("loip", "loin", "loqp", "loqn")])
-    if time[-1] - time[0] < period:
-        raise SimulationError("lo_drive: less than one LO period saved")
-    return {
-        "gates": gates.T.tolist(),
-        "vout": float(np.real(rest["v(x1.outp)"][0] + rest["v(x1.outn)"][0]) / 2),
-        "vcm": float(np.real(rest["v(x1.vcm)"][0])),
-        "vg1": float(np.real(rest["v(x1.vg1)"][0])),
-        "va": float(np.real(rest["v(x1.va)"][0])),
-    }
+    if stop < STOP * (1 - 1e-6):
+        raise SimulationError(f"steady_{tag}: the run stops at {stop:g} s")
+    grid = stop - period + period * np.arange(PERIOD_SAMPLES) / PERIOD_SAMPLES
+    earlier = grid - round(1e-9 * f_lo) * period
 
+    def last_period(name):
+        return np.interp(grid, time, np.real(plot[name]))
 
-def commutation(runner, shm, drive):
-    """Output current per RF source volt through the balun, and per x/y current, at frozen phases.
-
-    In SHM the bottom and top quads take every pair of the sampled phases, in FM the phases of
-    the LO trajectory only. The outputs are held at their rest voltage.
-    """
-    gates = np.array(drive["gates"])
-    points = [(i, j) for i in range(PHASES) for j in range(PHASES)] if shm else [(i, i) for i in range(PHASES)]
-    tag = "shm" if shm else "fm"
-    body = _surroundings(shm) + f".param vout={drive['vout']:.6f} vcm={drive['vcm']:.6f}\n"
-    body += _gates(gates[0]) + FORCED_OUTPUTS + BALUN_INPUT
-    body += "ixy xcore.y xcore.x dc 0 ac 0\n"
-    body += ".control\nset appendwrite\n"
-    for i, j in points:
-        body += _alter_gates([gates[i][0], gates[i][1], gates[j][2], gates[j][3]])
-        body += "op\nwrite commutation_op.raw i(vsp) i(vsn) i(vsrp) i(vsrn) v(xcore.x) v(xcore.y)\n"
-        body += f"alter vrf acmag = 1\nalter ixy acmag = 0\nac {RF_GRID}\n"
-        body += "write commutation_rf.raw i(vsp) i(vsn) i(vsrp) i(vsrn) v(rfp) v(rfn)\n"
-        body += f"alter vrf acmag = 0\nalter ixy acmag = 1\nac {XY_GRID}\nwrite commutation_xy.raw i(vsp) i(vsn) v(xcore.x) v(xcore.y)\n"
-    body += ".endc\n"
-    raws = ["commutation_op.raw", "commutation_rf.raw", "commutation_xy.raw"]
-    plots = runner.run(f"commutation_{tag}", body, raws)
-    count = len(points)
-    for name, found in plots.items():
-        if len(found) != count:
-            raise SimulationError(f"commutation_{tag}: {name} holds {len(found)} of {count} points")
-
-    def differential(plot, positive, negative):
-        return (plot[positive] - plot[negative]) / 2.0
-
-    rf = plots["commutation_rf.raw"]
-    xy = plots["commutation_xy.raw"]
-    ops = plots["commutation_op.raw"]
-    transfer = np.array([differential(plot, "i(vsp)", "i(vsn)") for plot in rf])
-    source = np.array([differential(plot, "i(vsrp)", "i(vsrn)") for plot in rf])
-    voltage = np.array([plot["v(rfp)"] - plot["v(rfn)"] for plot in rf])
-    share = np.array([differential(plot, "i(vsp)", "i(vsn)") for plot in xy])
-    node = np.array([plot["v(xcore.x)"] - plot["v(xcore.y)"] for plot in xy])
+    drift = max(
+        float(np.max(np.abs(last_period(name) - np.interp(earlier, time, np.real(plot[name])))))
+        for name in voltages
+    )
+    if drift > SETTLED_V:
+        raise SimulationError(f"steady_{tag}: the core pins still move {1e3 * drift:.3g} mV in 1 ns")
     result = {
-        "points": points,
-        "rf_frequency": np.real(rf[0]["frequency"]).tolist(),
-        "xy_frequency": np.real(xy[0]["frequency"]).tolist(),
+        "samples": PERIOD_SAMPLES,
+        "settle_v": drift,
+        "voltages": {port: last_period(name).tolist() for port, name in zip(PORTS, voltages)},
+        "currents": {pin: last_period(name).tolist() for pin, name in zip(PINS, currents)},
     }
-    result.update(complex_entries(rf=transfer, current=source, voltage=voltage, xy=share, node=node))
-    return result | {
-        "out_p": [float(np.real(plot["i(vsp)"][0])) for plot in ops],
-        "out_n": [float(np.real(plot["i(vsn)"][0])) for plot in ops],
-        "source_p": [float(np.real(plot["i(vsrp)"][0])) for plot in ops],
-        "source_n": [float(np.real(plot["i(vsrn)"][0])) for plot in ops],
-        "x_volts": [float(np.real(plot["v(xcore.x)"][0])) for plot in ops],
-        "y_volts": [float(np.real(plot["v(xcore.y)"][0])) for plot in ops],
-    }
+    for name in ("rf", "loadp", "loadn"):
+        result[name] = last_period(f"v({name})").tolist()
+    return result
+
+
+def phase_levels(state, count):
+    """Port voltages and their time derivatives at count phases of the steady state."""
+    levels = {port: fourier_resample(state["voltages"][port], count) for port in PORTS}
+    slopes = {port: fourier_resample(state["voltages"][port], count, derivative=True) for port in PORTS}
+    return levels, slopes
+
+
+def _hold_sources(prefix, values, kind="v"):
+    lines = []
+    for port in PORTS:
+        node = f"xcore.{port}" if port in NODES else port
+        lines.append(f"{kind}{prefix}_{port} {node} 0 dc {values[port]:.6f}" + (" ac 0" if kind == "v" else ""))
+    return "\n".join(lines) + "\n"
+
+
+def frozen_core(runner, shm, state):
+    """Core admittance at each frozen phase, every port held at its steady-state voltage.
+
+    At each phase the op gives the static current into every port, and one AC run per driven
+    port gives a column of the admittance (current into the core per volt).
+    """
+    tag = "shm" if shm else "fm"
+    levels, _ = phase_levels(state, PHASES)
+    first = {port: levels[port][0] for port in PORTS}
+    body = "vdd vdd 0 {vdd}\n"
+    body += "xcore vdd 0 " + " ".join(PINS) + " figduo_core\n"
+    body += _hold_sources("h", first)
+    currents = " ".join(f"i(vh_{port})" for port in PORTS)
+    body += ".control\nset appendwrite\n"
+    for index in range(PHASES):
+        body += "".join(f"alter vh_{port} dc = {levels[port][index]:.6f}\n" for port in PORTS)
+        body += f"op\nwrite frozen_op.raw {currents}\n"
+        for driven in PORTS:
+            body += f"alter vh_{driven} acmag = 1\nac {FROZEN_GRID}\nwrite frozen_ac.raw {currents}\nalter vh_{driven} acmag = 0\n"
+    body += ".endc\n"
+    plots = runner.run(f"frozen_{tag}", body, ["frozen_op.raw", "frozen_ac.raw"])
+    ops, acs = plots["frozen_op.raw"], plots["frozen_ac.raw"]
+    if len(ops) != PHASES or len(acs) != PHASES * len(PORTS):
+        raise SimulationError(f"frozen_{tag}: {len(ops)} of {PHASES} op points, {len(acs)} of {PHASES * len(PORTS)} AC runs")
+
+    # A hold source's current leaves the core, so the core takes its negative
+    op = np.array([[-float(np.real(plot[f"i(vh_{port})"][0])) for port in PORTS] for plot in ops])
+    admittance = np.zeros((PHASES, len(acs[0]["frequency"]), len(PORTS), len(PORTS)), dtype=complex)
+    for index in range(PHASES):
+        for column in range(len(PORTS)):
+            plot = acs[index * len(PORTS) + column]
+            for row, port in enumerate(PORTS):
+                admittance[index, :, row, column] = -plot[f"i(vh_{port})"]
+    result = {"frequency": np.real(acs[0]["frequency"]).tolist(), "op": op.tolist()}
+    result.update(complex_entries(admittance=admittance))
+    return result
+
+
+def shell(runner, shm, state, f_lo=F_LO):
+    """Everything around the core, as seen from its pins: each pin held at its mean.
+
+    One AC run per driven pin gives the current that the surroundings push into each pin and
+    each IF load voltage and the RF port voltage per pin volt; one run with the RF source gives
+    the currents that it pushes into the pins.
+    """
+    tag = "shm" if shm else "fm"
+    means = {pin: float(np.mean(state["voltages"][pin])) for pin in PINS}
+    top = top_level(runner.folder, f"figduo_shell_{tag}", _held_pins(means))
+    body = _whole_mixer(shm, f"alo=0 ramp=0 arf=0 frf={2 * f_lo + F_IF:.6g}", f_lo, top)
+    saved = " ".join(f"i(v.x1.vhold_{pin})" for pin in PINS) + " v(loadp) v(loadn) v(rf)"
+    body += ".control\nset appendwrite\nop\n"
+    for pin in PINS:
+        body += f"alter v.x1.vhold_{pin} acmag = 1\nac {SHELL_GRID}\nwrite shell.raw {saved}\nalter v.x1.vhold_{pin} acmag = 0\n"
+    body += f"alter vrf acmag = 1\nac {SHELL_GRID}\nwrite shell.raw {saved}\n.endc\n"
+    plots = runner.run(f"shell_{tag}", body, ["shell.raw"])["shell.raw"]
+    if len(plots) != len(PINS) + 1:
+        raise SimulationError(f"shell_{tag}: {len(plots)} of {len(PINS) + 1} AC runs")
+
+    def column(plot):
+        return np.array([plot[f"i(v.x1.vhold_{pin})"] for pin in PINS])
+
+    pins = np.array([column(plot) for plot in plots[:-1]]).transpose(2, 1, 0)
+    source = column(plots[-1]).T
+    loadp, loadn, port = (np.array([plot[name] for plot in plots[:-1]]).T for name in ("v(loadp)", "v(loadn)", "v(rf)"))
+    result = {"frequency": np.real(plots[0]["frequency"]).tolist(), "means": means}
+    result.update(complex_entries(pins=pins, source=source, loadp=loadp, loadn=loadn, rf=port))
+    return result
 
 
 def balun(runner):
@@ -285,71 +351,113 @@ def balun(runner):
     return result
 
 
-def core_sweep(runner, drive, span):
-    """Output current against a differential DC voltage on the quad sources, at frozen phases."""
-    gates = np.array(drive["gates"])
-    body = _surroundings(True) + f".param vout={drive['vout']:.6f} vcm={drive['vcm']:.6f}\n"
-    body += _gates(gates[0]) + FORCED_OUTPUTS
-    body += "vdp rfp 0 dc 0\nedn rfn 0 rfp 0 -1\n"
+def hold_currents(frozen):
+    """Static current out of the core at x and y at each phase, which a DC current source can carry."""
+    op = np.asarray(frozen["op"])
+    return {node: (-op[:, PORTS.index(node)]).tolist() for node in NODES}
+
+
+def core_sweep(runner, state, frozen, span):
+    """Output current against a differential DC voltage on the quad sources, at frozen phases.
+
+    The pins are held at the steady state, and x and y carry their static current from a DC
+    source, so that they are free to move with the sweep.
+    """
+    levels, _ = phase_levels(state, PHASES)
+    holds = hold_currents(frozen)
+    first = {port: levels[port][0] for port in PORTS}
+    body = "vdd vdd 0 {vdd}\n"
+    body += "xcore vdd 0 " + " ".join(PINS) + " figduo_core\n"
+    held = [pin for pin in PINS if pin not in ("rfp", "rfn")]
+    body += "".join(f"vs_{pin} {pin} 0 dc {first[pin]:.6f}\n" for pin in held)
+    body += "".join(f"is_{node} xcore.{node} 0 dc {holds[node][0]:.6e}\n" for node in NODES)
+    body += "vdp rfp rfc 0\nedn rfn rfc rfp rfc -1\nvrc rfc 0 dc 0\n"
     body += ".control\nset appendwrite\n"
     for index in range(PHASES):
-        body += _alter_gates(gates[index])
-        body += f"dc vdp {-span:g} {span:g} {span / 40:g}\nwrite core_sweep.raw i(vsp) i(vsn) i(vdp) i(edn)\n"
+        body += "".join(f"alter vs_{pin} dc = {levels[pin][index]:.6f}\n" for pin in held)
+        body += "".join(f"alter is_{node} dc = {holds[node][index]:.6e}\n" for node in NODES)
+        centre = (levels["rfp"][index] + levels["rfn"][index]) / 2
+        offset = (levels["rfp"][index] - levels["rfn"][index]) / 2
+        body += f"alter vrc dc = {centre:.6f}\n"
+        body += f"dc vdp {offset - span / 2:g} {offset + span / 2:g} {span / 80:g}\n"
+        body += "write core_sweep.raw i(vs_outp) i(vs_outn) i(vdp) i(edn) v(xcore.x) v(xcore.y)\n"
     body += ".endc\n"
     plots = runner.run("core_sweep", body, ["core_sweep.raw"])["core_sweep.raw"]
     if len(plots) != PHASES:
-        raise SimulationError("core_sweep: phases missing")
-    volts = np.real(plots[0]["v(v-sweep)"])
+        raise SimulationError(f"core_sweep: {len(plots)} of {PHASES} phases")
+    offsets = [(levels["rfp"][index] - levels["rfn"][index]) / 2 for index in range(PHASES)]
+    volts = 2.0 * (np.real(plots[0]["v(v-sweep)"]) - offsets[0])
     return {
-        "volts": (2.0 * volts).tolist(),
-        "output": [np.real((plot["i(vsp)"] - plot["i(vsn)"]) / 2.0).tolist() for plot in plots],
+        "volts": volts.tolist(),
+        "output": [np.real((plot["i(vs_outp)"] - plot["i(vs_outn)"]) / 2.0).tolist() for plot in plots],
         "input": [np.real((plot["i(edn)"] - plot["i(vdp)"]) / 2.0).tolist() for plot in plots],
     }
 
 
-def buffered(runner, shm, drive, noise):
-    """Buffer transimpedance into the IF loads and the output noise, at frozen phases."""
-    gates = np.array(drive["gates"])
-    tag = "shm" if shm else "fm"
-    body = _surroundings(shm) + _gates(gates[0]) + BUFFERED_OUTPUTS + BALUN_INPUT
-    body += "iifd outn outp dc 0 ac 0\niifs 0 outp dc 0 ac 0\n"
+# Buffers, common-mode loop and the IF loads of the product
+BUFFERED_OUTPUTS = (
+    "xcore vdd 0 rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core\n"
+    "xrail vdd 0 ibbuf bias_en bias_enb rail figduo_rail\n"
+    "xbufp rail 0 outp if_p outp bias_enb figduo_tia\n"
+    "xbufn rail 0 outn if_n outn bias_enb figduo_tia\n"
+    "xcmfb vdd 0 cms vcm ibcm rail bias_en figduo_cmfb\n"
+)
+
+
+def _surroundings(shm):
+    return (
+        _modes(shm)
+        + f".include {ROOT}/bench/surroundings.inc\n"
+        "vdd vdd 0 {vdd}\n"
+        "xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias\n"
+        "xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode\n"
+    )
+
+
+def _frozen_drive(levels, index):
+    """Gate sources, RF source and x/y holds of one frozen phase for the buffered runs.
+
+    x and y are held through 1 H, which holds the DC level and is open at every frequency of
+    the runs. A source in series with each balun output sets the quad sources' level.
+    """
+    gates = "".join(f"alter vg_{pin} dc = {levels[pin][index]:.6f}\n" for pin in ("loip", "loin", "loqp", "loqn"))
+    nodes = "".join(f"alter vn_{node} dc = {levels[node][index]:.6f}\n" for node in NODES)
+    sources = "".join(f"alter vsr_{pin} dc = {levels[pin][index]:.6f}\n" for pin in ("rfp", "rfn"))
+    return gates + nodes + sources
+
+
+def _buffered_circuit(levels):
+    body = "".join(f"vg_{pin} {pin} 0 dc {levels[pin][0]:.6f}\n" for pin in ("loip", "loin", "loqp", "loqn"))
+    body += "".join(f"vn_{node} hold_{node} 0 dc {levels[node][0]:.6f}\nln_{node} hold_{node} xcore.{node} 1\n" for node in NODES)
+    body += "vrf rfsrc 0 dc 0 ac 0\nrrf rfsrc rf 50\nxrfbalun rf rfbp rfbn 0 figduo_rfbalun\n"
+    body += "".join(f"vsr_{pin} {pin} rfb{pin[-1]} dc {levels[pin][0]:.6f}\n" for pin in ("rfp", "rfn"))
+    return body + BUFFERED_OUTPUTS
+
+
+def output_noise(runner, state):
+    """Differential IF noise at 100 MHz in the product's loads, at frozen phases of the steady state."""
+    levels, _ = phase_levels(state, PHASES)
+    body = _surroundings(True) + _buffered_circuit(levels)
     body += ".control\nset appendwrite\n"
-    raws = ["buffered_ac.raw", "buffered_single.raw"]
     for index in range(PHASES):
-        body += _alter_gates(gates[index])
-        body += "op\n"
-        body += f"alter iifs acmag = 0\nalter iifd acmag = 1\nac {IF_GRID}\nwrite buffered_ac.raw v(loadp) v(loadn)\n"
-        body += f"alter iifd acmag = 0\nalter iifs acmag = 1\nac {IF_GRID}\nwrite buffered_single.raw v(loadp) v(loadn)\n"
-        body += "alter iifs acmag = 0\n"
-        if noise:
-            body += f"noise v(loadp,loadn) vrf lin 1 {F_IF:g} {F_IF:g}\nwrite buffered_noise.raw onoise_spectrum\n"
-    if noise:
-        raws.append("buffered_noise.raw")
+        body += _frozen_drive(levels, index)
+        body += f"op\nnoise v(loadp,loadn) vrf lin 1 {F_IF:g} {F_IF:g}\nwrite output_noise.raw onoise_spectrum\n"
     body += ".endc\n"
-    plots = runner.run(f"buffered_{tag}", body, raws)
-    differential = [plot["v(loadp)"] - plot["v(loadn)"] for plot in plots["buffered_ac.raw"]]
-    single = [plot["v(loadp)"] for plot in plots["buffered_single.raw"]]
-    cross = [plot["v(loadn)"] for plot in plots["buffered_single.raw"]]
-    if len(differential) != PHASES or len(single) != PHASES:
-        raise SimulationError(f"buffered_{tag}: phases missing")
-    result = {"frequency": np.real(plots["buffered_ac.raw"][0]["frequency"]).tolist()}
-    result.update(complex_entries(zt=differential, zs=single, zc=cross))
-    if noise:
-        spectra = [plot for plot in plots["buffered_noise.raw"] if "onoise_spectrum" in plot]
-        if len(spectra) != PHASES:
-            raise SimulationError(f"buffered_{tag}: {len(spectra)} of {PHASES} noise runs")
-        result["noise_v2"] = [float(np.real(plot["onoise_spectrum"][0]) ** 2) for plot in spectra]
-    return result
+    plots = runner.run("output_noise", body, ["output_noise.raw"])["output_noise.raw"]
+    spectra = [plot for plot in plots if "onoise_spectrum" in plot]
+    if len(spectra) != PHASES:
+        raise SimulationError(f"output_noise: {len(spectra)} of {PHASES} noise runs")
+    return {"noise_v2": [float(np.real(plot["onoise_spectrum"][0]) ** 2) for plot in spectra]}
 
 
-def buffer_sweep(runner, drive, span):
+def buffer_sweep(runner, state, span):
     """Differential IF voltage against a differential DC current into the buffer inputs.
 
     Each output is loaded by 50 ohm to a source at the output's rest voltage, so that the
-    signal's load current is in the sweep.
+    signal's load current is in the sweep. The core sits at the first frozen phase.
     """
-    gates = np.array(drive["gates"])
-    body = _surroundings(True) + _gates(gates[PHASES // 8]) + BUFFERED_OUTPUTS
+    levels, _ = phase_levels(state, PHASES)
+    body = _surroundings(True) + _buffered_circuit(levels)
     body += "rrp if_p restp 50\nvrestp restp 0 dc 0.5\nrrn if_n restn 50\nvrestn restn 0 dc 0.5\n"
     body += "iifd outn outp dc 0\n"
     # Move each source to the output's rest voltage; the buffer output barely moves with its load
@@ -412,16 +520,17 @@ def finish_transient(runner, started):
 
 def characterise(runner, power_dbm=-3.0, f_lo=F_LO):
     """Every block run that the model needs, at the corner of the runner's header."""
-    parameters = {"power_dbm": power_dbm, "phases": PHASES, "f_lo": f_lo}
+    parameters = {"power_dbm": power_dbm, "phases": PHASES, "f_lo": f_lo, "ports": list(PORTS)}
     for shm in (True, False):
         tag = "shm" if shm else "fm"
-        drive = lo_drive(runner, shm, power_dbm, f_lo)
-        parameters[f"{tag}_drive"] = drive
-        parameters[f"{tag}_commutation"] = commutation(runner, shm, drive)
-        parameters[f"{tag}_buffered"] = buffered(runner, shm, drive, noise=shm)
+        state = steady_state(runner, shm, power_dbm, f_lo)
+        parameters[f"{tag}_state"] = state
+        parameters[f"{tag}_frozen"] = frozen_core(runner, shm, state)
+        parameters[f"{tag}_shell"] = shell(runner, shm, state, f_lo)
+    parameters["shm_noise"] = output_noise(runner, parameters["shm_state"])
     parameters["balun"] = balun(runner)
-    parameters["core_sweep"] = core_sweep(runner, parameters["shm_drive"], 0.2)
-    parameters["buffer_sweep"] = buffer_sweep(runner, parameters["shm_drive"], 1.5e-3)
+    parameters["core_sweep"] = core_sweep(runner, parameters["shm_state"], parameters["shm_frozen"], 0.4)
+    parameters["buffer_sweep"] = buffer_sweep(runner, parameters["shm_state"], 1.5e-3)
     parameters["resistors"] = resistor_noise(runner)
     return parameters
 

@@ -1,104 +1,102 @@
 """FIGDUO linear periodically time-varying mixer model
 
-Every parameter comes from block runs at one corner (model/characterise.py). The LO
-period is sampled at N phases theta_n = 2 pi n / N, and a frozen phase holds each quad
-gate at its value in the LO-on transient at that instant. For a function x(theta),
+Every parameter comes from block runs at one corner (model/characterise.py).
 
-    X[k] = (1/N) sum_n x(theta_n) exp(-j k theta_n)                               (1)
+Steady state. A settled LO-only transient of the whole mixer gives, over its last LO period,
+the voltage v_q(theta) of every core port q (the thirteen pins and the core's x and y nodes)
+and the current into every pin. theta = 2 pi f_LO t.
 
-and for a function of the bottom phase theta_b and the top phase theta_t,
+Frozen core. At N phases theta_n = 2 pi n / N of that period, every port is held at its
+steady-state voltage. The op gives the static current into each port, I_p(theta_n), and one AC
+run per driven port gives the admittance Y_pq(theta_n, f). The core is quasi-static, so
 
-    X[k, m] = (1/N^2) sum_i sum_j x(theta_i, theta_j) exp(-j (k theta_i + m theta_j))   (2)
+    Y(theta, f) = G(theta) + j 2 pi f C(theta)                                     (1)
 
-Frozen transfer. E(theta_b, theta_t, f) is the differential output current per source volt
-at f, from the RF source (open-circuit amplitude v_s, 50 ohm) through the balun, with the
-bottom quad frozen at theta_b, the top quad at theta_t and the outputs held at their rest
-voltage. It holds the quads' input admittance and both commutations, but its x/y nodes see f
-instead of the frequency at which the current really crosses them.
+with G from the AC run at 100 MHz and C from the one at 10 GHz. For a function x(theta),
 
-x/y node. Current injected between x and y at f gives the output transfer
-T(theta_b, theta_t, f) and the node impedance Z(theta_b, theta_t, f) = v_xy / i_xy. Averaged
-over theta_b, they give the top quad's commutation and the node's time constant:
+    X[k] = (1/N) sum_n x(theta_n) exp(-j k theta_n)                                (2)
 
-    p(theta_t) = Tbar(theta_t, f_0),   tau(theta_t) = Im(Zbar(f_0) / Zbar(f_1)) / (2 pi f_1)   (3)
+Check of the linearisation. The frozen points reproduce the steady state when, at each phase,
 
-with f_0 = 100 MHz and f_1 = 12.1 GHz. The node is the x/y capacitance C in parallel with the
-top quad's conductance g(theta_t), so tau = C / g. For w, the current that enters the top quad,
+    i_p(theta) = I_p(theta) + sum_q C_pq(theta) dv_q/dt                            (3)
 
-    d(tau w)/dt + w = i_xy,   i_out = p w                                          (4)
+matches the current into pin p in the transient (zero at x and y); the largest difference over
+the phases and ports, over the largest port current, is held within STEADY_TOLERANCE.
 
-This node does not follow the LO quasi-statically: at 12 GHz, tau is a large part of the time
-over which g moves, so (4) is solved as a periodically time-varying equation.
+Surroundings. Everything outside the core is linear: the RF balun and its source, the LO hybrid
+and its source, the routes, the buffers, the common-mode loop, the bias and the IF loads. With
+every pin held at its mean voltage, AC runs give S_pq(f), the current that the surroundings push
+into pin p per volt on pin q, S_p(f) the same per volt of RF source (open-circuit), and T_q(f),
+the differential IF load voltage per volt on pin q.
 
-Bottom quad. E factors into the bottom stage B and the frozen top stage T. Per theta_b, a
-least-squares fit over theta_t gives
+Conversion. The port voltages V_q,m at f_m = f_RF + m f_LO, |m| <= H, satisfy at every port
 
-    B(theta_b, f) = sum_t E conj(T) / sum_t |T|^2                                  (5)
+    sum_m sum_q (G_pq[n-m] + j 2 pi f_n C_pq[n-m]) V_q,m - sum_q S_pq(f_n) V_q,n = S_p(f_RF) [n = 0]   (4)
 
-and its harmonics B[n] are the x/y currents at f_n = f_RF + n f_LO.
+(the core's current into p equals what the surroundings push into p; S is zero at x and y).
+The capacitive term is written for the charge, i = d(C v)/dt, so it takes the frequency of the
+output harmonic n. The IF is the harmonic n_IF = -2 in SHM and -1 in FM:
 
-Conversion. Written for the harmonics W_n of w at f_n, (4) becomes a conversion matrix:
+    V_IF = sum_q T_q(f_IF) V_q,n_IF                                                (5)
+    G = (|V_IF|^2 / (4 R_L)) / (|v_s|^2 / (8 R_S))                                 (6)
 
-    W_n + j 2 pi f_n sum_k tau[k] W_(n-k) = B[n],   |n| <= 9                       (6)
-    I_IF,SHM = sum_n p[-2-n] W_n                                                   (7)
+Harmonics. (4) reads coefficients up to order 2H, and N phases resolve orders up to (N - 1) / 2,
+so the model fails unless 2H <= (N - 1) / 2.
 
-In FM the bottom quad alone converts, and its x/y current is already at the IF, where the
-common-gate pair passes it:
+IF bandwidth. G against f_IF with f_RF = 2 f_LO + f_IF; the upper frequency at which it falls
+3 dB below its value at 100 MHz.
 
-    I_IF,FM = E_FM[-1](f_RF) Tbar_FM[0](f_IF) / Tbar_FM[0](f_RF)                    (8)
+Transimpedance. With the core replaced by its mean admittance Y[0], and the output group
+(outp, outn, if_p, if_n, vcm, cms) free while the other ports are held,
 
-with E_FM and T_FM over the LO trajectory alone. Both currents are per source volt (v_s = 1 V).
+    Z_T(f) = V_load,diff / i_d                                                      (7)
 
-Output. The buffer transimpedance Z_T(f) is the differential voltage across the two 50 ohm loads per unit
-differential current injected at the core outputs, averaged over the frozen phases:
+for a differential current i_d injected at the core outputs, and Z_pp, Z_pn the single load
+voltages per current into one output.
 
-    V_IF = Z_T(f_IF) I_IF                                                          (9)
-    G = (|V_IF|^2 / (4 R_L)) / (|v_s|^2 / (8 R_S))                                 (10)
-
-IF bandwidth. G of (10) against f_IF, with f_RF = 2 f_LO + f_IF; the upper frequency at which
-it falls 3 dB below its value at 100 MHz.
-
-Nonlinearity. A DC sweep of the differential voltage v on the quad sources gives the output
-current i_o(theta, v) and the input current i_i(theta, v) at each frozen phase. The balun
-drives the quad from its Thevenin resistance R_th = Re Z_th(f_RF), so the drive is
+Nonlinearity. A DC sweep of the differential voltage v on the quad sources, with the pins held at
+the steady state and x and y carrying their static current from DC current sources (so that they
+move with the sweep), gives the output current i_o(theta, v) and the input current i_i(theta, v).
+The balun drives the quad from its Thevenin resistance R_th = Re Z_th(f_RF), so the drive is
 v_th = v + R_th i_i, and
 
-    i_o(theta, v_th) = sum_n a_n(theta) v_th^n,   n = 1 .. 7                       (11)
+    i_o(theta, v_th) = sum_n a_n(theta) v_th^n,   n = 1 .. 7                       (8)
 
 For an RF envelope V (peak, complex) the first-zone part of v_th^n is b_n |V|^(n-1) V with
 b_n = C(n, (n-1)/2) / 2^(n-1), so that the IF current envelope is
 
-    I_IF(V) = s sum_{n odd} a_n[-2] b_n |V|^(n-1) V                                (12)
+    I_IF(V) = s sum_{n odd} a_n[-2] b_n |V|^(n-1) V                                (9)
 
-where s = I_IF,SHM / (a_1[-2] H_oc v_s) scales the quasi-static sweep to the AC chain of (7)
-and H_oc is the balun's open-circuit voltage per source volt. The buffer is swept with a
+where s = (V_IF / Z_T(f_IF)) / (a_1[-2] H_oc v_s) scales the quasi-static sweep to the chain of
+(4, 5) and H_oc is the balun's open-circuit voltage per source volt. The buffer is swept with a
 differential DC current i into its inputs and 50 ohm from each output to a source at the
 output's rest voltage:
 
-    v_IF(i) = sum_n z_n i^n,   n = 1 .. 7                                          (13)
+    v_IF(i) = sum_n z_n i^n,   n = 1 .. 7                                          (10)
 
-scaled by Z_T(f_IF) / z_1 in the same way. Two tones 10 MHz apart go through (12) and (13)
+scaled by Z_T(f_IF) / z_1 in the same way. Two tones 10 MHz apart go through (9) and (10)
 in time, and the IIP3 is the input power at which the extrapolated fundamental and
 third-order lines at the IF cross, read at -30 dBm.
 
-Feedthrough. The output currents at the frozen phases (outputs held) carry the LO and 2LO
-harmonics I_p[k], I_n[k] of (1); the loads see
+Feedthrough. The core's Norton current at an output pin o or RF pin r, with that group's own
+voltages taken out,
 
-    V_load,p = Z_pp(f) 2 I_p[k] + Z_pn(f) 2 I_n[k]                                 (14)
+    J_p(theta) = I_p(theta) - sum_{q in group} G_pq (v_q - <v_q>) + sum_{q not in group} C_pq dv_q/dt   (11)
 
-with Z_pp, Z_pn the load voltages per current injected into one core output. The frozen
-operating points carry no displacement current, so (14) misses the LO that reaches the IF
-through the layout's capacitance. For the same reason, and because the drawn quads are
-symmetric at DC, the quads' differential source current is zero at every LO harmonic
-without mismatch, and the model gives no LO or 2LO at the RF port. The transistor benches
-carry both: lo2_leak with mismatch samples, and the conversion benches.
+carries the LO and 2LO harmonics J_p[k] of (2), including the displacement current through
+the core's own capacitance, which the extracted layout makes unequal between the two sides.
+The group's pins then see the surroundings and the core's mean admittance at k f_LO, which give
+the IF load voltages and the RF port voltage. The transistor figures beside them come from the
+model bench's own runs: its conversion transient for the IF loads and the LO-only steady state
+for the RF port.
 
 Noise. ngspice has no periodic noise analysis, so the noise figure is an estimate from
-.noise at frozen LO phases. The output noise density S_o(theta) of the differential IF
-voltage at 100 MHz is averaged over the phases, and the source's noise reaches the IF from
-the signal and image bands with gains G(2 f_LO + f_IF) and G(2 f_LO - f_IF):
+.noise at frozen LO phases, with x and y held at their steady-state voltage through 1 H. The
+output noise density S_o(theta) of the differential IF voltage at 100 MHz is averaged over the
+phases, and the source's noise reaches the IF from the signal and image bands with gains
+G(2 f_LO + f_IF) and G(2 f_LO - f_IF):
 
-    F_DSB = 1 + (<S_o> / (2 R_L)) / (k T_0 (G_sig + G_image))                      (16)
+    F_DSB = 1 + (<S_o> / (2 R_L)) / (k T_0 (G_sig + G_image))                      (12)
 """
 
 import json
@@ -115,24 +113,34 @@ R_LOAD = 50.0
 F_IF = 100e6
 TONE_SPACING = 10e6
 
-COMMUTATION = (
-    "points", "rf_frequency", "rf_real", "rf_imag", "current_real", "current_imag", "voltage_real",
-    "voltage_imag", "xy_frequency", "xy_real", "xy_imag", "node_real", "node_imag", "out_p", "out_n",
-    "source_p", "source_n",
-)
-NODE_HARMONICS = 9
-F_NODE = 12.1e9
+NODE_HARMONICS = 7
+STEADY_TOLERANCE = 0.05
+F_CONDUCTANCE = 1e8
+F_CAPACITANCE = 1e10
+
+PINS = ("rfp", "rfn", "loip", "loin", "loqp", "loqn", "vb", "vcm", "outp", "outn", "if_p", "if_n", "cms")
+PORTS = PINS + ("x", "y")
+OUTPUT_GROUP = ("outp", "outn", "if_p", "if_n", "vcm", "cms")
+RF_GROUP = ("rfp", "rfn")
+IF_ORDER = {"shm": -2, "fm": -1}
+
+STATE = ("samples", "voltages", "currents", "rf", "loadp", "loadn")
+FROZEN = ("frequency", "op", "admittance_real", "admittance_imag")
+SHELL = ("frequency", "pins_real", "pins_imag", "source_real", "source_imag", "loadp_real", "loadp_imag",
+         "loadn_real", "loadn_imag", "rf_real", "rf_imag")
 REQUIRED = {
     "power_dbm": (),
     "phases": (),
     "f_lo": (),
-    "shm_drive": ("gates", "vout", "vcm"),
-    "fm_drive": ("gates", "vout", "vcm"),
-    "shm_commutation": COMMUTATION,
-    "fm_commutation": COMMUTATION,
-    "shm_buffered": ("frequency", "zt_real", "zt_imag", "zs_real", "zs_imag", "zc_real", "zc_imag", "noise_v2"),
-    "fm_buffered": ("frequency", "zt_real", "zt_imag", "zs_real", "zs_imag", "zc_real", "zc_imag"),
-    "balun": ("frequency", "open_real", "open_imag", "impedance_real", "impedance_imag", "reverse_real", "reverse_imag"),
+    "ports": (),
+    "shm_state": STATE,
+    "fm_state": STATE,
+    "shm_frozen": FROZEN,
+    "fm_frozen": FROZEN,
+    "shm_shell": SHELL,
+    "fm_shell": SHELL,
+    "shm_noise": ("noise_v2",),
+    "balun": ("frequency", "open_real", "open_imag", "impedance_real", "impedance_imag"),
     "core_sweep": ("volts", "output", "input"),
     "buffer_sweep": ("current", "output"),
     "resistors": ("rppd", "rsil", "rhigh"),
@@ -143,7 +151,7 @@ class ModelError(Exception):
     """A parameter set that is missing, incomplete or not usable."""
 
 
-def load(path):
+def load(path, harmonics=NODE_HARMONICS):
     """Read a parameter file written by the characterisation."""
     try:
         with open(path) as stream:
@@ -152,7 +160,7 @@ def load(path):
         raise ModelError(f"parameter file {path} is missing") from None
     except json.JSONDecodeError as error:
         raise ModelError(f"parameter file {path} is not complete: {error}") from None
-    return Model(parameters)
+    return Model(parameters, harmonics)
 
 
 def _complex(block, name):
@@ -160,29 +168,41 @@ def _complex(block, name):
 
 
 def fourier(values, harmonic):
-    """Coefficient X[k] of (1) over the last axis of samples at theta_n = 2 pi n / N."""
+    """Coefficient X[k] of (2) over the first axis of samples at theta_n = 2 pi n / N."""
     values = np.asarray(values)
-    count = values.shape[-1]
+    count = values.shape[0]
     theta = 2 * np.pi * np.arange(count) / count
-    return np.mean(values * np.exp(-1j * harmonic * theta), axis=-1)
+    kernel = np.exp(-1j * harmonic * theta).reshape((count,) + (1,) * (values.ndim - 1))
+    return np.mean(values * kernel, axis=0)
 
 
-def fourier_2d(grid, bottom, top):
-    """Coefficient X[k, m] of (2) of a grid indexed [theta_b, theta_t]."""
-    count = grid.shape[0]
+def resolved_order(phases):
+    """Highest harmonic order that phases samples resolve."""
+    return (phases - 1) // 2
+
+
+def resample(samples, count, derivative=False):
+    """Band-limited values (or d/dtheta) at count phases of one period of uniform samples."""
+    samples = np.asarray(samples, dtype=float)
+    spectrum = np.fft.rfft(samples) / len(samples)
+    orders = np.arange(len(spectrum))
     theta = 2 * np.pi * np.arange(count) / count
-    kernel = np.outer(np.exp(-1j * bottom * theta), np.exp(-1j * top * theta))
-    return np.mean(grid * kernel)
+    weights = np.where((orders == 0) | (2 * orders == len(samples)), 1.0, 2.0)
+    factor = 1j * orders if derivative else np.ones(len(orders))
+    return np.real(np.exp(1j * np.outer(theta, orders)) @ (weights * factor * spectrum))
 
 
 def interpolate(frequency, values, target):
-    """Complex value at target, linear in log frequency, from a swept response."""
+    """Value at |target| along the first axis, linear in log frequency; conjugate for a negative target."""
     frequency = np.asarray(frequency, dtype=float)
-    if target < frequency[0] * (1 - 1e-9) or target > frequency[-1] * (1 + 1e-9):
-        raise ModelError(f"{target:g} Hz lies outside the swept {frequency[0]:g}..{frequency[-1]:g} Hz")
+    point = abs(target)
+    if point < frequency[0] * (1 - 1e-9) or point > frequency[-1] * (1 + 1e-9):
+        raise ModelError(f"{point:g} Hz lies outside the swept {frequency[0]:g}..{frequency[-1]:g} Hz")
     axis = np.log(frequency)
-    point = math.log(target)
-    return complex(np.interp(point, axis, np.real(values)) + 1j * np.interp(point, axis, np.imag(values)))
+    index = int(np.clip(np.searchsorted(axis, math.log(point)), 1, len(axis) - 1))
+    fraction = (math.log(point) - axis[index - 1]) / (axis[index] - axis[index - 1])
+    value = values[index - 1] + fraction * (values[index] - values[index - 1])
+    return np.conj(value) if target < 0 else value
 
 
 def fit_polynomial(x, y, degree):
@@ -195,7 +215,7 @@ def fit_polynomial(x, y, degree):
 
 
 def first_zone(order):
-    """b_n of (12): the share of v^n that stays at the carrier."""
+    """b_n of (9): the share of v^n that stays at the carrier."""
     return math.comb(order, (order - 1) // 2) / 2 ** (order - 1)
 
 
@@ -220,8 +240,8 @@ def cubic_iip3_amplitude(linear, cubic):
 def two_tone(envelope, stage, amplitude, f_if=F_IF, spacing=TONE_SPACING, samples=4096):
     """Fundamental and lower third-order IF amplitudes of two equal tones through both stages.
 
-    envelope maps a complex RF envelope to the IF current envelope (12); stage maps the real
-    IF current to the IF voltage (13). The window holds whole periods of every product.
+    envelope maps a complex RF envelope to the IF current envelope (9); stage maps the real
+    IF current to the IF voltage (10). The window holds whole periods of every product.
     """
     period = 1.0 / math.gcd(int(round(f_if)), int(round(spacing)))
     time = period * np.arange(samples) / samples
@@ -239,116 +259,153 @@ def two_tone(envelope, stage, amplitude, f_if=F_IF, spacing=TONE_SPACING, sample
     return abs(bin_of(f_if)), abs(bin_of(f_if - spacing))
 
 
-def worst(results, key, lowest=True):
-    """Corner and value of the worst figure over a {corner: {key: value}} table."""
-    if not results:
-        raise ModelError("no corners to compare")
-    picked = None
-    for corner, figures in results.items():
-        if key not in figures:
-            raise ModelError(f"corner {corner} has no {key}")
-        value = figures[key]
-        if picked is None or (value < picked[1] if lowest else value > picked[1]):
-            picked = (corner, value)
-    return picked
-
-
 class Model:
     """The mixer at one corner, from its block parameters."""
 
-    def __init__(self, parameters):
+    def __init__(self, parameters, harmonics=NODE_HARMONICS):
         for block, names in REQUIRED.items():
             if block not in parameters:
                 raise ModelError(f"parameter {block} is missing")
             for name in names:
                 if name not in parameters[block]:
                     raise ModelError(f"parameter {block}.{name} is missing")
+        if list(parameters["ports"]) != list(PORTS):
+            raise ModelError(f"ports {parameters['ports']} are not the model's {list(PORTS)}")
         self.p = parameters
         self.f_lo = float(parameters["f_lo"])
         self.phases = int(parameters["phases"])
-        self._commutation()
+        self.harmonics = int(harmonics)
+        if 2 * self.harmonics > resolved_order(self.phases):
+            raise ModelError(
+                f"{self.harmonics} node harmonics read orders up to {2 * self.harmonics}, "
+                f"and {self.phases} phases resolve orders up to {resolved_order(self.phases)}"
+            )
+        self.modes = {mode: self._mode(mode) for mode in ("shm", "fm")}
         self._nonlinearity()
 
-    # Frozen transfer and x/y transfer
-    def _commutation(self):
-        count = self.phases
-        self.blocks = {}
-        for mode, expected in (("shm", count * count), ("fm", count)):
-            block = self.p[f"{mode}_commutation"]
-            if len(block["points"]) != expected:
-                raise ModelError(f"{mode} commutation holds {len(block['points'])} of {expected} points")
-            rows = {}
-            for name in ("rf", "current", "voltage", "xy", "node"):
-                values = _complex(block, name)
-                if values.ndim != 2 or values.shape[0] != expected:
-                    raise ModelError(f"{mode} commutation {name} does not hold every point")
-                rows[name] = values
-            self.blocks[mode] = (block, rows)
+    # Frozen core, surroundings and the steady-state check
+    def _mode(self, mode):
+        frozen = self.p[f"{mode}_frozen"]
+        shell = self.p[f"{mode}_shell"]
+        state = self.p[f"{mode}_state"]
+        count, ports = self.phases, len(PORTS)
 
-    def _at(self, mode, name, frequency):
-        """Values of one frozen-phase response at frequency, one a point."""
-        block, rows = self.blocks[mode]
-        axis = block["xy_frequency"] if name in ("xy", "node") else block["rf_frequency"]
-        values = np.array([interpolate(axis, row, abs(frequency)) for row in rows[name]])
-        return np.conj(values) if frequency < 0 else values
+        frequency = np.asarray(frozen["frequency"], dtype=float)
+        admittance = _complex(frozen, "admittance")
+        op = np.asarray(frozen["op"], dtype=float)
+        if admittance.shape != (count, len(frequency), ports, ports) or op.shape != (count, ports):
+            raise ModelError(f"{mode} frozen core does not hold {count} phases of {ports} ports")
+        for target in (F_CONDUCTANCE, F_CAPACITANCE):
+            if not np.any(np.isclose(frequency, target, rtol=1e-6)):
+                raise ModelError(f"{mode} frozen core has no AC point at {target:g} Hz")
+        low = int(np.argmin(abs(frequency - F_CONDUCTANCE)))
+        high = int(np.argmin(abs(frequency - F_CAPACITANCE)))
+        conductance = np.real(admittance[:, low])
+        capacitance = np.imag(admittance[:, high]) / (2 * np.pi * F_CAPACITANCE)
 
-    def _grid(self, mode, name, frequency):
-        values = self._at(mode, name, frequency)
-        return values.reshape(self.phases, self.phases) if mode == "shm" else values
+        # Departure from (1) at the other AC points
+        predicted = conductance[:, None] + 2j * np.pi * frequency[None, :, None, None] * capacitance[:, None]
+        scale = np.max(np.abs(admittance), axis=(2, 3), keepdims=True)
+        quasi_static = float(np.max(np.abs(admittance - predicted) / scale))
 
-    def top_quad(self):
-        """p(theta_t) and tau(theta_t) of (3), from the x/y injection averaged over theta_b."""
-        commutation = self._grid("shm", "xy", F_IF).mean(axis=0)
-        low = self._grid("shm", "node", F_IF).mean(axis=0)
-        high = self._grid("shm", "node", F_NODE).mean(axis=0)
-        tau = np.imag(low / high) / (2 * np.pi * F_NODE)
-        return np.real(commutation), tau
+        orders = np.arange(-2 * self.harmonics, 2 * self.harmonics + 1)
+        data = {
+            "op": op,
+            "g": conductance,
+            "c": capacitance,
+            "g_k": np.array([fourier(conductance, k) for k in orders]),
+            "c_k": np.array([fourier(capacitance, k) for k in orders]),
+            "quasi_static": quasi_static,
+            "shell_frequency": np.asarray(shell["frequency"], dtype=float),
+            "pins": _complex(shell, "pins"),
+            "source": _complex(shell, "source"),
+            "loadp": _complex(shell, "loadp"),
+            "loadn": _complex(shell, "loadn"),
+            "rf": _complex(shell, "rf"),
+        }
+        pins = len(PINS)
+        grid = len(data["shell_frequency"])
+        for name, shape in (("pins", (grid, pins, pins)), ("source", (grid, pins)), ("loadp", (grid, pins)), ("loadn", (grid, pins)), ("rf", (grid, pins))):
+            if data[name].shape != shape:
+                raise ModelError(f"{mode} surroundings {name} hold {data[name].shape}, not {shape}")
 
-    def bottom_quad(self, f_rf):
-        """B(theta_b, f) of (5), one value a bottom phase."""
-        transfer = self._grid("shm", "rf", f_rf)
-        top = self._grid("shm", "xy", f_rf)
-        return np.sum(transfer * np.conj(top), axis=1) / np.sum(np.abs(top) ** 2, axis=1)
+        # Port voltages, their slopes and the pin currents at the frozen phases
+        samples = int(state["samples"])
+        for port in PORTS:
+            if len(state["voltages"].get(port, [])) != samples:
+                raise ModelError(f"{mode} steady state has no full period of {port}")
+        omega = 2 * np.pi * self.f_lo
+        data["v"] = np.array([resample(state["voltages"][port], count) for port in PORTS]).T
+        data["dv"] = omega * np.array([resample(state["voltages"][port], count, True) for port in PORTS]).T
+        data["mean_v"] = np.array([np.mean(state["voltages"][port]) for port in PORTS])
+        currents = np.zeros((count, ports))
+        for index, pin in enumerate(PINS):
+            if len(state["currents"].get(pin, [])) != samples:
+                raise ModelError(f"{mode} steady state has no full period of the current into {pin}")
+            currents[:, index] = resample(state["currents"][pin], count)
+        data["i"] = currents
 
-    def xy_share(self, frequency):
-        """Magnitude of the x/y transfer at frequency over its value at 100 MHz, top fundamental."""
-        return float(abs(fourier(self._grid("shm", "xy", frequency).mean(axis=0), 1))
-                     / abs(fourier(self._grid("shm", "xy", F_IF).mean(axis=0), 1)))
+        # Check (3)
+        rebuilt = op + np.einsum("npq,nq->np", capacitance, data["dv"])
+        reference = np.max(np.abs(currents))
+        data["steady_error"] = float(np.max(np.abs(rebuilt - currents)) / reference)
+        if not data["steady_error"] <= STEADY_TOLERANCE:
+            raise ModelError(
+                f"{mode}: the frozen points miss the steady-state currents by {100 * data['steady_error']:.2f} % "
+                f"of the largest, against {100 * STEADY_TOLERANCE:g} %"
+            )
+        return data
 
-    def transimpedance(self, mode, frequency, name="zt"):
-        """Z_T(f) of (9), averaged over the frozen phases."""
-        block = self.p[f"{mode}_buffered"]
-        rows = _complex(block, name)
-        return np.mean([interpolate(block["frequency"], row, frequency) for row in rows])
+    def _core(self, data, order, frequency):
+        """G[order] + j 2 pi f C[order] of (4)."""
+        index = order + 2 * self.harmonics
+        return data["g_k"][index] + 2j * np.pi * frequency * data["c_k"][index]
 
-    def if_current(self, mode, f_rf):
-        """I_IF of (6, 7) or (8) per source volt."""
-        if mode == "fm":
-            f_if = f_rf - self.f_lo
-            transfer = self._at("fm", "xy", f_if).mean() / self._at("fm", "xy", f_rf).mean()
-            return fourier(self._grid("fm", "rf", f_rf), -1) * transfer
-        commutation, tau = self.top_quad()
-        bottom = self.bottom_quad(f_rf)
-        orders = np.arange(-NODE_HARMONICS, NODE_HARMONICS + 1)
-        frequency = f_rf + orders * self.f_lo
-        matrix = np.eye(len(orders), dtype=complex)
-        for row, order in enumerate(orders):
-            for column, other in enumerate(orders):
-                matrix[row, column] += 2j * np.pi * frequency[row] * fourier(tau, order - other)
-        currents = np.array([fourier(bottom, order) for order in orders])
-        through = np.linalg.solve(matrix, currents)
-        return sum(fourier(commutation, -2 - order) * value for order, value in zip(orders, through))
+    def _surroundings(self, data, frequency):
+        """S(f) over every port (zero at x and y) and the source vector."""
+        pins = len(PINS)
+        matrix = np.zeros((len(PORTS), len(PORTS)), dtype=complex)
+        matrix[:pins, :pins] = interpolate(data["shell_frequency"], data["pins"], frequency)
+        source = np.zeros(len(PORTS), dtype=complex)
+        source[:pins] = interpolate(data["shell_frequency"], data["source"], frequency)
+        return matrix, source
+
+    def port_voltages(self, mode, f_rf):
+        """V_q,m of (4) per source volt, indexed [m + H, q]."""
+        data = self.modes[mode]
+        harmonic = self.harmonics
+        orders = np.arange(-harmonic, harmonic + 1)
+        ports = len(PORTS)
+        size = len(orders) * ports
+        matrix = np.zeros((size, size), dtype=complex)
+        vector = np.zeros(size, dtype=complex)
+        for row, n in enumerate(orders):
+            frequency = f_rf + n * self.f_lo
+            surroundings, source = self._surroundings(data, frequency)
+            for column, m in enumerate(orders):
+                block = self._core(data, n - m, frequency)
+                if n == m:
+                    block = block - surroundings
+                matrix[row * ports:(row + 1) * ports, column * ports:(column + 1) * ports] = block
+            if n == 0:
+                vector[row * ports:(row + 1) * ports] = source
+        return np.linalg.solve(matrix, vector).reshape(len(orders), ports)
+
+    def if_voltage(self, mode, f_rf):
+        """V_IF of (5) per source volt."""
+        order = IF_ORDER[mode]
+        voltages = self.port_voltages(mode, f_rf)[order + self.harmonics]
+        load_p, load_n = self._loads(mode, f_rf + order * self.f_lo, voltages[:len(PINS)], PINS)
+        return load_p - load_n
 
     def gain_db(self, mode, f_if=F_IF, f_rf=None):
-        """G of (10)."""
+        """G of (6)."""
         if f_rf is None:
-            f_rf = (2 if mode == "shm" else 1) * self.f_lo + f_if
-        voltage = self.transimpedance(mode, abs(f_if)) * self.if_current(mode, f_rf)
-        power = abs(voltage) ** 2 / (4 * R_LOAD)
-        available = gain.available_power(1.0, R_SOURCE)
-        return 10 * math.log10(power / available)
+            f_rf = -IF_ORDER[mode] * self.f_lo + f_if
+        power = abs(self.if_voltage(mode, f_rf)) ** 2 / (4 * R_LOAD)
+        return 10 * math.log10(power / gain.available_power(1.0, R_SOURCE))
 
-    def if_bandwidth(self, mode="shm", start=F_IF, stop=5e9, points=400):
+    def if_bandwidth(self, mode="shm", start=F_IF, stop=5e9, points=200):
         """Upper IF frequency at which G falls 3 dB below its value at 100 MHz."""
         reference = self.gain_db(mode, F_IF)
         frequencies = np.geomspace(start, stop, points)
@@ -363,6 +420,33 @@ class Model:
 
     def if_response(self, mode, frequencies):
         return np.array([self.gain_db(mode, f) for f in frequencies])
+
+    # Output group with the core at its mean admittance
+    def _group_response(self, mode, frequency, group, injected):
+        """Pin voltages of a group per injected current, the other ports held, core at Y[0]."""
+        data = self.modes[mode]
+        index = [PORTS.index(port) for port in group]
+        surroundings, _ = self._surroundings(data, frequency)
+        network = (self._core(data, 0, frequency) - surroundings)[np.ix_(index, index)]
+        return np.linalg.solve(network, injected)
+
+    def _loads(self, mode, frequency, voltages, group):
+        """Load voltages (p, n) from the voltages of a group's pins."""
+        data = self.modes[mode]
+        index = [PINS.index(port) for port in group]
+        return tuple(
+            complex(np.dot(interpolate(data["shell_frequency"], data[name], frequency)[index], voltages))
+            for name in ("loadp", "loadn")
+        )
+
+    def transimpedance(self, mode, frequency):
+        """Z_T of (7)."""
+        group = OUTPUT_GROUP
+        injected = np.zeros(len(group), dtype=complex)
+        injected[group.index("outp")], injected[group.index("outn")] = 1.0, -1.0
+        voltages = self._group_response(mode, frequency, group, injected)
+        load_p, load_n = self._loads(mode, frequency, voltages, group)
+        return complex(load_p - load_n)
 
     # Nonlinearity
     def _nonlinearity(self):
@@ -394,8 +478,10 @@ class Model:
         self.buffer_span = float(np.max(np.abs(current)))
 
     def core_envelope(self):
-        """Map of (12) from the RF source envelope to the IF current envelope."""
-        scale = self.if_current("shm", 2 * self.f_lo + F_IF) / (self.core_harmonic[1] * self.open_gain)
+        """Map of (9) from the RF source envelope to the IF current envelope."""
+        f_rf = 2 * self.f_lo + F_IF
+        current = self.if_voltage("shm", f_rf) / self.transimpedance("shm", F_IF)
+        scale = current / (self.core_harmonic[1] * self.open_gain)
         harmonic = self.core_harmonic
 
         def envelope(source):
@@ -408,7 +494,7 @@ class Model:
         return envelope
 
     def buffer_stage(self):
-        """Map of (13) from the real IF current to the IF voltage."""
+        """Map of (10) from the real IF current to the IF voltage."""
         scale = abs(self.transimpedance("shm", F_IF)) / self.buffer_poly[1]
         poly = self.buffer_poly
 
@@ -447,20 +533,45 @@ class Model:
             result.append(self.output_dbm(tone))
         return np.array(result)
 
-    # Feedthrough
+    # Steady-state figures
+    def steady_error(self, mode):
+        """Largest miss of (3) over the largest port current."""
+        return self.modes[mode]["steady_error"]
+
+    def norton(self, mode, group, harmonic):
+        """J[k] of (11) out of the core into each pin of a group."""
+        data = self.modes[mode]
+        index = [PORTS.index(port) for port in group]
+        outside = [position for position in range(len(PORTS)) if position not in index]
+        current = data["op"][:, index].copy()
+        moved = data["v"][:, index] - data["mean_v"][index]
+        current -= np.einsum("npq,nq->np", data["g"][:, index][:, :, index], moved)
+        current += np.einsum("npq,nq->np", data["c"][:, index][:, :, outside], data["dv"][:, outside])
+        return -2 * fourier(current, harmonic)
+
     def feedthrough_if_dbm(self, mode, harmonic):
-        """LO (1) or 2LO (2) power in the worse IF load, (14)."""
-        block = self.p[f"{mode}_commutation"]
-        points = block["points"]
-        diagonal = [index for index, (i, j) in enumerate(points) if i == j]
-        current_p = 2 * fourier(np.asarray(block["out_p"])[diagonal], harmonic)
-        current_n = 2 * fourier(np.asarray(block["out_n"])[diagonal], harmonic)
+        """LO (1) or 2LO (2) power in the worse IF load."""
+        group = OUTPUT_GROUP
         frequency = harmonic * self.f_lo
-        self_z = self.transimpedance(mode, frequency, "zs")
-        cross_z = self.transimpedance(mode, frequency, "zc")
-        load_p = self_z * current_p + cross_z * current_n
-        load_n = cross_z * current_p + self_z * current_n
+        voltages = self._group_response(mode, frequency, group, self.norton(mode, group, harmonic))
+        load_p, load_n = self._loads(mode, frequency, voltages, group)
         return dbm(max(abs(load_p), abs(load_n)) ** 2 / (2 * R_LOAD))
+
+    def feedthrough_rf_dbm(self, mode, harmonic):
+        """LO (1) or 2LO (2) power delivered to the 50 ohm RF source."""
+        data = self.modes[mode]
+        group = RF_GROUP
+        frequency = harmonic * self.f_lo
+        voltages = self._group_response(mode, frequency, group, self.norton(mode, group, harmonic))
+        transfer = interpolate(data["shell_frequency"], data["rf"], frequency)
+        port = complex(np.dot(transfer[[PINS.index(pin) for pin in group]], voltages))
+        return dbm(abs(port) ** 2 / (2 * R_SOURCE))
+
+    def steady_tone_dbm(self, mode, name, harmonic, resistance):
+        """Power of one harmonic of a steady-state waveform (rf, loadp or loadn) in a resistance."""
+        samples = np.asarray(self.p[f"{mode}_state"][name], dtype=float)
+        amplitude = 2 * abs(np.fft.rfft(samples)[harmonic]) / len(samples)
+        return dbm(amplitude ** 2 / (2 * resistance))
 
     # Noise
     def resistor_noise_ratio(self, kind):
@@ -470,8 +581,8 @@ class Model:
         return entry["noise_v2"] / (4 * K_BOLTZMANN * temperature * entry["ohms"])
 
     def nf_dsb_db(self):
-        """F_DSB of (16), an estimate from .noise at frozen LO phases."""
-        noise = np.mean(self.p["shm_buffered"]["noise_v2"])
+        """F_DSB of (12), an estimate from .noise at frozen LO phases."""
+        noise = np.mean(self.p["shm_noise"]["noise_v2"])
         gains = [10 ** (self.gain_db("shm", F_IF, 2 * self.f_lo + sign * F_IF) / 10) for sign in (1, -1)]
         source = K_BOLTZMANN * T_0 * sum(gains)
         return 10 * math.log10(1 + (noise / (2 * R_LOAD)) / source)
@@ -481,11 +592,13 @@ class Model:
         return {
             "shm_gain_db": self.gain_db("shm"),
             "fm_gain_db": self.gain_db("fm"),
-            "xy_share_12g1": self.xy_share(12.1e9),
-            "xy_share_36g1": self.xy_share(36.1e9),
             "if_bw_mhz": self.if_bandwidth() / 1e6,
             "shm_iip3_dbm": self.iip3_dbm(),
             "shm_nf_dsb_db": self.nf_dsb_db(),
-            "lo_at_if_dbm": max(self.feedthrough_if_dbm(mode, 1) for mode in ("shm", "fm")),
-            "lo2_at_if_dbm": max(self.feedthrough_if_dbm(mode, 2) for mode in ("shm", "fm")),
+            "steady_error_pct": 100 * max(self.steady_error(mode) for mode in ("shm", "fm")),
+            "quasi_static_error_pct": 100 * max(self.modes[mode]["quasi_static"] for mode in ("shm", "fm")),
+            "lo_at_if_dbm": self.feedthrough_if_dbm("shm", 1),
+            "lo2_at_if_dbm": self.feedthrough_if_dbm("shm", 2),
+            "lo_at_rf_dbm": self.feedthrough_rf_dbm("shm", 1),
+            "lo2_at_rf_dbm": self.feedthrough_rf_dbm("shm", 2),
         }

@@ -46,6 +46,68 @@ def test_xy_node_is_taken_at_the_intermediate_frequency():
     assert model.gain_db("shm") == pytest.approx(expected_gain_db(model_cases.BOTTOM_GAIN / 4 * loss), abs=0.05)
 
 
+def square_ish(angle):
+    return np.tanh(4 * np.cos(angle))
+
+
+def square_ish_top(angle):
+    return np.tanh(4 * np.sin(angle))
+
+
+def test_square_ish_commutation_reads_its_converged_gain():
+    # Its harmonics reach past the ninth, which twelve phases alias
+    tau = 8e-12
+    expected = expected_gain_db(model_cases.converged_current(square_ish, square_ish_top, tau))
+    model = figduo_model.Model(model_cases.ideal(tau=tau, bottom=square_ish, top=square_ish_top))
+    assert model.gain_db("shm") == pytest.approx(expected, abs=0.05)
+
+
+def test_twelve_phases_cannot_carry_the_square_ish_commutation():
+    tau = 8e-12
+    expected = expected_gain_db(model_cases.converged_current(square_ish, square_ish_top, tau))
+    parameters = model_cases.ideal(tau=tau, bottom=square_ish, top=square_ish_top, phases=12)
+    with pytest.raises(figduo_model.ModelError, match="resolve"):
+        figduo_model.Model(parameters, harmonics=9)
+    coarse = figduo_model.Model(parameters, harmonics=2)
+    assert abs(coarse.gain_db("shm") - expected) > 0.5
+
+
+def test_more_harmonics_than_the_phases_resolve_fail():
+    parameters = model_cases.ideal()
+    highest = figduo_model.resolved_order(model_cases.PHASES) // 2
+    figduo_model.Model(parameters, harmonics=highest)
+    with pytest.raises(figduo_model.ModelError, match="resolve"):
+        figduo_model.Model(parameters, harmonics=highest + 1)
+
+
+def test_frozen_points_that_miss_the_steady_state_fail():
+    parameters = model_cases.ideal()
+    op = np.asarray(parameters["shm_frozen"]["op"])
+    op[:, figduo_model.PORTS.index("rfp")] *= 1.2
+    parameters["shm_frozen"]["op"] = op.tolist()
+    with pytest.raises(figduo_model.ModelError, match="steady-state"):
+        figduo_model.Model(parameters)
+
+
+def test_displacement_current_counts_in_the_steady_state_check():
+    # 1 fF from x to outp with x moving 0.1 V at the LO: the op alone misses its current
+    parameters = model_cases.ideal()
+    block = parameters["shm_frozen"]
+    admittance = np.asarray(block["admittance_imag"])
+    frequencies = np.asarray(block["frequency"])
+    outp, x = figduo_model.PORTS.index("outp"), figduo_model.PORTS.index("x")
+    admittance[:, :, outp, x] += 2 * np.pi * frequencies * 1e-15
+    block["admittance_imag"] = admittance.tolist()
+    theta = 2 * np.pi * np.arange(model_cases.SAMPLES) / model_cases.SAMPLES
+    state = parameters["shm_state"]
+    state["voltages"]["x"] = (0.1 * np.cos(theta)).tolist()
+    state["currents"]["outp"] = (-2 * np.pi * model_cases.F_LO * 1e-16 * np.sin(theta) * 1e3).tolist()
+    with pytest.raises(figduo_model.ModelError, match="steady-state"):
+        figduo_model.Model(parameters)
+    state["currents"]["outp"] = (-2 * np.pi * model_cases.F_LO * 1e-16 * np.sin(theta)).tolist()
+    assert figduo_model.Model(parameters).steady_error("shm") < 1e-6
+
+
 def test_known_cubic_in_the_core_gives_its_intercept():
     cubic = -2.0
     model = figduo_model.Model(model_cases.ideal(core_cubic=cubic))
@@ -57,7 +119,7 @@ def test_known_cubic_in_the_buffer_gives_its_intercept():
     cubic = -4e4
     model = figduo_model.Model(model_cases.ideal(buffer_cubic=cubic))
     current = figduo_model.cubic_iip3_amplitude(1.0, cubic)
-    source = current / abs(model.if_current("shm", 24.1e9))
+    source = current / abs(model.if_voltage("shm", 24.1e9) / model.transimpedance("shm", 100e6))
     assert model.iip3_dbm() == pytest.approx(power_dbm(source), abs=0.1)
 
 
@@ -73,14 +135,6 @@ def test_two_tone_reads_a_pure_cubic():
     assert third == pytest.approx(0.75 * abs(cubic) * amplitude ** 3, rel=1e-2)
 
 
-@pytest.mark.parametrize("order", [("slow_hot", "fast_cold"), ("fast_cold", "slow_hot")])
-def test_worst_corner_in_both_orders(order):
-    figures = {"slow_hot": {"shm_iip3_dbm": -1.5}, "fast_cold": {"shm_iip3_dbm": 4.0}}
-    table = {corner: figures[corner] for corner in order}
-    assert figduo_model.worst(table, "shm_iip3_dbm") == ("slow_hot", -1.5)
-    assert figduo_model.worst(table, "shm_iip3_dbm", lowest=False) == ("fast_cold", 4.0)
-
-
 def test_missing_parameter_fails():
     parameters = model_cases.ideal()
     del parameters["core_sweep"]
@@ -90,18 +144,17 @@ def test_missing_parameter_fails():
 
 def test_missing_parameter_entry_fails():
     parameters = copy.deepcopy(model_cases.ideal())
-    del parameters["shm_commutation"]["node_real"]
-    with pytest.raises(figduo_model.ModelError, match="node_real"):
+    del parameters["shm_frozen"]["admittance_real"]
+    with pytest.raises(figduo_model.ModelError, match="admittance_real"):
         figduo_model.Model(parameters)
 
 
-def test_short_commutation_grid_fails():
+def test_frozen_core_short_of_a_phase_fails():
     parameters = model_cases.ideal()
-    block = parameters["shm_commutation"]
-    for name in list(block):
-        if isinstance(block[name], list) and len(block[name]) == model_cases.PHASES ** 2:
-            block[name] = block[name][:-1]
-    with pytest.raises(figduo_model.ModelError):
+    block = parameters["shm_frozen"]
+    for name in ("op", "admittance_real", "admittance_imag"):
+        block[name] = block[name][:-1]
+    with pytest.raises(figduo_model.ModelError, match="phases"):
         figduo_model.Model(parameters)
 
 
@@ -126,13 +179,19 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 def test_feedthrough_of_known_output_current():
-    # 10 uA of LO on the p output alone reaches both loads through 800 ohm
-    parameters = copy.deepcopy(model_cases.ideal())
-    block = parameters["shm_commutation"]
-    block["out_p"] = [1e-5 * math.cos(2 * math.pi * i / model_cases.PHASES) if i == j else 0.0 for i, j in block["points"]]
+    # 10 uA of LO out of the p output alone reaches its own load through 400 ohm
+    parameters = model_cases.ideal(op_extra={"outp": lambda theta: -1e-5 * np.cos(theta)})
     model = figduo_model.Model(parameters)
-    expected = 10 * math.log10((model_cases.TRANSIMPEDANCE * 1e-5) ** 2 / (2 * R) / 1e-3)
+    expected = 10 * math.log10((model_cases.TRANSIMPEDANCE / 2 * 1e-5) ** 2 / (2 * R) / 1e-3)
     assert model.feedthrough_if_dbm("shm", 1) == pytest.approx(expected, abs=0.01)
+
+
+def test_feedthrough_of_known_source_current():
+    # 20 uA of 2LO out of rfp into 1 S gives 10 uV at the RF port
+    parameters = model_cases.ideal(op_extra={"rfp": lambda theta: -2e-5 * np.cos(2 * theta)})
+    model = figduo_model.Model(parameters)
+    expected = 10 * math.log10((0.5 * 2e-5) ** 2 / (2 * R) / 1e-3)
+    assert model.feedthrough_rf_dbm("shm", 2) == pytest.approx(expected, abs=0.01)
 
 
 def test_zero_feedthrough_fails_instead_of_printing_a_floor():
