@@ -765,24 +765,98 @@ vdd - vg2 0.316 V, lowest x/y 0.175 V, balun loss at most 1.84 dB (11 GHz),
 LO swings 0.865 and 0.686 V, and 2LO at the RF port -70.2 and -65.7 dBm on
 two mismatch samples.
 
-## Figures the model no longer prints
+## Model on the periodic steady state
 
-The model bench printed lo_at_rf_dbm and lo2_at_rf_dbm, the LO and 2LO
-delivered to the RF source. The model's quads are exactly symmetric at DC and
-hold no mismatch, so their differential source current is zero at every LO
-harmonic, and both figures were the -200 dBm floor of the model's conversion
-to dBm, not results. No row uses them (the model's rows are
-model.shm_iip3_dbm, model.shm_gain_error_db and model.shm_nf_dsb_db), so the
-model no longer prints them, and a power of zero now fails there instead of
-reading -200 dBm. The 2LO at the RF port is judged on the 20 mismatch
-samples of the lo2_leak bench. The model still prints lo_at_if_dbm and
-lo2_at_if_dbm, which it computes from the output currents at the frozen
-phases. Note that they miss the LO that reaches the IF through the layout's
-capacitance, so they read far below the conversion benches: `signoff sim
-signoff/figduo.toml model --corner typical` (model, extracted core) read
--95.2 and -47.7 dBm, against -60.3 and -55.5 dBm from conv_fm at the same
-corner. Its rows were met in that run: IIP3 4.77 dBm, 0.20 dB from the
-transistors and a noise figure estimate of 18.6 dB.
+The model of attempts 1 to 5 above read nine node harmonics from twelve frozen
+phases, which resolve the fifth harmonic at most, and it characterised a grid of
+every bottom phase against every top phase, of which the circuit visits one
+point in twelve. Its frozen points also let x/y float where the top quad
+carries little current. The model was rebuilt as a small-signal analysis about
+the periodic steady state, as a PSS precedes a PAC:
+
+1. A settled LO-only transient of the whole mixer (LO ramped over 5 ns, 36 ns,
+   trapezoidal rule at reltol 1e-3 with a 1 ps step, a 0 V source into each
+   core pin) gives every pin voltage and current and the x/y voltages over the
+   last LO period. The run fails if a core pin still moves more than 1 mV in
+   the last 1 ns.
+2. At 32 phases of that period the core alone is held at the steady-state
+   voltages of all 13 pins and both x/y nodes. The op gives the static
+   currents, and one AC run per port gives the admittance matrix.
+3. The surroundings (baluns, LO hybrid, routes, buffers, common-mode loop,
+   bias, loads) are seen from the core's pins with the core taken out and each
+   pin held at its mean, from 10 MHz to 200 GHz.
+4. The conversion matrix of the docstring closes the core on its surroundings
+   over seven node harmonics. It reads Fourier orders up to 14, and 32 phases
+   resolve 15, and the model fails when the harmonics ask for more.
+
+The linearised points are checked against the steady state: at every phase the
+static current plus the displacement current C dv/dt must match the current
+into each pin of the transient (zero at x and y) within 5 % of the largest pin
+current. They miss by 3.0 to 3.7 % over the corners, mostly in the LO gate
+currents, which are almost all displacement current (the static current alone
+misses by the whole gate current). The admittance departs from G + j 2 pi f C
+by at most 0.57 % up to 100 GHz. The noise runs hold x/y at the steady state
+through 1 H, and the core sweep holds them with a DC current source carrying
+the static current, so they still move with the sweep.
+
+Convergence, at typical on one characterisation (`python3` on
+model/characterise.py with the header and netlist of `signoff sim
+signoff/figduo.toml model --corner typical`):
+
+| Phases | Node harmonics | SHM gain (dB) | FM gain (dB) | NF estimate (dB) | IIP3 (dBm) |
+|---|---|---|---|---|---|
+| 32 | 2 | 0.962 | 8.909 | 18.67 | |
+| 32 | 3 | 2.120 | 8.926 | 17.79 | |
+| 32 | 4 | 1.933 | 8.897 | 17.99 | |
+| 32 | 7 | 1.929 | 8.897 | 17.99 | 2.74 |
+| 48 | 7 | 1.928 | 8.897 | 17.99 | 2.71 |
+| 48 | 11 | 1.928 | 8.897 | 17.99 | 2.71 |
+
+The test suite carries the converged case: a tanh(4 cos theta) bottom
+commutation and tanh(4 sin theta) top commutation with an 8 ps x/y time
+constant read 5.442 dB converged (4096 samples, 200 orders) and 5.441 dB in
+the model at 32 phases. At 12 phases the model refuses nine harmonics, and the
+two that it accepts read 4.34 dB.
+
+The IIP3 fell from 5.03 to 2.74 dBm at typical with the rebuild, because the
+core sweep now sits at the steady-state x/y and source voltages of each phase
+instead of the floated levels. It stays above the -5 dBm row at both slow
+corners.
+
+### Feedthrough in the model
+
+The model computes LO and 2LO at the IF loads and at the RF port from the
+core's Norton current at each pin, the static current plus the displacement
+current through the core's own extracted capacitance, which couples x more to
+outp than to outn. The bench prints each beside the transistor figure of the
+same corner: the LO and 2LO at the IF from its own conversion transient (the
+deck of conv_shm), and at the RF port from its LO-only steady state, which is
+the lo2_leak deck without the mismatch draw. The lo2_at_rf row itself stays on
+the 20 mismatch samples of lo2_leak, which spread from -85.7 to -58.9 dBm at
+typical in run 8.
+
+### Noise estimate at slow_hot
+
+The noise figure estimate misses its 20 dB stretch row at slow_hot. A .noise
+run at the first frozen phase of the slow_hot model bench, with the
+contribution of every device, put about 42 % of the output noise in the two
+PMOS loads, about 40 % in the bottom-quad devices that conduct at that phase,
+9 % in the buffers and 3 % in the RF balun. The PMOS load noise falls with its
+gm, which a narrower load can lower only until vcm meets the common-mode
+amplifier's lower reach (0.25 V). Two attempts narrowed the loads on the
+extracted netlist at slow_hot (`model/characterise.py` on a copy of the corner's
+netlist, no re-layout):
+
+| Attempt | PMOS loads | vcm (V) | NF estimate (dB) | SHM gain (dB) |
+|---|---|---|---|---|
+| drawn | 22 fingers of 4 um | 0.327 | 20.72 | -0.735 |
+| 1 | 19 fingers | 0.299 | 20.61 | -0.760 |
+| 2 | 16 fingers | 0.265 | 20.50 | -0.808 |
+
+Neither reaches 20 dB, and the second leaves 15 mV to the amplifier's reach.
+The rest of the noise is the bottom quad, whose gm sets the gain, so the other
+lever is more SHM gain at slow_hot, which the LO tunes of "LO path drawn short"
+could not give without taking x/y under 0.15 V. The row stays a stretch miss.
 
 ## Balun with a flat Q
 
