@@ -30,6 +30,22 @@ FIGURE_VIEWS = {
     "passives.balun_loss_12g1_db": "lumped balun, quad stand-in",
     "passives.balun_loss_24g1_db": "lumped balun, quad stand-in",
     "passives.balun_loss_25g_db": "lumped balun, quad stand-in",
+    "passives.balun_q_min": "lumped balun",
+    "passives.balun_q_max": "lumped balun",
+    "passives.rfquad_q_min": "lumped RF quadrature hybrid",
+    "passives.rfquad_q_max": "lumped RF quadrature hybrid",
+    "passives.lohybrid_q_min": "lumped LO hybrid",
+    "passives.lohybrid_q_max": "lumped LO hybrid",
+}
+
+# Helper rows shown as the goal over every corner that they feed. The stretch bound of
+# the spread is the specification's, and the limits file prints that goal unbound.
+GOAL_ROWS = {
+    "shm_gain_high": {
+        "figure": "shm_gain_spread_db",
+        "about": "Subharmonic gain spread, highest minus lowest of the gains shown per corner",
+        "stretch": {"max": 2.5},
+    },
 }
 
 
@@ -51,6 +67,19 @@ def rows_of(configs):
     return rows
 
 
+def goals_of(configs):
+    """Every [[goal]] entry of the configurations."""
+    goals = []
+    for path in configs:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+        include = config.get("include")
+        if include:
+            goals += goals_of([include])
+        goals += config.get("goal", [])
+    return goals
+
+
 def read_values(path):
     """Values by row and corner; a sampled row keeps its worst sample."""
     if not os.path.isfile(path):
@@ -69,15 +98,27 @@ def read_values(path):
     return values
 
 
-def worst(samples, row):
-    """The sample nearest to failing the row's bound."""
+def margin(value, row):
+    """Distance from value to the nearer bound of the row, in the row's unit; negative when missed."""
+    distances = []
     if "min" in row:
-        return min(samples)
-    return max(samples)
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    if not distances:
+        raise ResultsError(f"{row.get('name', row.get('figure'))} has no bound")
+    return min(distances)
 
 
-def limit_text(row):
-    unit = row.get("unit", "")
+def worst(samples, row):
+    """The sample with the smallest absolute margin to either bound of the row."""
+    if not samples:
+        raise ResultsError(f"{row.get('name', row.get('figure'))} has no samples")
+    return min(samples, key=lambda value: margin(value, row))
+
+
+def limit_text(row, unit=None):
+    unit = row.get("unit", "") if unit is None else unit
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']:g} {unit}".strip())
@@ -90,13 +131,48 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def goal_value(expression, rows, values):
+    """A goal's value from its spec.NAME terms, each the worst of its row over every corner."""
+    terms = re.findall(r"([+-]?)\s*spec\.(\w+)", expression)
+    if not terms or re.sub(r"[+-]?\s*spec\.\w+", "", expression).strip():
+        raise ResultsError(f"goal value {expression!r} is not a sum of spec rows")
+    total = 0.0
+    for sign, name in terms:
+        if name not in rows:
+            raise ResultsError(f"goal value {expression!r} names no row {name}")
+        samples = [value for corner in values.get(name, {}).values() for value in corner]
+        if not samples:
+            raise ResultsError(f"goal value {expression!r}: {name} has no values")
+        term = worst(samples, rows[name])
+        total += -term if sign == "-" else term
+    return total
+
+
+def goal_line(helper, rows, goals, values, cells):
+    """The goal row shown in place of its helper row."""
+    shown = GOAL_ROWS[helper["name"]]
+    entries = [goal for goal in goals if goal.get("figure") == shown["figure"]]
+    expressions = [goal["value"] for goal in entries if "value" in goal]
+    bounds = {key: goal[key] for goal in entries for key in ("min", "max") if key in goal}
+    if not expressions or not bounds:
+        raise ResultsError(f"goal {shown['figure']} has no value or no bound")
+    value = goal_value(expressions[0], {row["name"]: row for row in rows}, values)
+    unit = helper.get("unit", "")
+    stretch = shown["stretch"]
+    limit = f"{limit_text(bounds, unit)}, stretch {limit_text(stretch, unit)}"
+    status = "met" if meets(bounds, value) else "missed"
+    status += f" at {number(value)} {unit}".rstrip()
+    status += ", stretch met" if meets(stretch, value) else ", stretch missed"
+    return f"| {shown['about']} | {limit} | {cells['view']} | " + " | ".join(cells["values"]) + f" | {status} |"
+
+
 def number(value):
     if value == 0 or 0.01 <= abs(value) < 1e5:
         return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
     return f"{value:.3g}"
 
 
-def table(rows, values, run):
+def table(rows, values, run, goals=()):
     lines = [
         BEGIN,
         "",
@@ -120,6 +196,9 @@ def table(rows, values, run):
             cells.append(number(value))
             if not meets(row, value):
                 status = "missed"
+        if row["name"] in GOAL_ROWS:
+            lines.append(goal_line(row, rows, goals, values, {"view": view, "values": cells}))
+            continue
         if not found:
             status = "not run"
         if row.get("stretch"):
@@ -145,7 +224,8 @@ def main(argv=None):
     try:
         print(f"reading {arguments.values}", flush=True)
         rows = rows_of([arguments.config])
-        text = table(rows, read_values(arguments.values), arguments.run)
+        goals = goals_of([arguments.config])
+        text = table(rows, read_values(arguments.values), arguments.run, goals)
         with open(arguments.datasheet) as stream:
             page = stream.read()
         if BEGIN not in page or END not in page:
