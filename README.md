@@ -68,54 +68,59 @@ goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
 ## Results
 
 doc/datasheet.md gives every row at every corner with its view, the enable
-sequence and the model's curves. The figures below still come from run 7, before the LO path, balun and bias changes; doc/datasheet.md gives run 8 (SIGNOFF OPEN, model_agreement open, every other row met). Run 7 was a whole
-`signoff run signoff/figduo.toml`, and each names its view: "extracted" is
-the Magic extraction of the drawn core (capacitance only) with every other
+sequence and the model's curves. The figures below come from run 8, which
+was `make signoff`: a whole `signoff run` of each configuration in signoff/.
+Its verdicts were SIGNOFF OPEN for signoff/figduo.toml, whose one open row is
+model_agreement (listed in signoff/pending), and SIGNOFF PASS for
+signoff/figduo_core.toml.
+
+Each figure names its view. "extracted" is the Magic extraction of the drawn
+core (capacitance only, identical parallel fingers merged) with every other
 block on kit transistors from its schematic and the balun and LO hybrid as
-lumped models; "model" is model/figduo_model.py, whose parameters come from
+lumped models. "model" is model/figduo_model.py, whose parameters come from
 block runs at the same corner. signoff's own table labels every row
 "schematic", which is wrong for these rows (listed in signoff/pending as
 view_label).
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| Subharmonic gain, 24.1 GHz | at least -8 dB | -1.69 dB | slow_hot | extracted | met |
-| Fundamental gain, 12.1 GHz | at least -4 dB | 6.67 dB | slow_cold | extracted | met |
-| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.60 dB | all | extracted | met, stretch missed by 0.10 dB |
-| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -59.8 dBm | typical | extracted | met |
-| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 2.65 dBm | slow_hot | model | met |
+| Subharmonic gain, 24.1 GHz | at least -8 dB | -0.83 dB | slow_hot | extracted | met |
+| Fundamental gain, 12.1 GHz | at least -4 dB | 6.87 dB | slow_cold | extracted | met |
+| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.71 dB | all | extracted | met, stretch missed by 0.21 dB |
+| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -58.9 dBm | typical | extracted | met |
+| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 3.20 dBm | slow_hot | model | met |
 | IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | extracted | met |
 | Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | extracted | met |
-| Start-up to 10 mV | at most 1000 ns | 425 ns | slow_cold | extracted | met |
-| Supply power | at most 15 mW | 6.97 mW | typical | extracted | met |
-| Model against transistors, subharmonic gain | at most 1 dB | 1.12 dB | slow_cold | model against extracted | missed at slow_cold, met at the other four (0.20 to 0.71 dB) |
-| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.4 dB | slow_hot | model | stretch missed at slow_hot, 17.2 to 19.3 dB elsewhere |
+| Start-up, end of a 100 ns supply ramp to IF common mode within 10 mV, SHM, LO off | at most 1000 ns | 426 ns | slow_cold | extracted | met |
+| Supply power | at most 15 mW | 7.06 mW | typical | extracted | met |
+| Model against transistors, subharmonic gain | at most 1 dB | 1.52 dB | fast_hot | model against extracted | missed at fast_hot and slow_cold (1.44 dB), met at the other three (0.04 to 0.62 dB) |
+| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.3 dB | slow_hot | model | stretch missed at slow_hot, 15.2 to 18.3 dB elsewhere |
 | Controller bench mismatches | 0 | 0 | | RTL (Icarus) | met |
 | Unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | Controller setup slack, slow and fast, 5% derate | at least 0 ns | 18.9 ns | | routed (OpenROAD) | met |
 | Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.104 ns | | routed (OpenROAD) | met |
 | Controller routing violations | 0 | 0 | | routed (OpenROAD) | met |
 
-The project's own rows, from the same run:
+The project's own rows, from the same run, are all met:
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.054 dB | typical, FM | extracted |
-| Current into vdd with bias_en low | at most 50 uA | 2.41 uA | fast_hot | extracted |
-| 2LO in the worse IF load, either mode | at most -40 dBm | -45.3 dBm | fast_cold, SHM | extracted |
-| LO in the worse IF load, either mode | at most -40 dBm | -60.3 dBm | typical, FM | extracted |
-| Gain change between the last two windows | at most 0.1 dB | 0.015 dB | slow_hot, FM | extracted |
-| Buffer output minus input DC | at most 100 mV | 9.0 mV | fast_hot, FM | extracted |
-| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 14.6 mV | typical | extracted |
-| Lowest x/y over an LO period | at least 0.15 V | 0.152 V | slow_hot | extracted |
-| vdd - vg2 | at least 0.15 V | 0.153 V | slow_hot | extracted |
-| Top-quad gate peak | at most 1.5 V | 1.25 V | slow_hot | extracted |
-| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.94 dB | fast_cold, 11 GHz | lumped balun |
-| LO swing at the quad gates | at least 0.6 V | 0.63 V | slow_hot, LO-Q | extracted |
-| I/Q pair: phase of Q against I plus 90 deg, either mode | within 5 deg | 3.89 deg | slow_hot, FM | I/Q pair, extracted cores |
-| I/Q pair: amplitude of Q against I, either mode | within 1 dB | 0.72 dB | fast_cold, FM | I/Q pair, extracted cores |
-| I/Q pair: supply power, SHM | at most 30 mW | 14.3 mW | typical | I/Q pair, extracted cores |
-| I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.82 uA | fast_hot | I/Q pair, extracted cores |
+| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.026 dB | slow_hot, FM | extracted |
+| Current into vdd with bias_en low | at most 50 uA | 2.43 uA | fast_hot | extracted |
+| 2LO in the worse IF load, either mode | at most -40 dBm | -48.9 dBm | fast_cold, FM | extracted |
+| LO in the worse IF load, either mode | at most -40 dBm | -75.8 dBm | fast_cold, FM | extracted |
+| Gain change between the last two windows | at most 0.1 dB | 0.013 dB | slow_hot, FM | extracted |
+| Buffer output minus input DC | at most 100 mV | 7.6 mV | fast_hot, SHM | extracted |
+| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 16.6 mV | typical | extracted |
+| Lowest x/y, settled, at 45, 50 and 55 uA of ibias | at least 0.15 V | 0.180 V | slow_cold | extracted |
+| vdd - vg2, at 45, 50 and 55 uA of ibias | at least 0.15 V | 0.160 V | slow_cold | extracted |
+| Top-quad gate peak, at 45, 50 and 55 uA of ibias | at most 1.5 V | 1.35 V | fast_cold | extracted |
+| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.78 dB | fast_cold, 11 GHz | lumped balun |
+| LO swing at the quad gates | at least 0.6 V | 0.733 V | slow_hot, LO-Q | extracted |
+| I/Q pair: phase of Q against I plus 90 deg, either mode | within 5 deg | 2.76 deg | slow_hot, FM | I/Q pair, extracted cores |
+| I/Q pair: amplitude of Q against I, either mode | within 1 dB | 0.33 dB | fast_cold, SHM | I/Q pair, extracted cores |
+| I/Q pair: supply power, SHM | at most 30 mW | 14.5 mW | typical | I/Q pair, extracted cores |
+| I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.85 uA | fast_hot | I/Q pair, extracted cores |
 
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
@@ -139,7 +144,7 @@ make pytest
 The first is the whole check, as CI runs it. It installs the Debian tools
 and Python packages that are missing, builds the layout, runs the tests and
 `signoff run` on each configuration in signoff/, and prints signoff/pending
-and its own wall and CPU time. It takes about half an hour on 8 cores (Run
+and its own wall and CPU time. It takes about 11 minutes on 8 cores (Run
 time, below). The second installs numpy, scipy and pytest where they are
 missing and runs the measurement and model tests alone, in under a minute.
 
@@ -175,7 +180,9 @@ off.
 ## Run time
 
 Run 8 (`make signoff`, both configurations) took 10 min 17 s of wall time on
-8 cores and 75.7 CPU minutes (user plus system). The benches on the extracted
+8 cores and 75.7 CPU minutes (user plus system). CI (`.ci/run` on a clean
+clone, which also installs the tools, builds the layout and runs the tests)
+printed 10.7 min of wall time and 77.6 CPU minutes. The benches on the extracted
 core run on a netlist whose identical parallel fingers are merged into m=
 devices (36 where Magic writes 138), which is the same circuit and halves
 their CPU time (doc/notes.md, Merged extraction). conv_shm, conv_fm, startup

@@ -50,9 +50,14 @@ fm_en is high, and use the controller's sequence below for every mode change.
 
 ## Enable sequence
 
-en and mode_fm are synchronised to clk by two flops each, so a change takes
-effect two to three clock edges after it is applied. Every output of the
-controller is a flop, so the analog enables never glitch.
+en and mode_fm each pass through a synchroniser of two flops on clk (en_sync
+and mode_sync in logic/figduo_ctrl.sv), and the sequencer acts on the second
+flop at the next edge. A change of en or mode_fm therefore takes effect on the
+third rising clk edge after it, when it meets the first flop's setup time: the
+new mode's enable (or bias_en) moves on that edge, and the old mode's enable
+follows after the overlap below. In the mode_change bench mode_fm rises at
+615 ns and fm_en at 679 ns, on the third edge. Every output of the controller
+is a flop, so the analog enables never glitch.
 
 1. When en rises, bias_en and fm_en rise together. The IP starts in the
    fundamental mode, so the core always has a path for its current.
@@ -70,13 +75,26 @@ controller is a flop, so the analog enables never glitch.
 | SHM_OVERLAP | 10 | 250 ns | va: 4.5 pF x 0.921 V / 100 uA = 41 ns of slewing, within 5 mV 204 ns after shm_en |
 | FM_OVERLAP | 2 | 50 ns | vb: 0.47 ns edges, and the common-gate pair taking over the current |
 
-Allow 425 ns after bias_en before you rely on the IF. The buffer outputs
-charge their DC blocks in that time (startup bench, at most 425 ns at every
-corner), which is longer than BIAS_WAIT, so the first SHM entry after
-power-up can come before the IF has settled. After a mode change the new
-mode's gain is within 0.5 dB of its steady value from 5 ns after the old
-path's enable falls (mode_change bench). A short SHM request during its own
-overlap is withdrawn cleanly: shm_en falls and fm_en stays.
+The start-up time is measured on a supply ramp. The startup bench ramps vdd
+from 0 V to the corner's supply in 100 ns with bias_en and shm_en tied high
+(they rise with vdd), fm_en low and the LO off. It reports the time from the
+end of the ramp until the IF output common mode, averaged over 1 ns, stays
+within 10 mV of its final value. The buffer outputs charge their 1 nF DC
+blocks into 50 ohm in that time.
+
+| Start-up, SHM, LO off, supply ramp of 100 ns | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| End of ramp to IF common mode within 10 mV (ns) | 352 | 426 | 336 | 294 | 346 |
+
+These are run 8's figures (`make signoff`, extracted core). No bench times
+a start from a bias_en edge on a supply that is already up, nor a start in FM
+or with the LO on. Under the controller the IP starts in FM and enters SHM
+BIAS_WAIT (300 ns) after bias_en, which is shorter than the start-up time, so
+the first SHM entry after power-up can come before the IF has settled.
+After a mode change the new mode's gain is within 0.5 dB of its steady value
+from 5 ns after the old path's enable falls (mode_change bench). A short SHM
+request during its own overlap is withdrawn cleanly: shm_en falls and fm_en
+stays.
 
 ## Using the IP
 
@@ -106,7 +124,7 @@ Every figure below comes from run 8, a whole signoff run signoff/figduo.toml. A 
 | Fundamental conversion gain at typical, LO 12 GHz at -3 dBm, RF 12.1 GHz | at least -4 dB | extracted core | 8.9 | - | - | - | - | met |
 | Subharmonic conversion gain, RF 24.1 GHz, IF 100 MHz into 50 ohm per side | at least -8 dB | extracted core | 1.87 | 0.236 | -0.831 | 1.88 | 0.112 | met |
 | Fundamental conversion gain, RF 12.1 GHz, IF 100 MHz into 50 ohm per side | at least -4 dB | extracted core | 8.9 | 6.87 | 7.48 | 8.13 | 8.09 | met |
-| Highest subharmonic gain over the corners (upper end of the spread) | at most 20 dB | extracted core | 1.87 | 0.236 | -0.831 | 1.88 | 0.112 | met (stretch) |
+| Subharmonic gain spread, highest minus lowest of the gains shown per corner | at most 4 dB, stretch at most 2.5 dB | extracted core | 1.87 | 0.236 | -0.831 | 1.88 | 0.112 | met at 2.71 dB, stretch missed |
 | 2LO (24 GHz) power delivered to the 50 ohm RF source, subharmonic mode, worst of 20 mismatch samples | at most -38 dBm | extracted core | -58.9 | - | - | - | - | met |
 | Subharmonic IIP3, two tones 10 MHz apart, from the model | at least -5 dBm | model | - | 4.61 | 3.2 | - | - | met |
 | Phase margin of the IF buffer loop, loaded by the core and 50 ohm | at least 50 deg | extracted core | 131.4 | 136.1 | 123.9 | 119.7 | 128.5 | met |
@@ -145,23 +163,30 @@ Every figure below comes from run 8, a whole signoff run signoff/figduo.toml. A 
 | RF balun insertion loss at 12.1 GHz | at most 2 dB | lumped balun, quad stand-in | 1.45 | 1.37 | 1.37 | 1.53 | 1.53 | met |
 | RF balun insertion loss at 24.1 GHz | at most 2 dB | lumped balun, quad stand-in | 1.46 | 1.64 | 1.64 | 1.31 | 1.31 | met |
 | RF balun insertion loss at 25 GHz | at most 2 dB | lumped balun, quad stand-in | 1.54 | 1.74 | 1.74 | 1.37 | 1.37 | met |
-| Lowest winding Q of the RF balun at 11, 17 and 25 GHz, each winding with every coupling removed | at least 10 | extracted core | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
-| Highest winding Q of the RF balun at 11, 17 and 25 GHz | at most 10.9 | extracted core | 10.9 | 10.9 | 10.9 | 10.9 | 10.9 | met |
-| Lowest winding Q of the RF quadrature hybrid at 12.1 and 24.1 GHz, each winding with every coupling removed | at least 10 | extracted core | 10.2 | 10.2 | 10.2 | 10.2 | 10.2 | met |
-| Highest winding Q of the RF quadrature hybrid at 12.1 and 24.1 GHz | at most 10.9 | extracted core | 10.4 | 10.4 | 10.4 | 10.4 | 10.4 | met |
-| Lowest winding Q of the LO hybrid at 12 GHz, each winding with every coupling removed | at least 10 | extracted core | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
-| Highest winding Q of the LO hybrid at 12 GHz | at most 10.9 | extracted core | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
+| Lowest winding Q of the RF balun at 11, 17 and 25 GHz, each winding with every coupling removed | at least 10 | lumped balun | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
+| Highest winding Q of the RF balun at 11, 17 and 25 GHz | at most 10.9 | lumped balun | 10.9 | 10.9 | 10.9 | 10.9 | 10.9 | met |
+| Lowest winding Q of the RF quadrature hybrid at 12.1 and 24.1 GHz, each winding with every coupling removed | at least 10 | lumped RF quadrature hybrid | 10.2 | 10.2 | 10.2 | 10.2 | 10.2 | met |
+| Highest winding Q of the RF quadrature hybrid at 12.1 and 24.1 GHz | at most 10.9 | lumped RF quadrature hybrid | 10.4 | 10.4 | 10.4 | 10.4 | 10.4 | met |
+| Lowest winding Q of the LO hybrid at 12 GHz, each winding with every coupling removed | at least 10 | lumped LO hybrid | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
+| Highest winding Q of the LO hybrid at 12 GHz | at most 10.9 | lumped LO hybrid | 10.0 | 10.0 | 10.0 | 10.0 | 10.0 | met |
 | Peak differential LO-I swing at the bottom-quad gates | at least 0.6 V | extracted core | 0.83 | 0.791 | 0.789 | 0.843 | 0.836 | met |
 | Peak differential LO-Q swing at the top-quad gates | at least 0.6 V | extracted core | 0.875 | 0.744 | 0.733 | 1.04 | 1.03 | met |
 | Largest difference of merged fingers (one device with m=N) from N single fingers: drain current, and gate and drain admittances at 12 and 24 GHz | at most 1 % | extracted core | 1.63e-09 | 2.77e-09 | 1.99e-09 | 1.15e-09 | 1.02e-09 | met |
 
 <!-- end of results -->
 
-The subharmonic gain spreads by 2.60 dB over the five corners on the
-extracted core in run 7, against the 4 dB row and the 2.5 dB stretch row.
-Two rows are missed. The model lies 1.12 dB from the transistors at
-slow_cold (1 dB row), and the stretch noise figure estimate reads 20.4 dB at
-slow_hot (20 dB). doc/notes.md records the attempts at both.
+In run 8 three rows were missed. The model's agreement with the transistors
+(model_agreement, at most 1 dB) read 1.52 dB at fast_hot and 1.44 dB at
+slow_cold, model against extracted core. The model is being rebuilt, and the
+Status column of the table above gives that row's state in the run named
+there. The other two are stretch rows.
+The subharmonic noise figure estimate (shm_nf_dsb, model) reads 20.3 dB at
+slow_hot against 20 dB, and no attempt at lowering it has been run. The
+subharmonic gain spreads by 2.71 dB over the five corners (extracted core),
+which meets the 4 dB row and misses the 2.5 dB stretch. The design notes
+record the attempts at the spread and at the model's agreement, and what would
+lower the noise estimate (FIGDUO design notes, sections "Model against the
+transistors", "LO hybrid retuned" and "Noise figure estimate").
 
 ## Model
 
@@ -187,33 +212,43 @@ its own transistor conversion at the corner and prints the difference.
 The curves below were made by `make datasheet-plots` (model/plots.py), and
 the sweep over LO power and frequency by `make model-sweep`
 (doc/model_sweep.md). doc/figures/README.md lists the runs behind each
-figure and the exact command.
+figure and the exact command. Those runs came before the LO path, balun and
+bias changes of run 8, so each caption names the view and run of its
+figures. In run 8 the model's IIP3 reads 4.61 dBm at slow_cold and 3.20 dBm
+at slow_hot.
 
 ![Conversion gain per corner in three views](figures/gain_corners.png)
 
 Conversion gain at each corner on the schematic, with the core extracted,
-and from the model. The extracted core loses 3.6 to 4.9 dB of SHM gain
-against the schematic, mostly to the extracted gate load that detunes the LO
-baluns (doc/notes.md).
+and from the model. The figure was drawn before the LO path, balun and bias
+changes (doc/figures/README.md gives its runs). In those runs the extracted
+core loses 3.62 to 4.85 dB of SHM gain against the schematic, mostly to the
+extracted gate load that detunes the LO baluns. With the LO lines drawn short
+and the hybrid retuned, run 8 (extracted) loses 1.1 to 2.2 dB against the
+schematic of the same design (doc/budget.md).
 
 ![IF response](figures/if_response.png)
 
-Model gain against IF frequency with the LO fixed at 12 GHz. The 3 dB
-bandwidth is 270 MHz (SHM) at typical and 219 MHz at slow_hot. It is set by
+Model gain against IF frequency with the LO fixed at 12 GHz. In the model
+runs behind the figure the 3 dB bandwidth is 270 MHz (SHM) at typical and
+219 MHz at slow_hot. It is set by
 the buffer's 2LO filter capacitor inside its loop.
 
 ![Two tones and compression](figures/linearity.png)
 
-Model two-tone test (10 MHz apart) and single-tone compression in SHM. The
-IIP3 is 4.8 dBm at typical and 2.6 dBm at slow_hot. Each curve stops where the
+Model two-tone test (10 MHz apart) and single-tone compression in SHM. In
+the model runs behind the figure the IIP3 is 4.8 dBm at typical and 2.6 dBm
+at slow_hot. Each curve stops where the
 drive leaves the DC sweep that the model's polynomial is fitted to.
 
 ![Noise figure estimate](figures/noise_figure.png)
 
 SHM double-sideband noise figure per corner. This is an estimate from .noise
-at frozen LO phases, because ngspice has no periodic noise analysis. It runs
-from 17.2 dB (fast_cold) to 20.4 dB (slow_hot), so the 20 dB stretch row is
-missed at slow_hot.
+at frozen LO phases, because ngspice has no periodic noise analysis. In the
+model runs behind the figure, before the LO path, balun and bias changes, it
+runs from 17.2 dB (fast_cold) to 20.4 dB (slow_hot). In run 8 (model, on the
+extracted core's block runs) it runs from 15.2 dB (fast_cold) to 20.3 dB
+(slow_hot), so the 20 dB stretch row is missed at slow_hot in both.
 
 The model does not cover two effects, and the transistor benches do. Its
 frozen operating points carry no displacement current and the drawn quads
