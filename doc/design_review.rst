@@ -56,7 +56,8 @@ of ``signoff/figduo.toml`` and its benches.
      - The controller held the bias on with both paths off, and its mode
        overlap was shorter than the charging of va through the mode switch.
      - medium
-     - figduo_mode charges va in about 204 ns at slow_cold (3 pF centre tap).
+     - figduo_mode charges va in about 204 ns at slow_cold (4.5 pF on the
+       centre tap).
        The controller waits and overlaps are derived from that figure.
      - logic/figduo_ctrl.sv counts BIAS_WAIT 12, SHM_OVERLAP 10 and FM_OVERLAP 2
        cycles from C V / I at slow_cold. The logic bench checks that bias_en
@@ -153,10 +154,13 @@ fix taken and the bench or row that covers it.
      - At 1.08 V and -40 C x/y fell to 0.10 V at the LO-Q crossing, where the
        top quad carries the peak bottom current with both gates at va.
      - high
-     - Three recorded attempts (doc/notes.md): a larger vg2 drop, a wider top
-       quad, a lower LO-on current at cold. va is capped by vdd - vg2 of at
-       least 0.15 V, so the row stays open at its best figure.
-     - project row xy_headroom at every corner, listed in signoff/pending.
+     - Met. Three attempts failed (a larger vg2 drop, a wider top quad, a
+       lower LO-on current at cold), and the fourth, half of the vg2 drop in
+       rsil, read at least 0.152 V at every corner on the extracted core
+       (0.152 V at slow_hot, op read 10 to 12 ns after a hard LO start). The
+       op bench now settles first and the drop is a self-cascode device. In
+       run 8 the row reads 0.180 V at worst (slow_cold, 45 to 55 uA).
+     - project row xy_headroom at every corner and at 45, 50 and 55 uA.
    * - FC-3
      - With bias_en low the buffers stayed on and the IP drew 6.7 mA.
      - high
@@ -375,10 +379,9 @@ Review of the drawn core
 
 The drawn core, its benches and a clean CI run were read and worked by hand,
 with short runs at slow_hot, and the revised plan was read once more against
-the specification (RD rows). SR-1, SR-10 and RD-5 are left to the next
-change, which rebuilds the model and corrects the documents. Figures named
-run 8 come from the whole ``signoff run`` of ``signoff/figduo.toml`` after
-these fixes.
+the specification (RD rows). SR-1 and RD-5 are left to the change that
+rebuilds the model. Figures named run 8 come from the whole ``signoff run``
+of ``signoff/figduo.toml`` after these fixes.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +393,8 @@ these fixes.
      - Fix
      - Covered by
    * - SR-2
-     - Extraction cost 3.6 to 4.9 dB of SHM gain, mostly LO gate wiring. Each
+     - Extraction cost 3.62 to 4.85 dB of SHM gain (schematic against run 5,
+       extracted), mostly LO gate wiring. Each
        LO track spanned the core 0.3 um from its partner, vb ran beside loqp
        only, and the top level counted no route between the hybrid and the
        core. LO-Q at slow_hot read 0.631 V, and 0.55 V with a 7 fF route.
@@ -492,10 +496,16 @@ these fixes.
        and slow_hot.
    * - SR-10
      - The datasheet counted two missed rows where three are, the README gave
-       no verdict, and several figures disagreed between documents.
+       no verdict, the start-up time was given after bias_en while its bench
+       ramps the supply, several figures disagreed between documents, FC-2
+       was still open, the reason given for as_printed on power_down_iq was
+       false, and the worst-pick test ran on a function that nothing calls.
      - low
-     - Not fixed here; the documents are corrected with the next change.
-     - Reading, with the next change.
+     - The documents name the verdict, view and run of each figure, the
+       datasheet shows the spread row with its stretch, the start-up time is
+       given with the bench's conditions, and the datasheet table's worst
+       pick takes the sample nearest either bound.
+     - Reading; tests/test_results.py on doc/results.py.
    * - RD-1
      - The op bench read x/y 11 to 12 ns after a hard LO start (0.143 V at
        10-11 ns against 0.221 V settled at slow_hot), and on it no vg2 could

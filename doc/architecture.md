@@ -117,10 +117,13 @@ inverter gm only in part. With the current held, the gm per mA falls when hot.
 The feedback resistor is therefore built to lean against what is left: about
 710 ohm of rsil, whose value rises 45% from -40 to 105 C, in series with about
 100 ohm of rhigh, which is 25% higher at the wcs resistor corner, where the
-slow devices are. That leaves the subharmonic gain flat over the five corners
-to within 2.3 dB (doc/budget.md). The flatness relies on the resistor corner
-moving with the device corner, as the specification's corners pair them. The
-crossings runs (doc/notes.md) check slow devices with bcs resistors.
+slow devices are. With this resistor the subharmonic gain now spreads by
+2.05 dB over the five corners on the schematic (`signoff sim
+signoff/figduo.toml conv_shm --schematic` at the five corners) and by
+2.71 dB on the extracted core in run 8 (doc/budget.md). The flatness relies
+on the resistor corner moving with the device corner, as the specification's
+corners pair them. The crossings runs (doc/notes.md) check slow devices with
+bcs resistors.
 
 ### Core: a bias that moves less with temperature
 
@@ -248,7 +251,21 @@ generators: both quads, the common-gate pair, the PMOS load and R1-R2
 dummies at both ends. The bottom quad's x drains lie left of the centre line
 and its y drains right of it, and the top row holds M11, M5, M6 | M7, M8, M12
 the same way, so x and y stay short. The cross-coupled outputs run on two
-mirror-image Metal5 tracks. The PMOS load sits in its own n-well ring, and
+mirror-image Metal5 tracks.
+
+Each LO pair is fed from the centre line of the core, where its pins sit.
+LO-I runs on two Metal3 tracks below the bottom row and LO-Q on two above the
+top row. The outer devices of a quad take their gate stubs at the inner end
+of their gate bus and the inner devices at the outer end, so the LO-I tracks
+are 13.4 and 10.8 um long and the LO-Q tracks 10.4 and 7.7 um. The line with
+the longer track runs nearer the row and its partner gets the longer stubs,
+which balances the pair. The RF source tracks run on Metal5 below the LO-I
+tracks, and vb and vcm run about 2 um clear of the LO-Q pair, so that neither
+loads one side of it. In `signoff sim signoff/figduo_core.toml gate_load` at
+the five corners (extracted core) the wiring adds at most 14.5 fF to an LO-I
+line and 9.8 fF to an LO-Q line, and p and n lie within 0.32 fF. Every device
+of both NMOS rows has two Metal4 risers on its source and two on its drain,
+because M11 and M12 carry the whole core current in FM. The PMOS load sits in its own n-well ring, and
 R1-R2 stand upright at both edges, mirrored about the centre line. `make
 layout` builds the GDS in build/layout and adds the EXTBlock layer that Magic
 leaves out of rppd. signoff/figduo_core.toml checks DRC and LVS, and every

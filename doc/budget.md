@@ -103,7 +103,8 @@ the Magic extraction of layout/figduo_core.tcl.
 | fast_hot | 4.42 | -0.43 | 7.24 | 7.83 |
 | spread | 2.45 | 2.60 | 1.84 | 1.99 |
 
-Extraction costs 3.9 to 4.5 dB of SHM gain. About 40 fF lands on each core
+Extraction costs 3.62 to 4.85 dB of SHM gain (schematic against run 5,
+extracted). About 40 fF lands on each core
 output and 32 fF on x/y, and the larger gate load detunes the LO baluns, so the
 LO-I swing at the gates falls from 1.01-1.09 V to 0.80-0.91 V and the LO-Q
 swing to 0.63-0.71 V (passives, run 5). FM, which needs only the bottom quad
@@ -130,7 +131,8 @@ retuned to the extracted gate load, so the schematic column is lower than before
 | fast_hot | 4.42 / 1.96 | -0.43 / 0.11 | 7.24 / 6.94 | 7.83 / 8.09 |
 | spread | 2.45 / 2.05 | 2.60 / 2.71 | 1.84 / 1.74 | 1.99 / 2.03 |
 
-Extraction now costs 1.1 to 2.2 dB of SHM gain, against 3.9 to 4.5 dB. The
+Extraction now costs 1.1 to 2.2 dB of SHM gain (schematic against run 8,
+extracted), against 3.62 to 4.85 dB before. The
 aim of at least 0 dB of SHM gain at every corner is missed at slow_hot
 (-0.83 dB), and the 2.5 dB stretch spread is missed by 0.21 dB; the lowest
 x/y row limits the LO tune that would raise them (doc/notes.md, LO path drawn

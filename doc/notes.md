@@ -468,6 +468,28 @@ better, reading 2.1 to 2.5 dB high at all three, but every corner then misses
 the 1 dB row. Attempt 3 was kept, and model_agreement stays listed at its
 best figures.
 
+## Noise figure estimate
+
+The model's SHM DSB noise figure estimate (shm_nf_dsb, a stretch row of at
+most 20 dB) reads 20.3 dB at slow_hot in run 8 (model, on block runs with the
+extracted core), and 15.2 to 18.3 dB at the other four corners. No attempt at
+lowering it has been run.
+
+The estimate is the phase-averaged output noise at 100 MHz over the
+conversion gain from the source in both sidebands (the model's equation 16).
+At 20 dB nearly all of it is that ratio, so with the output noise unchanged
+each dB of SHM gain at slow_hot lowers the estimate by nearly 1 dB. Two
+levers would lower it:
+- More SHM gain at slow_hot, the lowest corner (-0.83 dB in run 8). The LO
+  tunes that gave more gain there took the lowest x/y at slow_cold below its
+  row (LO hybrid retuned, above), so this lever waits on x/y headroom.
+- Less output noise. No run has yet split the output noise by device at the
+  frozen phases, and that split comes before any block is changed for it.
+
+Note that the model's rebuild moves the estimate too. With five node
+harmonics in place of nine it read 0.2 to 0.8 dB higher (design review,
+SR-1).
+
 ## Mode change under the controller
 
 bench/mode_change.sp runs FM, SHM and FM again under figduo_ctrl (extracted
@@ -500,12 +522,16 @@ The controller enters SHM 300 ns (BIAS_WAIT) after bias_en. In the last 10 ns
 before shm_en rises, the FM gain reads 7.20 dB at typical and 1.57 dB at
 slow_cold, against 8.62 and 6.63 dB once FM has settled. At power-up each
 buffer output charges its 1 nF DC block into 50 ohm from the buffer's held
-current, which is the start-up row (294 ns at typical, 425 ns at slow_cold).
+current. The startup bench times that charge on a different start: vdd ramps
+from 0 V in 100 ns with bias_en and shm_en high, fm_en low and the LO off, and
+the IF common mode is within 10 mV 294 ns (fast_cold) to 426 ns (slow_cold)
+after the ramp ends, 352 ns at typical (run 8, extracted core). No bench
+times the IF from a bias_en edge on a supply that is already up.
 BIAS_WAIT was worked from vg1 alone (259 ns). The mode change itself is not
 harmed, because SHM runs for 250 ns with FM before fm_en falls. BIAS_WAIT was
-left at 12 cycles: it guards vg1, which SHM needs, while the IF outputs settle
-within the start-up row (at most 425 ns after bias_en) in either mode. The
-datasheet tells you to allow 425 ns after en before you rely on the IF.
+left at 12 cycles, because it guards vg1, which SHM needs. The datasheet
+gives the start-up time with the bench's conditions and states that the
+first SHM entry after power-up can come before the IF has settled.
 
 ## Length of a whole run
 
