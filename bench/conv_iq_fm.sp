@@ -1,11 +1,10 @@
 FIGDUO I/Q pair, fundamental conversion
-* RF -40 dBm at 12.1 GHz, LO 0 dBm at 12 GHz, LO ramped over 20 ns, 70 ns from the operating point
 
 .param en_bias=1 en_shm=0 en_fm=1 alo=0.6325 ramp=20n arf=6.325m frf=12.1e9
 .include ../circuit/figduo_iq.spice
 .include testbench_iq.inc
 
-* Trapezoidal rule at reltol 1e-3, as in the subharmonic run
+* Integrate with the trapezoidal rule at reltol 1e-3, as in the subharmonic run
 .options method=trap reltol=1e-3
 
 .control

@@ -1,5 +1,4 @@
 FIGDUO subharmonic conversion
-* RF -40 dBm at 24.1 GHz, LO -3 dBm at 12 GHz, LO ramped over 20 ns, 70 ns from the operating point
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=20n arf=6.325m frf=24.1e9
 .options method=trap reltol=1e-3

@@ -1,5 +1,4 @@
 FIGDUO core at frozen LO phases
-* Subharmonic mode. Core supply current and output common level, averaged over four LO phases.
 
 .param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
 .include ../circuit/figduo_rfbalun.spice
@@ -12,13 +11,15 @@ FIGDUO core at frozen LO phases
 .include frozen.inc
 vdd vdd 0 {vdd}
 
-* close the buffer and common-mode loops
+* Close the buffer and common-mode loops
 vfbp outp fbp 0
 vfbn outn fbn 0
 vcmclose vcm vcma 0
 
 .control
 set num_threads=1
+
+* Average the core current and output level over four LO phases
 let core_sum = 0
 let level_sum = 0
 foreach angle 0 30 60 90

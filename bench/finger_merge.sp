@@ -1,7 +1,6 @@
 FIGDUO merged fingers against single fingers
-* Geometry of the extracted bottom-quad and load fingers
 
-* eight bottom-quad fingers, then one device with m=8
+* Bias eight bottom-quad fingers and one device with m=8
 vgn1 gn1 0 dc 0.7 ac 0
 vgn2 gn2 0 dc 0.7 ac 0
 vdn1 dn1 0 dc 0.3 ac 0
@@ -16,7 +15,7 @@ xn7 dn1 gn1 0 0 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pr
 xn8 dn1 gn1 0 0 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
 xnm dn2 gn2 0 0 sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0 m=8
 
-* four load fingers, then one device with m=4
+* Bias four load fingers and one device with m=4
 vgp1 gp1 0 dc {vdd - 0.6} ac 0
 vgp2 gp2 0 dc {vdd - 0.6} ac 0
 vdp1 dp1 0 dc {vdd - 0.4} ac 0

@@ -1,14 +1,13 @@
 * FIGDUO with the LO frozen at one phase
 * Set before including: agate (gate swing, peak per side) and phase (degrees).
-* The LO hybrid is replaced by gate drives held at their value at that phase.
-* The buffer loops (fbp to outp, fbn to outn) and the common-mode loop (vcma to vcm)
-* are left open here, for the bench to close or break.
+* Close or break in the bench: the buffer loops (fbp to outp, fbn to outn) and the
+* common-mode loop (vcma to vcm).
 
-* RF port terminated
+* Terminate the RF port
 rrf rf 0 50
 xrfbalun rf rfp rfn 0 figduo_rfbalun
 
-* frozen gate drives, through the balun winding resistance
+* Hold the gates at the phase in place of the LO hybrid, through the winding resistance
 bip loip_s 0 v = v(vg1) + agate*cos(phase*pi/180)
 bin loin_s 0 v = v(vg1) - agate*cos(phase*pi/180)
 bqp loqp_s 0 v = v(va) + agate*sin(phase*pi/180)
@@ -18,13 +17,13 @@ rin loin_s loin_a 5
 rqp loqp_s loqp_a 5
 rqn loqn_s loqn_a 5
 
-* AC drives, off unless a bench sets acmag
+* Add AC drives, off unless a bench sets acmag
 vacip loip_a loip dc 0 ac 0
 vacin loin_a loin dc 0 ac 0 180
 vacqp loqp_a loqp dc 0 ac 0
 vacqn loqn_a loqn dc 0 ac 0 180
 
-* blocks of the top level
+* Connect the blocks of the top level
 xbias vdd 0 ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
 xmode vdd 0 shm_en fm_en vg2 va vb figduo_mode
 vcore vdd vddcore 0

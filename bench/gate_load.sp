@@ -1,7 +1,4 @@
 FIGDUO core LO gate load
-* Subharmonic mode, LO-on bias from frozen phases 0 to 315 deg in 45 deg steps at 0.45 V a side.
-* Each pair is driven differentially at 12 GHz while the other pair is held at its frozen level.
-* The load of a line is its capacitance Im(I/V)/omega, averaged over the eight phases.
 
 .param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
 .include ../circuit/figduo_rfbalun.spice
@@ -14,7 +11,7 @@ FIGDUO core LO gate load
 .include frozen.inc
 vdd vdd 0 {vdd}
 
-* close the buffer and common-mode loops
+* Close the buffer and common-mode loops
 vfbp outp fbp 0
 vfbn outn fbn 0
 vcmclose vcm vcma 0
@@ -27,12 +24,14 @@ let sum_in = 0
 let sum_qp = 0
 let sum_qn = 0
 let count = 0
+
+* Average each line's capacitance Im(I/V)/omega over the eight frozen phases
 foreach angle 0 45 90 135 180 225 270 315
   alterparam phase=$angle
   reset
   op
 
-  * drive LO-I
+  * Drive LO-I differentially
   alter @vacip[acmag]=1
   alter @vacin[acmag]=1
   ac lin 1 12e9 12e9
@@ -42,7 +41,7 @@ foreach angle 0 45 90 135 180 225 270 315
   alter @vacip[acmag]=0
   alter @vacin[acmag]=0
 
-  * drive LO-Q
+  * Drive LO-Q differentially
   alter @vacqp[acmag]=1
   alter @vacqn[acmag]=1
   ac lin 1 12e9 12e9
@@ -54,7 +53,7 @@ foreach angle 0 45 90 135 180 225 270 315
   let count = count + 1
 end
 
-* mean loads and pair imbalance in fF
+* Print the mean loads and the pair imbalance in fF
 let loip_ff = sum_ip / count * 1e15
 let loin_ff = sum_in / count * 1e15
 let loqp_ff = sum_qp / count * 1e15

@@ -1,5 +1,4 @@
 FIGDUO gm map
-* gm, ID/W and gm/ID against VGS, VDS and L for both lv device types, W = 10 um
 
 .param lsel=0.13u vds=0.6
 vdn dn 0 {vds}
@@ -39,7 +38,7 @@ foreach length 0.13u 0.3u 0.5u 1u 2u
   end
 end
 
-* constant-current thresholds at 1 uA/um, VDS 0.6 V
+* Find the constant-current thresholds at 1 uA/um, VDS 0.6 V
 alterparam lsel=0.13u
 alterparam vds=0.6
 reset

@@ -1,5 +1,4 @@
 FIGDUO 2LO leakage to the RF port
-* Subharmonic mode, LO only; 24 GHz power into the RF source resistor over the last 2 ns
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice

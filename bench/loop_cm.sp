@@ -1,6 +1,4 @@
 FIGDUO common-mode loop gain
-* Double injection at the error amplifier output, at LO phases 0, 45 and 90 deg
-* and with the LO off, in both modes. The buffer loops stay closed.
 
 .param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
 .include ../circuit/figduo.spice
@@ -8,7 +6,7 @@ FIGDUO common-mode loop gain
 .include frozen.inc
 vdd vdd 0 {vdd}
 
-* break between amplifier output and load gates
+* Break the loop between the amplifier output and the load gates
 vinj vcm vcma dc 0 ac 0
 iinj 0 vcma dc 0 ac 0
 vtiaclosep outp fbp 0
@@ -20,7 +18,7 @@ set appendwrite
 * mode 1 is subharmonic, 0 fundamental; phase -1 is the LO off
 foreach mode 1 0
   foreach state 0 45 90 -1
-    * set mode and LO phase
+    * Set the mode and LO phase
     if $mode = 1
       alterparam en_shm=1
       alterparam en_fm=0
@@ -46,13 +44,13 @@ foreach mode 1 0
     op
     write $out i(vcore)
 
-    * inject voltage
+    * Inject a voltage
     alter @vinj[acmag]=1
     alter @iinj[acmag]=0
     ac dec 20 1e3 1e11
     write $out v(vcma) v(vcm)
 
-    * inject current
+    * Inject a current
     alter @vinj[acmag]=0
     alter @iinj[acmag]=1
     ac dec 20 1e3 1e11

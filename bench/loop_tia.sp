@@ -1,7 +1,4 @@
 FIGDUO IF buffer loop gain
-* Double injection at both feedback resistors in antisymmetric pairs, so the loop
-* is the differential buffer loop, at LO phases 0, 45 and 90 deg and with the LO off,
-* in both modes. The common-mode loop stays closed and is measured in loop_cm.
 
 .param en_bias=1 en_shm=1 en_fm=0 agate=0.45 phase=0
 .include ../circuit/figduo.spice
@@ -9,7 +6,8 @@ FIGDUO IF buffer loop gain
 .include frozen.inc
 vdd vdd 0 {vdd}
 
-* break at the feedback resistors, n side in opposite sense
+* Break the loop at both feedback resistors, the n side in opposite sense
+* The injections are antisymmetric, so the loop read is the differential buffer loop.
 vinj outp fbp dc 0 ac 0
 vinjn fbn outn dc 0 ac 0
 iinj 0 fbp dc 0 ac 0
@@ -24,7 +22,7 @@ set appendwrite
 * mode 1 is subharmonic, 0 fundamental; phase -1 is the LO off
 foreach mode 1 0
   foreach state 0 45 90 -1
-    * set mode and LO phase
+    * Set the mode and LO phase
     if $mode = 1
       alterparam en_shm=1
       alterparam en_fm=0
@@ -50,7 +48,7 @@ foreach mode 1 0
     op
     write $out i(vcore)
 
-    * inject voltage
+    * Inject a voltage
     alter @vinj[acmag]=1
     alter @vinjn[acmag]=1
     alter @iinj[acmag]=0
@@ -60,7 +58,7 @@ foreach mode 1 0
     ac dec 20 1e4 1e11
     write $out v(fbp) v(outp)
 
-    * inject current
+    * Inject a current
     alter @vinj[acmag]=0
     alter @vinjn[acmag]=0
     alter @iinj[acmag]=1
@@ -68,7 +66,7 @@ foreach mode 1 0
     ac dec 20 1e4 1e11
     write $out i(vinj)
 
-    * differential transimpedance into 50 ohm per side
+    * Drive the outputs for the transimpedance into 50 ohm per side
     alter @iinj[acmag]=0
     alter @iinjn[acmag]=0
     alter @izt[acmag]=1

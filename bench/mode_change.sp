@@ -1,17 +1,14 @@
 FIGDUO mode change under the controller
-* FM to SHM and back through figduo_ctrl in Icarus, LO -3 dBm, RF -40 dBm at 24.1 and 12.1 GHz
 
 .param alo=0.4472 ramp=20n arf=6.325m
 .param t_reset=1n t_en=2n t_shm=300n t_fm=615n edge=200p
 .include ../circuit/figduo.spice
 
 * Integrate with the trapezoidal rule at reltol 1e-3 and 4 ps for this run alone
-* At the project's gear and 1e-4 the step stays near 1 ps and the run takes 2717 CPU s at typical.
-* Gear at 1e-3 damps the 24 GHz tone by 0.2 dB at 2 ps and by 0.65 dB at 4 ps; the trapezoidal rule
-* at 4 ps reads the SHM gain within 0.06 dB of the 1e-4 run in 621 CPU s.
+* Gear at 1e-4 holds the step near 1 ps for the whole 766 ns, and gear at 1e-3 damps the 24 GHz tone.
 .options method=trap reltol=1e-3
 
-* LO and both RF tones through 50 ohm
+* Drive the LO and both RF tones through 50 ohm
 * Both tones stay on for the whole run. The other mode's tone reaches the IF about 44 dB below
 * the wanted one on the extracted core, which moves a gain by at most 0.05 dB.
 blo losrc 0 v = alo * min(time / max(ramp, 1e-15), 1) * sin(2 * pi * 12e9 * time)
@@ -20,24 +17,24 @@ vrfshm rfsrc rfmid dc 0 sin(0 {arf} 24.1e9)
 vrffm rfmid 0 dc 0 sin(0 {arf} 12.1e9)
 rrf rfsrc rf 50
 
-* Supply, IP through a 0 V sense source
+* Supply the IP through a 0 V sense source
 vdd vdd 0 {vdd}
 vip vdd vdd_ip 0
 x1 vdd_ip 0 rf lo if_p if_n ibias bias_en shm_en fm_en figduo
 
-* Reference current from a PMOS mirror
+* Take the reference current from a PMOS mirror
 gref refd 0 vdd 0 {50u/vdd}
 xrefd refd refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xrefo ibias_m refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 vibias ibias_m ibias 0
 
-* IF loads through DC blocks
+* Load each IF output through a DC block
 cdcp if_p loadp 1n
 rlp loadp 0 50
 cdcn if_n loadn 1n
 rln loadn 0 50
 
-* Controller through d_cosim, with its inputs and output cells
+* Include the controller in d_cosim, with its inputs and output cells
 .include controller.inc
 
 .control

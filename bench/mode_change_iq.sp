@@ -1,32 +1,31 @@
 FIGDUO I/Q pair mode change under the controller
-* FM to SHM and back through figduo_ctrl in Icarus, LO 0 dBm, RF -40 dBm at 24.1 and 12.1 GHz
 
 .param alo=0.6325 ramp=20n arf=6.325m
 .param t_reset=1n t_en=2n t_shm=300n t_fm=615n edge=200p
 .include ../circuit/figduo_iq.spice
 
-* Trapezoidal rule at reltol 1e-3 and 4 ps, as in the single mixer's mode change
+* Integrate with the trapezoidal rule at reltol 1e-3 and 4 ps, as in the single mixer's mode change
 .options method=trap reltol=1e-3
 
-* LO and both RF tones through 50 ohm
+* Drive the LO and both RF tones through 50 ohm
 blo losrc 0 v = alo * min(time / max(ramp, 1e-15), 1) * sin(2 * pi * 12e9 * time)
 rlo losrc lo 50
 vrfshm rfsrc rfmid dc 0 sin(0 {arf} 24.1e9)
 vrffm rfmid 0 dc 0 sin(0 {arf} 12.1e9)
 rrf rfsrc rf 50
 
-* Supply, pair through a 0 V sense source
+* Supply the pair through a 0 V sense source
 vdd vdd 0 {vdd}
 vip vdd vdd_ip 0
 x1 vdd_ip 0 rf lo ifi_p ifi_n ifq_p ifq_n ibias_i ibias_q bias_en shm_en fm_en figduo_iq
 
-* Reference currents from a PMOS mirror, one output for each channel
+* Take the reference currents from a PMOS mirror, one output for each channel
 gref refd 0 vdd 0 {50u/vdd}
 xrefd refd refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xrefi ibias_i refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xrefq ibias_q refd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* IF loads through DC blocks
+* Load each IF output through a DC block
 cdcip ifi_p loadip 1n
 rlip loadip 0 50
 cdcin ifi_n loadin 1n
@@ -36,7 +35,7 @@ rlqp loadqp 0 50
 cdcqn ifq_n loadqn 1n
 rlqn loadqn 0 50
 
-* Controller through d_cosim, with its inputs and output cells
+* Include the controller in d_cosim, with its inputs and output cells
 .include controller.inc
 
 .control

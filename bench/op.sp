@@ -1,5 +1,4 @@
 FIGDUO operating point and headroom
-* Subharmonic mode, LO on, no RF
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=5n arf=0 frf=24.1e9
 .include ../circuit/figduo.spice

@@ -1,6 +1,4 @@
 FIGDUO passive models
-* RF balun insertion loss into a resistive stand-in for the quad input, the winding Q of the
-* lumped models, and the LO swing at the quad gates with the core in place (subharmonic mode, no RF)
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9 rquad=280
 .include ../circuit/figduo.spice
@@ -8,7 +6,7 @@ FIGDUO passive models
 .include testbench.inc
 vdd vdd 0 {vdd}
 
-* balun alone, 50 ohm source, quad stand-in (280 ohm and 26 fF differential, its LO-on input at typical)
+* Load the balun alone with the quad stand-in (280 ohm and 26 fF differential, its LO-on input at typical)
 vbal balsrc 0 dc 0 ac 1
 rbal balsrc balin 50
 xbalun balin balp baln 0 figduo_rfbalun
@@ -17,7 +15,7 @@ rbaln baln 0 {rquad/2}
 xcbalp balp 0 cparasitic c=52f
 xcbaln baln 0 cparasitic c=52f
 
-* each lumped model alone for its winding Q, every port driven through 50 ohm
+* Drive each lumped model alone through 50 ohm at every port, for its winding Q
 vwind windsrc 0 dc 0 ac 1
 xqbalun qbal_rf qbal_p qbal_n 0 figduo_rfbalun
 rqbal1 windsrc qbal_rf 50
@@ -39,7 +37,7 @@ set num_threads=1
 set appendwrite
 shell rm -f balun.raw
 
-* balun loss at the band edges and both RF frequencies
+* Read the balun loss at the band edges and both RF frequencies
 foreach frequency 11e9 12.1e9 24.1e9 25e9
   ac lin 1 $frequency $frequency
   let rquad_ohm = @rbalp[resistance] + @rbaln[resistance]
@@ -68,7 +66,7 @@ alter @k.xqquad.k6[k]=0
 define winding(a, m, b) (a - b) / (m - b)
 shell rm -f windings.raw
 
-* winding Q at the band edges and centre, the LO and both RF frequencies
+* Read the winding Q at the band edges and centre, the LO and both RF frequencies
 foreach frequency 11e9 12e9 12.1e9 17e9 24.1e9 25e9
   ac lin 1 $frequency $frequency
   let z_balun_lp = winding(v(qbal_rf), v(xqbalun.np), 0)
@@ -101,7 +99,7 @@ foreach frequency 11e9 12e9 12.1e9 17e9 24.1e9 25e9
   write windings.raw z_balun_lp z_balun_ls1 z_balun_ls2 z_lohybrid_la1 z_lohybrid_la2 z_lohybrid_lb1 z_lohybrid_lb2 z_lohybrid_lpi z_lohybrid_lsi1 z_lohybrid_lsi2 z_lohybrid_lpq z_lohybrid_lsq1 z_lohybrid_lsq2 z_rfquad_la1 z_rfquad_la2 z_rfquad_la3 z_rfquad_la4 z_rfquad_la5 z_rfquad_la6 z_rfquad_lb1 z_rfquad_lb2 z_rfquad_lb3 z_rfquad_lb4 z_rfquad_lb5 z_rfquad_lb6 z_rfquad_lt z_rfquad_lr
 end
 
-* LO swing over the last periods
+* Read the LO swing over the last periods
 save v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn)
 tran 1p 12n 10n 1p
 write swing.raw

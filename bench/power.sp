@@ -1,5 +1,4 @@
 FIGDUO supply power
-* LO on, no RF, both modes; mean supply current over the last 10 ns of each run
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice
@@ -13,7 +12,7 @@ save v(vdd) i(vdd)
 tran 2p 30n 19.5n 2p
 write power_shm.raw
 
-* switch to the fundamental mode
+* Switch to the fundamental mode
 alterparam en_shm=0
 alterparam en_fm=1
 reset

@@ -1,5 +1,4 @@
 FIGDUO power-down
-* bias_en low with the LO on, mode pins as in each mode; IP supply and ibias pin currents
 
 .param en_bias=0 en_shm=1 en_fm=0 alo=0.4472 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo.spice
@@ -13,7 +12,7 @@ save i(vip) i(vibias)
 tran 2p 12n 2n 2p
 write power_down_shm.raw
 
-* mode pins as in the fundamental mode
+* Set the mode pins as in the fundamental mode
 alterparam en_shm=0
 alterparam en_fm=1
 reset

@@ -1,5 +1,4 @@
 FIGDUO I/Q pair power-down
-* bias_en low with the LO on at 0 dBm, mode pins as in each mode; pair supply and reference pin currents
 
 .param en_bias=0 en_shm=1 en_fm=0 alo=0.6325 ramp=0 arf=0 frf=24.1e9
 .include ../circuit/figduo_iq.spice
@@ -11,7 +10,7 @@ save i(vip) i(vibiasi) i(vibiasq)
 tran 2p 12n 2n 2p
 write power_down_iq_shm.raw
 
-* mode pins as in the fundamental mode
+* Set the mode pins as in the fundamental mode
 alterparam en_shm=0
 alterparam en_fm=1
 reset

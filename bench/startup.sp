@@ -1,11 +1,12 @@
 FIGDUO start-up
-* Supply ramp 0 to vdd in 100 ns with the LO off; IF common mode against time, buffer offset at the end
 
 .param en_bias=1 en_shm=1 en_fm=0 alo=0 ramp=0 arf=0 frf=24.1e9
 .options method=trap reltol=1e-3
 .include ../circuit/figduo.spice
 .include surroundings.inc
 .include testbench.inc
+
+* Ramp the supply from 0 V in 100 ns
 vdd vdd 0 pwl(0 0 100n {vdd})
 
 .control

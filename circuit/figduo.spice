@@ -1,15 +1,15 @@
 * FIGDUO top level
 .subckt figduo vdd vss rf lo if_p if_n ibias bias_en shm_en fm_en
 
-* passives outside the drawn core
+* Feed RF and LO through the passives outside the drawn core
 xrfbalun rf rfp rfn vss figduo_rfbalun
 xlohybrid lo loip loin loqp loqn vg1 va vss figduo_lohybrid
 
-* bias and mode
+* Bias the core and switch its modes
 xbias vdd vss ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias
 xmode vdd vss shm_en fm_en vg2 va vb figduo_mode
 
-* routes between the blocks, as kit wire loads
+* Count the routes between the blocks as kit wire loads
 * LO: about 100 um of 2 um Metal5 from each LO balun beside the core to the pins at its centre line
 xcrli1 loip vss cparasitic c=7f
 xcrli2 loin vss cparasitic c=7f
@@ -25,7 +25,7 @@ xcron outn vss cparasitic c=1.9f
 xcrip if_p vss cparasitic c=4.2f
 xcrin if_n vss cparasitic c=4.2f
 
-* core, buffers, common-mode loop
+* Connect the core, buffers and common-mode loop
 xcore vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn if_p if_n cms figduo_core
 xrail vdd vss ibbuf bias_en bias_enb rail figduo_rail
 xbufp rail vss outp if_p outp bias_enb figduo_tia

@@ -8,7 +8,7 @@ Xinvn bias_enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u
 
 * Take the reference
 * 50 uA at VGS 0.56 V at slow_cold, so the pin stays 0.52 V below vdd
-* Keep the pair narrow. At 10u it sat in weak inversion and the copy read 58 uA at fast_cold.
+* Keep the pair narrow, out of weak inversion, so that the copy holds at fast_cold.
 Xref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
 * 1:1 copy, 48 uA at slow_cold and 54 uA at fast_cold
 Xsink sink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
@@ -27,14 +27,13 @@ Xpdiode pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20
 Xpoff pgate bias_en vdd vdd sg13_lv_pmos w=1u l=0.3u
 * 45 uA into the bottom replica and its divider
 Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=18
-* 100 uA into the top stack, doubled from 50 uA to bring va within 5 mV in 204 ns instead of 303 ns
+* 100 uA into the top stack, so va settles within 5 mV 204 ns after shm_en at slow_cold
 Xptop top pgate vdd vdd sg13_lv_pmos w=160u l=1u ng=40
 * 19.5 uA at slow_cold, 22.6 uA at fast_cold
 Xpcm ibcm pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * Set vg1 from the bottom-quad replica
-* One 2 um finger like the quad's, at 15 uA/um. That density moves with temperature less than the 2 uA/um
-* of the first cut, whose vg1 fell 90 mV from slow_cold to slow_hot and let the LO-on current fall 26%.
+* One 2 um finger like the quad's, at 15 uA/um, a density that moves little with temperature
 Xrepbottom bottom bottom vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Take 0.81 of the replica VGS. A ratio of two rppd keeps vg1 off the resistor corner.
 * 7.6 and 32.4 kOhm, 6.2 kOhm source for the filter below
@@ -45,8 +44,8 @@ Xdivbottom vg1 vss vss rppd w=0.5u l=63u
 * 16.7 uA/um, VGS 0.68 V at slow_cold
 Xreptop top top drop vss sg13_lv_nmos w=6u l=0.13u ng=3
 * Stacked under the replica with its gate on top, so it runs in triode as a self-cascode.
-* Its drop (0.25 V at typical) follows the replica's overdrive instead of ibias times a resistor,
-* and rises with temperature as the mobility falls.
+* Its drop (0.25 V at typical) follows the replica's overdrive and rises with temperature as the
+* mobility falls.
 Xdrop drop top vss vss sg13_lv_nmos w=1u l=0.16u ng=1
 
 * Filter the outputs
@@ -57,7 +56,7 @@ Xrfilt2 top vg2 vss rppd w=0.5u l=3.75u
 Xcfilt2 vg2 vss cap_cmim w=26u l=26u
 
 * Pull the outputs down when disabled
-* 3 pF below 10 mV in 12 ns (vg1) and 15 ns (vg2) at slow_cold
+* vg1 (5.5 pF) below 10 mV 14 ns after bias_en falls, vg2 with va 24 ns, at slow_cold
 Xpd1 vg1 bias_enb vss vss sg13_lv_nmos w=2u l=0.3u
 Xpd2 vg2 bias_enb vss vss sg13_lv_nmos w=2u l=0.3u
 

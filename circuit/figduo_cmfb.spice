@@ -5,7 +5,6 @@
 * 20 uA from ibcm, wide so that the tail still conducts at 40 mV at slow_cold
 Xbias ibcm ibcm vss vss sg13_lv_nmos w=16u l=2u
 * 1:4 copy, 80 uA, so vcm can follow the LO turning on
-* With 20 uA the core outputs fell to 0.20 V 10 ns after a hard LO turn-on and the lowest x/y read 0.080 V at slow_cold.
 Xtail tail ibcm vss vss sg13_lv_nmos w=64u l=2u
 
 * Copy the buffer trip point
@@ -16,7 +15,7 @@ Xrp trip trip rail rail sg13_lv_pmos w=15u l=0.3u ng=3
 
 * Compare cms with the replica
 * The output is taken on the cms side, so vcm rises when cms falls.
-* 40 uA per side, density kept from the 20 uA version so vcm still reaches 0.24 V at slow_cold
+* 40 uA per side at a density that lets vcm reach 0.24 V at slow_cold
 Xsense vcm cms tail vss sg13_lv_nmos w=4u l=0.5u
 * matches Xsense
 Xref mirror trip tail vss sg13_lv_nmos w=4u l=0.5u
@@ -27,7 +26,7 @@ Xdiode mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u
 Xload vcm mirror vdd vdd sg13_lv_pmos w=16u l=1u
 
 * Compensate the loop
-* 1.9 pF gives 62.5 deg at fast_cold with the faster pair (0.34 pF gave 45 deg)
+* 1.9 pF for 62.5 deg at fast_cold with the 80 uA pair
 Xcomp vdd vcm cap_cmim w=36u l=36u
 
 * Turn the load off when disabled

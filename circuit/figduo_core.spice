@@ -1,31 +1,31 @@
 * FIGDUO mixer core
 .subckt figduo_core vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn ifp ifn cms
 
-* bottom quad on LO-I
+* Mix RF on LO-I in the bottom quad
 * 2.39 mA core mean with 0.99 V LO-I at vg1 0.42 V, typical
 XM1 x loip rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM2 y loin rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM3 x loin rfn vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM4 y loip rfn vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* top quad on LO-Q
-* 14 um lifts the 12.1 GHz share at x/y from 0.76 (20 um) to 0.83, x/y low 0.154 V at va 0.82 V
+* Mix again on LO-Q in the top quad
+* 14 um passes 0.83 of the x/y current at 12.1 GHz to the load
 XM5 outp loqp x vss sg13_lv_nmos w=14u l=0.13u ng=7
 XM6 outn loqn x vss sg13_lv_nmos w=14u l=0.13u ng=7
 XM7 outp loqn y vss sg13_lv_nmos w=14u l=0.13u ng=7
 XM8 outn loqp y vss sg13_lv_nmos w=14u l=0.13u ng=7
 
-* common-gate bypass for FM
-* x/y low 0.178 V in FM at typical, 6 um let it fall to 0.115 V
+* Bypass the top quad in FM
+* 10 um holds x/y at 0.178 V in FM at typical
 XM11 outp vb x vss sg13_lv_nmos w=10u l=0.13u ng=5
 XM12 outn vb y vss sg13_lv_nmos w=10u l=0.13u ng=5
 
-* PMOS load
-* 1.25 mA each with vcm inside 0.25-0.85 V at every corner; at 64u slow_hot needed 0.14 V, below the amplifier's reach
+* Load the outputs
+* 1.25 mA each with vcm inside 0.25-0.85 V at every corner
 XM9 outp vcm vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 XM10 outn vcm vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 
-* common-mode sense
+* Sense the buffer common mode
 XR1 ifp cms vss rppd w=1u l=57u b=0
 XR2 ifn cms vss rppd w=1u l=57u b=0
 

@@ -1,22 +1,22 @@
 * FIGDUO I/Q pair
 .subckt figduo_iq vdd vss rf lo ifi_p ifi_n ifq_p ifq_n ibias_i ibias_q bias_en shm_en fm_en
 
-* RF quadrature split, I leads Q by 90 deg
+* Split the RF in quadrature, I leading Q by 90 deg
 xrfquad rf rfi rfq vss figduo_rfquad
 xrfbaluni rfi rfpi rfni vss figduo_rfbalun
 xrfbalunq rfq rfpq rfnq vss figduo_rfbalun
 
-* shared LO, 0 dBm at the pin
+* Share the LO, 0 dBm at the pin
 xlohybrid lo loip loin loqp loqn vg1 va vss figduo_lohybrid_iq
 
-* LO routes to the two cores
+* Count the LO routes to the two cores
 * 100 um of 2 um Metal5 from the centre of the LO tree to each core, 7 fF per core on every line
 xcrli1 loip vss cparasitic c=14f
 xcrli2 loin vss cparasitic c=14f
 xcrlq1 loqp vss cparasitic c=14f
 xcrlq2 loqn vss cparasitic c=14f
 
-* routes inside each channel, as in figduo
+* Count the routes inside each channel, as in figduo
 * RF: about 40 um of 2 um Metal5 from each RF balun to the ends of its core's source tracks
 xcrrpi rfpi vss cparasitic c=2.8f
 xcrrni rfni vss cparasitic c=2.8f
@@ -33,7 +33,7 @@ xcrini ifi_n vss cparasitic c=4.2f
 xcripq ifq_p vss cparasitic c=4.2f
 xcrinq ifq_n vss cparasitic c=4.2f
 
-* channel I
+* Connect channel I
 * vg1 and va are shared with channel Q through the LO baluns' centre taps.
 xbiasi vdd vss ibias_i bias_en vg1 vg2i ibcmi ibbufi figduo_bias
 xmodei vdd vss shm_en fm_en vg2i va vbi figduo_mode
@@ -43,7 +43,7 @@ xbufpi raili vss outpi ifi_p outpi bias_enbi figduo_tia
 xbufni raili vss outni ifi_n outni bias_enbi figduo_tia
 xcmfbi vdd vss cmsi vcmi ibcmi raili bias_en figduo_cmfb
 
-* channel Q
+* Connect channel Q
 xbiasq vdd vss ibias_q bias_en vg1 vg2q ibcmq ibbufq figduo_bias
 xmodeq vdd vss shm_en fm_en vg2q va vbq figduo_mode
 xcoreq vdd vss rfpq rfnq loip loin loqp loqn vbq vcmq outpq outnq ifq_p ifq_n cmsq figduo_core

@@ -7,7 +7,7 @@
 * Each line carries two cores and two 7 fF routes where figduo's carries one of each, so the halves
 * give both quads the swings and the LO-I to LO-Q phase of figduo.
 
-* lumped branch-line coupler, 35 and 50 ohm arms
+* Split the LO in a lumped branch-line coupler, 35 and 50 ohm arms
 LA1 lo na1 0.469n
 RA1 na1 thru 3.536
 LA2 iso na2 0.469n
@@ -16,17 +16,16 @@ LB1 lo nb1 0.663n
 RB1 nb1 iso 4.998
 LB2 thru nb2 0.663n
 RB2 nb2 cpl 4.998
-* Centred for the cap corners: at 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs.
-* 8% less area gives 1.01 to 1.09 V over the corners.
+* Centred on the cap corners
 XCN1 lo vss cap_cmim w=19.76u l=19.76u
 XCN2 thru vss cap_cmim w=19.76u l=19.76u
 XCN3 cpl vss cap_cmim w=19.76u l=19.76u
 XCN4 iso vss cap_cmim w=19.76u l=19.76u
 
-* isolated port termination, 50 ohm
+* Terminate the isolated port in 50 ohm
 XRISO iso vss vss rppd w=6u l=0.88u b=0
 
-* LO-I balun
+* Drive LO-I through its balun
 * two bottom quads
 LPI thru npi 0.355n
 RPI npi vss 2.676
@@ -39,7 +38,7 @@ KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
 XCPI thru vss cap_cmim w=12.09u l=12.09u
 
-* LO-Q balun
+* Drive LO-Q through its balun
 * two top quads
 LPQ cpl npq 0.271n
 RPQ npq vss 2.04
@@ -53,7 +52,7 @@ KQS LSQ1 LSQ2 0.871
 * Kept above the centre, so that the top gate peak (va plus LO-Q) stays at 1.49 V at fast_cold
 XCPQ cpl vss cap_cmim w=16.6u l=16.6u
 
-* centre-tap bypass, 2 pF each
+* Bypass each centre tap with two 2 pF (va carries 4.5 pF with the top-quad gates)
 XC1 vg1 vss cap_cmim w=36.5u l=36.5u
 XC2 vg1 vss cap_cmim w=36.5u l=36.5u
 XC3 va vss cap_cmim w=36.5u l=36.5u

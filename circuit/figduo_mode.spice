@@ -7,14 +7,13 @@ Xshminvp shm_enb shm_en vdd vdd sg13_lv_pmos w=1u l=0.3u
 Xshminvn shm_enb shm_en vss vss sg13_lv_nmos w=0.5u l=0.3u
 
 * Pass vg2 to va in SHM
-* 4u each, va within 5 mV 204 ns after shm_en at slow_cold
-* Twice the width saved only 13 ns, because the top stack current sets most of the settling.
+* 4 um each, va within 5 mV 204 ns after shm_en at slow_cold, set mostly by the top stack current
 Xgaten va shm_en vg2 vss sg13_lv_nmos w=4u l=0.3u
 Xgatep va shm_enb vg2 vdd sg13_lv_pmos w=4u l=0.3u
 
 * Ground va otherwise
-* 6 um for the 4.5 pF that va carries. At 2 um va was still 458 mV 5 ns after shm_en fell
-* (slow_cold), and the top quad kept part of the current from the common-gate pair.
+* 6 um for the 4.5 pF that va carries, so the top quad lets go of the current within 5 ns
+* of shm_en falling
 Xvaoff va shm_enb vss vss sg13_lv_nmos w=6u l=0.3u
 
 * Drive the common-gate pair

@@ -18,13 +18,13 @@ LS2 vss ns2 0.691n
 RS2 ns2 rfn 3.310
 RS2P vss ns2 1569
 
-* coupling, turns ratio about 1:1.9 into the quad sources
+* Couple the windings, turns ratio about 1:1.9 into the quad sources
 * 0.90 between primary and secondary, as stacked windings give
 KP1 LP LS1 0.90
 KP2 LP LS2 0.90
 KS LS1 LS2 0.744
 
-* input tuning, 63 fF, centred between the band edges over the cap corners
+* Tune the input with 63 fF, centred between the band edges over the cap corners
 XC1 rf vss cap_cmim w=6.4u l=6.4u
 
 .ends figduo_rfbalun

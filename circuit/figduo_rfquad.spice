@@ -55,7 +55,7 @@ RB6 rb6 iso 0.8431
 RB6P b5 rb6 399.7
 K6 LA6 LB6 0.764
 
-* line capacitance, half a section at each end
+* Add the line capacitance, half a section at each end
 XCGA0 rf vss cparasitic c=8.80f
 XCGB0 cpl vss cparasitic c=8.80f
 XCM0 rf cpl cparasitic c=26.41f
@@ -78,7 +78,7 @@ XCGA6 rfq vss cparasitic c=8.80f
 XCGB6 iso vss cparasitic c=8.80f
 XCM6 rfq iso cparasitic c=26.41f
 
-* isolated port, 50 ohm
+* Terminate the isolated port in 50 ohm
 XRISO iso vss vss rppd w=6u l=0.88u b=0
 
 * Delay the coupled port by 0.27 ps, about 40 um of 50 ohm route

@@ -4,7 +4,7 @@
 * Invert the core output
 * L 0.5 um at 10-20 uA/um keeps the trip point within 0.47-0.51 V from slow_cold to fast_hot
 Xn out in vss vss sg13_lv_nmos w=100u l=0.5u ng=40
-* Keep 5 um fingers. With 25 um fingers the device carried 2.2 times less current at slow_cold.
+* Keep 5 um fingers, because wide fingers carry less current at slow_cold.
 * gm of the pair 25 mS at 0.83 mA (slow_cold), 32.5 mS at 1.64 mA (typical)
 Xp out in rail rail sg13_lv_pmos w=600u l=0.3u ng=120
 
@@ -12,8 +12,7 @@ Xp out in rail rail sg13_lv_pmos w=600u l=0.3u ng=120
 * The transimpedance follows this resistor, so it is built to lean against the core. rsil rises
 * 45% from -40 to 105 C, which returns what the held inverter gm and the core lose when hot.
 * rhigh adds a process lean (+25% at wcs) for the slow corners, where the core is weakest.
-* About 710 and 100 ohm at typical. All-rppd read 1.87 to 6.70 dB of subharmonic gain over
-* the corners, all-rsil 2.54 to 5.15 dB and this pair 2.90 to 5.23 dB (schematic).
+* About 710 and 100 ohm at typical.
 Xrf out mid vss rsil w=0.5u l=50.5u
 Xrfh mid fb vss rhigh w=8u l=0.5u
 

@@ -989,3 +989,70 @@ within 0.5%.
 The mode change (4 ps) and the pair's benches (2 ps) were already on the
 trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
 are AC, core_dc a 6 ns run at 10 ps) were left as they are.
+
+## Size history of the blocks
+
+These figures stood beside the devices in the circuit files, which now give
+only the reason for each size. The files did not name the run behind each
+figure, and the figures are kept here as they were written. Where a section
+above gives the same step with its run, it is named.
+
+### figduo_core
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| M5-M8, top quad | 14 um | 0.83 of the x/y current passes to the load at 12.1 GHz, against 0.76 at 20 um. The lowest x/y read 0.154 V at va 0.82 V. |
+| M11-M12, common-gate pair | 10 um | x/y at 0.178 V in FM at typical, where 6 um let it fall to 0.115 V |
+| M9-M10, PMOS load | 96 um | At 64 um the load needed vcm at 0.14 V at slow_hot, below the amplifier's reach (Common-mode amplifier out of range at slow_hot) |
+
+### figduo_bias
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| Xref, Xsink | 4 / 1 um | At 10 um the pair sat in weak inversion and the copy read 58 uA at fast_cold |
+| Xptop | 160 um, 100 uA | Doubled from 50 uA, which brought va within 5 mV in 204 ns instead of 303 ns |
+| Xrepbottom | 2 um at 15 uA/um | The first cut's 2 uA/um replica let vg1 fall 90 mV from slow_cold to slow_hot and the LO-on current 26% (Bottom-quad bias) |
+| Xpd1, Xpd2 | 2 / 0.3 um | Written as 3 pF below 10 mV in 12 ns (vg1) and 15 ns (vg2) at slow_cold, against a 3 pF load |
+
+The pull-downs were checked again on their real load. A scratch copy of the
+power_down deck at slow_cold (extracted core, LO off, shm_en high, bias_en
+falling at 150 ns, gear at reltol 1e-4) started from vg1 at 0.524 V and vg2
+and va at 0.904 V. vg1, with its 5.5 pF, fell below 10 mV 14 ns after
+bias_en, and vg2, which carries va through the mode switch, 24 ns after it
+(va 25 ns).
+
+### figduo_tia
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| Xp | 5 um fingers | 25 um fingers carried 2.2 times less current at slow_cold |
+| Xrf, Xrfh | rsil and rhigh | Subharmonic gain over the corners (schematic) read 1.87 to 6.70 dB all in rppd, 2.54 to 5.15 dB all in rsil and 2.90 to 5.23 dB with this pair (Buffer current held by a shared header) |
+
+### figduo_cmfb
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| Xtail | 64 um, 80 uA | With 20 uA the core outputs fell to 0.20 V 10 ns after a hard LO turn-on and the lowest x/y read 0.080 V at slow_cold |
+| Xsense, Xref | 4 / 0.5 um | Density kept from the 20 uA pair, so vcm still reaches 0.24 V at slow_cold |
+| Xcomp | 1.9 pF | 0.34 pF gave 45 deg at fast_cold with the faster pair, 1.9 pF 62.5 deg |
+
+### figduo_mode
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| Xgaten, Xgatep | 4 um | Twice the width saved only 13 ns of the 204 ns, because the top stack current sets most of the settling |
+| Xvaoff | 6 um | At 2 um va was still 458 mV 5 ns after shm_en fell (slow_cold), and the top quad kept part of the current from the common-gate pair (FM gain after the return from SHM at slow_cold) |
+
+### figduo_lohybrid and figduo_lohybrid_iq
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| XCN1-XCN4 | 19.76 um | At 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs, and 8% less area gave 1.01 to 1.09 V over the corners (LO hybrid centred on the cap corners) |
+
+### Benches
+
+The mode change's integration comment gave gear at 1e-3 as damping the
+24 GHz tone by 0.2 dB at 2 ps and 0.65 dB at 4 ps, and the trapezoidal rule
+at 4 ps as reading the SHM gain within 0.06 dB of the 1e-4 run in 621 CPU s,
+against 2717 CPU s for gear at 1e-4. The table in the architecture page
+(Mode change under the controller) gives the same runs.
