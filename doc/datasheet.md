@@ -285,8 +285,9 @@ Drive lo with 0 dBm, and route the two RF outputs of the hybrid to the
 baluns with lengths matched within 20 um beside the drawn trim: 100 um of
 difference turns the SHM phase by 5.8 deg.
 
-Gain of each channel and LO swing at the pair's gates, from run 7 (the
-conversion benches of the pair print them beside their rows):
+Gain of each channel and LO swing at the pair's gates, from run 7 (I/Q pair,
+extracted cores), before the LO path, balun and bias changes. The conversion
+benches of the pair print them beside their rows:
 
 | Corner | SHM gain I / Q (dB) | FM gain I / Q (dB) | LO-I / LO-Q swing, SHM (V) | Supply, SHM (mW) |
 |---|---|---|---|---|
