@@ -468,28 +468,6 @@ better, reading 2.1 to 2.5 dB high at all three, but every corner then misses
 the 1 dB row. Attempt 3 was kept, and model_agreement stays listed at its
 best figures.
 
-## Noise figure estimate
-
-The model's SHM DSB noise figure estimate (shm_nf_dsb, a stretch row of at
-most 20 dB) reads 20.3 dB at slow_hot in run 8 (model, on block runs with the
-extracted core), and 15.2 to 18.3 dB at the other four corners. No attempt at
-lowering it has been run.
-
-The estimate is the phase-averaged output noise at 100 MHz over the
-conversion gain from the source in both sidebands (the model's equation 16).
-At 20 dB nearly all of it is that ratio, so with the output noise unchanged
-each dB of SHM gain at slow_hot lowers the estimate by nearly 1 dB. Two
-levers would lower it:
-- More SHM gain at slow_hot, the lowest corner (-0.83 dB in run 8). The LO
-  tunes that gave more gain there took the lowest x/y at slow_cold below its
-  row (LO hybrid retuned, above), so this lever waits on x/y headroom.
-- Less output noise. No run has yet split the output noise by device at the
-  frozen phases, and that split comes before any block is changed for it.
-
-Note that the model's rebuild moves the estimate too. With five node
-harmonics in place of nine it read 0.2 to 0.8 dB higher (design review,
-SR-1).
-
 ## Mode change under the controller
 
 bench/mode_change.sp runs FM, SHM and FM again under figduo_ctrl (extracted
@@ -861,9 +839,12 @@ the lo2_leak deck without the mismatch draw. The lo2_at_rf row itself stays on
 the 20 mismatch samples of lo2_leak, which spread from -85.7 to -58.9 dBm at
 typical in run 8.
 
-### Noise estimate at slow_hot
+## Noise figure estimate
 
-The noise figure estimate misses its 20 dB stretch row at slow_hot. A .noise
+The noise figure estimate is the phase-averaged output noise at 100 MHz over
+the conversion gain from the source in both sidebands, so each dB of SHM gain
+lowers it by nearly 1 dB. On the rebuilt model it misses its 20 dB stretch
+row at slow_hot only (20.72 dB, model bench at slow_hot). A .noise
 run at the first frozen phase of the slow_hot model bench, with the
 contribution of every device, put about 42 % of the output noise in the two
 PMOS loads, about 40 % in the bottom-quad devices that conduct at that phase,
