@@ -379,9 +379,10 @@ Review of the drawn core
 
 The drawn core, its benches and a clean CI run were read and worked by hand,
 with short runs at slow_hot, and the revised plan was read once more against
-the specification (RD rows). SR-1 and RD-5 are left to the change that
-rebuilds the model. Figures named run 8 come from the whole ``signoff run``
-of ``signoff/figduo.toml`` after these fixes.
+the specification (RD rows). Figures named run 8 come from the whole
+``signoff run`` of ``signoff/figduo.toml`` after the layout, balun and bias
+fixes, and run 9 from the one after the model was rebuilt (SR-1, RD-5) and
+the documents corrected (SR-10).
 
 .. list-table::
    :header-rows: 1
@@ -430,11 +431,13 @@ of ``signoff/figduo.toml`` after these fixes.
        1.15 dB at fast_cold, and a tanh(4 cos) commutation reads -9.77 dB
        against -3.64 dB converged.
      - high
-     - Not fixed here. The next change rebuilds the model with at most
-       (phases - 1) / 2 harmonics, checked by the model, on the periodic
-       steady state of a settled LO-only run.
-     - ``model_agreement``, listed in signoff/pending with its figures; the
-       next change adds a test with a square-ish commutation.
+     - The model was rebuilt on the periodic steady state of a settled
+       LO-only run: 32 phases, seven node harmonics, and the model fails when
+       its harmonics read Fourier orders beyond (phases - 1) / 2.
+     - ``model_agreement`` at every corner (run 9); in tests/test_model.py,
+       a square-ish commutation read against its converged gain, twelve
+       phases that refuse nine harmonics, and more harmonics than the phases
+       resolve failing.
    * - SR-3
      - The balun's series resistors gave Q 10 at 17 GHz and 14 at 24.1 GHz.
        With Q 10 there, the loss read 2.08 and 2.24 dB at 24.1 and 25 GHz.
@@ -533,6 +536,10 @@ of ``signoff/figduo.toml`` after these fixes.
      - The model fits every bottom phase against every top phase, while the
        circuit visits 12 of the 144 points in SHM.
      - medium
-     - Not fixed here. The next change linearises the model along the LO
-       trajectory of a settled LO-only run.
-     - ``model_agreement``, with the next change.
+     - The core is linearised at 32 phases of the steady state with every
+       port held at its steady-state voltage. The model fails when the static
+       plus displacement currents of its frozen points miss the steady-state
+       pin currents by more than 5 % of the largest (3.0 to 3.7 % over the
+       corners).
+     - ``model_agreement`` at every corner (run 9); the steady-state check
+       in the model bench, and its two tests in tests/test_model.py.
