@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import gain, iq, loop, mode_change, raw, spectrum
+from . import gain, iq, loop, mode_change, raw, spectrum, two_tone
 
 
 def _say(name, value):
@@ -55,6 +55,36 @@ def conversion(arguments):
     _say("settle_db", abs(last - before))
     _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
+
+
+def two_tones(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    found = two_tone.measure(
+        plot["time"], plot["v(loadp)"], plot["v(loadn)"], arguments.tone_dbm, arguments.f_if,
+        arguments.f_if + arguments.spacing, arguments.window, arguments.windows, arguments.step, arguments.rl,
+    )
+    _say("fundamental_dbm", found["fundamental"])
+    _say("im3_dbm", found["im3"])
+    _say("floor_dbm", found["floor"])
+    _say("iip3_dbm", found["iip3"])
+    _say("gain_settle_db", found["gain_settle"])
+    _say("iip3_settle_db", found["iip3_settle"])
+
+
+def if_response(arguments):
+    plot = raw.read_one(_path(arguments, arguments.raw))
+    time = plot["time"]
+    stop = time[-1]
+
+    def gain_over(end):
+        return gain.window_gain_db(
+            time, plot["v(loadp)"], plot["v(loadn)"], arguments.f_if, end - arguments.window, end, arguments.rl, arguments.prf_dbm
+        )
+
+    last = gain_over(stop)
+    before = gain_over(stop - arguments.shift)
+    _say("gain_db", last)
+    _say("settle_db", abs(last - before))
 
 
 def lo_swings(plot, start):
@@ -313,6 +343,26 @@ def main(argv=None):
     command.add_argument("--rl", type=float, default=50.0)
     command.add_argument("--f-lo", type=float, default=12e9)
     command.set_defaults(run=conversion)
+
+    command = commands.add_parser("two_tone")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--tone-dbm", type=float, required=True, help="available power of each RF tone")
+    command.add_argument("--f-if", type=float, default=100e6, help="IF of the lower tone")
+    command.add_argument("--spacing", type=float, default=10e6)
+    command.add_argument("--window", type=float, default=100e-9)
+    command.add_argument("--windows", type=int, default=10, help="windows averaged, step apart")
+    command.add_argument("--step", type=float, default=10e-9, help="spacing of the windows, and the shift that judges settling")
+    command.add_argument("--rl", type=float, default=50.0)
+    command.set_defaults(run=two_tones)
+
+    command = commands.add_parser("if_response")
+    command.add_argument("--raw", required=True)
+    command.add_argument("--f-if", type=float, required=True)
+    command.add_argument("--prf-dbm", type=float, default=-40.0)
+    command.add_argument("--window", type=float, default=20e-9)
+    command.add_argument("--shift", type=float, default=10e-9, help="offset of the earlier window that judges settling")
+    command.add_argument("--rl", type=float, default=50.0)
+    command.set_defaults(run=if_response)
 
     command = commands.add_parser("iq")
     command.add_argument("--raw", required=True)
