@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout extracted plot gm_map crossings logic flow model results model-sweep datasheet-plots clean
+.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout extracted plot gm_map crossings logic flow model model-check results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
 sim: extracted
@@ -103,6 +103,11 @@ flow:
 # Model bench at one corner: block runs, the model's figures and the transistor reference
 model: extracted
 	$(SIGNOFF) sim signoff/figduo.toml model --corner $(CORNER)
+
+# Model against the transistors: two-tone IIP3 and IF response at typical, slow_cold and slow_hot,
+# written to doc/model_check.md, outside CI (about 15 min)
+model-check: extracted python-packages
+	$(PYTHON) -m figduo.model_check --signoff $(SIGNOFF) --out doc/model_check.md
 
 # Datasheet tables from the last whole sign-off run; RUN names that run in the text
 results:
