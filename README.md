@@ -167,6 +167,7 @@ off.
 | `make logic` | runs the controller's self-checking bench and reset test in Icarus |
 | `make flow` | takes the controller through the stock OpenROAD flow and prints its slack and violations |
 | `make model CORNER=slow_hot` | runs the model bench at one corner: block runs, model figures and the transistor reference |
+| `make model-check` | compares the model's IIP3 and IF gain with two-tone and IF response runs on the transistors at typical, slow_cold and slow_hot (outside CI, about 20 min, results in Model check against the transistors) |
 | `make results RUN="..."` | rewrites the datasheet's results table from the last whole run's values.csv |
 | `make model-sweep` | characterises the model over LO power and LO frequency at typical and slow_hot (outside CI, results in Model sweep) |
 | `make datasheet-plots` | installs matplotlib where it is missing and redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
