@@ -963,3 +963,60 @@ within 0.5%.
 The mode change (4 ps) and the pair's benches (2 ps) were already on the
 trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
 are AC, core_dc a 6 ns run at 10 ps) were left as they are.
+
+## Model check against the transistors
+
+`make model-check` runs two benches on the whole mixer with the extracted
+core at typical, slow_cold and slow_hot, and compares them with the model
+characterised at the same corners. bench/two_tone.sp drives two tones 10 MHz
+apart near 24.1 GHz through the one 50 ohm source at -20 and -15 dBm a tone,
+and bench/if_response.sp repeats the conversion bench at an IF of 100, 250
+and 500 MHz. No row uses either bench. The results are in Model check against
+the transistors, which the same command writes.
+
+### Third-order product read in one window
+
+The first cut read the tones in one 100 ns window at the end of a 150 ns run,
+as the conversion bench reads its IF after about 50 ns. The fundamental moved
+by at most 0.003 dB when the window ended 10 ns earlier, yet the IIP3 moved by
+up to 0.33 dB at slow_hot. The tones still drift by a few thousandths of a dB
+per 10 ns at 150 ns, and in a rectangular window that drift leaks into the
+neighbouring bins, one of which holds the third-order product 47 dB below the
+tone. Sliding that window to the end of a 300 ns run at slow_hot read the
+IIP3 anywhere from 2.80 to 5.56 dBm with a period of 100 ns, which is the beat
+between a tone and the product one spacing away.
+
+The bench now runs for 300 ns and the tones are read in ten windows of
+100 ns, 10 ns apart, whose phasors are averaged after each is turned back to
+time zero. The leakage of a tone one spacing away then turns by a tenth of a
+turn from one window to the next and cancels, while the product adds. Ten
+averaged windows ending at 240 ns still read the IIP3 0.30 dB above those
+ending at 300 ns at slow_hot, so the run was not shortened. A Hann window
+over 100 to 300 ns of the same run read 3.51 dBm, against 3.53 dBm from the
+average. tests/test_model_check.py holds the average to a known IIP3 under a
+drift of 0.3% per 100 ns, where one window reads 0.76 dB high.
+
+| Attempt | Reading | typical | slow_cold | slow_hot |
+|---|---|---|---|---|
+| 1 | 150 ns run, one 100 ns window at the end, -20 dBm a tone | 3.40 dBm (0.12 dB apart 10 ns earlier) | 2.82 dBm (0.20 dB) | 3.46 dBm (0.33 dB) |
+| 2 | 300 ns run at slow_hot, one 100 ns window ending at 140 to 300 ns | | | 2.80 to 5.56 dBm |
+| 3 | 300 ns run, ten windows ending at 210 to 300 ns, phasors averaged | 3.51 dBm (0.018 dB) | 3.02 dBm (0.031 dB) | 3.53 dBm (0.027 dB) |
+
+Attempt 1 was `signoff sim signoff/figduo.toml two_tone --corner
+typical,slow_cold,slow_hot --at ptone=-20,-15 -j 2` on the 150 ns deck, and
+attempt 2 `signoff sim signoff/figduo.toml two_tone --corner slow_hot --at
+ptone=-20` on the deck run to 300 ns. Attempt 3 is `make model-check`, where
+the IM3 slope between -20 and -15 dBm reads 2.94 to 2.96 and the IM3 stands at
+least 42 dB above the ninth-order bins.
+
+### What the comparison shows
+
+The model's IIP3 reads 1.5 to 1.6 dB above the transistors at typical and
+slow_cold and 0.3 dB below them at slow_hot. Its IF response falls faster
+than the transistors' at every corner: from 100 to 250 MHz the model loses
+2.60 dB at typical against 2.03 dB on the transistors, and 3.81 dB against
+2.83 dB at slow_hot, so the model's 3 dB IF bandwidth reads low. At slow_cold
+the model's gain at 100 MHz is 1.43 dB below the transistors, as the
+model_agreement row records. The transistors' products are not symmetric,
+which a memoryless model cannot show: at slow_hot the upper product at 120 MHz
+stood about 1.6 dB above the lower one (attempt 2's run over 100 to 300 ns).
