@@ -839,6 +839,16 @@ the lo2_leak deck without the mismatch draw. The lo2_at_rf row itself stays on
 the 20 mismatch samples of lo2_leak, which spread from -85.7 to -58.9 dBm at
 typical in run 8.
 
+### Model sweep at high LO power
+
+`make model-sweep` on the rebuilt model failed two of its 18 runs, both at
+slow_hot with the LO at 0 and +3 dBm: the model bench's steady state still
+moved 2.7 and 6.6 mV in its last nanosecond. At +3 dBm the LO-on current pulls
+vcm to 0.13 V, below the common-mode amplifier's 0.25 V reach, so the outputs
+(0.40 V) and x/y drift on while the loop has no range left. The model is
+built only on a settled steady state, so those points stay failed in Model
+sweep. The specification's LO is -3 dBm, where every corner settles.
+
 ## Noise figure estimate
 
 The noise figure estimate is the phase-averaged output noise at 100 MHz over
