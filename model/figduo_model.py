@@ -20,8 +20,9 @@ Check of the linearisation. The frozen points reproduce the steady state when, a
 
     i_p(theta) = I_p(theta) + sum_q C_pq(theta) dv_q/dt                            (3)
 
-matches the current into pin p in the transient (zero at x and y); the largest difference over
-the phases and ports, over the largest port current, is held within STEADY_TOLERANCE.
+matches the current into pin p in the transient (zero at x and y). The largest difference over
+the phases and ports, over the largest port current, is printed as steady_error_pct, and a
+row of the sign-off holds it.
 
 Surroundings. Everything outside the core is linear: the RF balun and its source, the LO hybrid
 and its source, the routes, the buffers, the common-mode loop, the bias and the IF loads. With
@@ -114,7 +115,6 @@ F_IF = 100e6
 TONE_SPACING = 10e6
 
 NODE_HARMONICS = 7
-STEADY_TOLERANCE = 0.05
 F_CONDUCTANCE = 1e8
 F_CAPACITANCE = 1e10
 
@@ -348,12 +348,9 @@ class Model:
         # Check (3)
         rebuilt = op + np.einsum("npq,nq->np", capacitance, data["dv"])
         reference = np.max(np.abs(currents))
+        if not reference > 0:
+            raise ModelError(f"{mode} steady state carries no pin current")
         data["steady_error"] = float(np.max(np.abs(rebuilt - currents)) / reference)
-        if not data["steady_error"] <= STEADY_TOLERANCE:
-            raise ModelError(
-                f"{mode}: the frozen points miss the steady-state currents by {100 * data['steady_error']:.2f} % "
-                f"of the largest, against {100 * STEADY_TOLERANCE:g} %"
-            )
         return data
 
     def _core(self, data, order, frequency):

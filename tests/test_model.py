@@ -80,13 +80,13 @@ def test_more_harmonics_than_the_phases_resolve_fail():
         figduo_model.Model(parameters, harmonics=highest + 1)
 
 
-def test_frozen_points_that_miss_the_steady_state_fail():
+def test_frozen_points_that_miss_the_steady_state_read_their_miss():
+    # rfp's static current 20 % high against the 1 mA pin current of the steady state
     parameters = model_cases.ideal()
     op = np.asarray(parameters["shm_frozen"]["op"])
     op[:, figduo_model.PORTS.index("rfp")] *= 1.2
     parameters["shm_frozen"]["op"] = op.tolist()
-    with pytest.raises(figduo_model.ModelError, match="steady-state"):
-        figduo_model.Model(parameters)
+    assert figduo_model.Model(parameters).steady_error("shm") == pytest.approx(0.2, rel=1e-6)
 
 
 def test_displacement_current_counts_in_the_steady_state_check():
@@ -101,9 +101,9 @@ def test_displacement_current_counts_in_the_steady_state_check():
     theta = 2 * np.pi * np.arange(model_cases.SAMPLES) / model_cases.SAMPLES
     state = parameters["shm_state"]
     state["voltages"]["x"] = (0.1 * np.cos(theta)).tolist()
-    state["currents"]["outp"] = (-2 * np.pi * model_cases.F_LO * 1e-16 * np.sin(theta) * 1e3).tolist()
-    with pytest.raises(figduo_model.ModelError, match="steady-state"):
-        figduo_model.Model(parameters)
+    state["currents"]["outp"] = [0.0] * model_cases.SAMPLES
+    missed = 2 * np.pi * model_cases.F_LO * 1e-16 / abs(model_cases.REST_CURRENT)
+    assert figduo_model.Model(parameters).steady_error("shm") == pytest.approx(missed, rel=1e-3)
     state["currents"]["outp"] = (-2 * np.pi * model_cases.F_LO * 1e-16 * np.sin(theta)).tolist()
     assert figduo_model.Model(parameters).steady_error("shm") < 1e-6
 
