@@ -91,12 +91,11 @@ of ``signoff/figduo.toml`` and its benches.
      - The x/y capacitance against a top quad in triode lets only part of the
        12.1 GHz current through in the subharmonic mode.
      - medium
-     - Short x/y nets, top quad kept out of deep triode. The model takes the
-       x/y transfer and node impedance from 100 MHz to 100 GHz and solves the
-       node as a time-varying equation, because a quasi-static share at 12.1
-       GHz read 1.6 to 2.2 dB high (doc/notes.md).
-     - conv_shm at every corner; model bench prints xy_share_12g1 and
-       xy_share_36g1; row model_agreement at every corner.
+     - Short x/y nets, top quad kept out of deep triode. The model holds x/y
+       as nodes of its conversion matrix with their capacitance at each
+       phase, because a quasi-static share at 12.1 GHz read 1.6 to 2.2 dB
+       high (doc/notes.md).
+     - conv_shm at every corner; row model_agreement at every corner.
    * - DR-10
      - CI time had no worked basis.
      - medium
@@ -381,7 +380,7 @@ The drawn core, its benches and a clean CI run were read and worked by hand,
 with short runs at slow_hot, and the revised plan was read once more against
 the specification (RD rows). Figures named run 8 come from the whole
 ``signoff run`` of ``signoff/figduo.toml`` after the layout, balun and bias
-fixes, and run 9 from the one after the model was rebuilt (SR-1, RD-5) and
+fixes, and run 10 from the ``signoff run --release`` after the model was rebuilt (SR-1, RD-5) and
 the documents corrected (SR-10).
 
 .. list-table::
@@ -434,7 +433,7 @@ the documents corrected (SR-10).
      - The model was rebuilt on the periodic steady state of a settled
        LO-only run: 32 phases, seven node harmonics, and the model fails when
        its harmonics read Fourier orders beyond (phases - 1) / 2.
-     - ``model_agreement`` at every corner (run 9); in tests/test_model.py,
+     - ``model_agreement`` at every corner (run 10); in tests/test_model.py,
        a square-ish commutation read against its converged gain, twelve
        phases that refuse nine harmonics, and more harmonics than the phases
        resolve failing.
@@ -541,5 +540,5 @@ the documents corrected (SR-10).
        plus displacement currents of its frozen points miss the steady-state
        pin currents by more than 5 % of the largest (3.0 to 3.7 % over the
        corners).
-     - ``model_agreement`` at every corner (run 9); the steady-state check
+     - ``model_agreement`` at every corner (run 10); the steady-state check
        in the model bench, and its two tests in tests/test_model.py.

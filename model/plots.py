@@ -7,6 +7,10 @@ import os
 import shlex
 import sys
 
+# Keep numpy to one thread; the machine is shared with ngspice runs
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 import matplotlib
 import matplotlib.ticker
 

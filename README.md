@@ -60,7 +60,8 @@ quadrature, and Q lags I by 90 deg at the IF in both modes. The datasheet
 gives its ports and figures.
 
 model/figduo_model.py is a linear periodically time-varying model of the
-mixer that takes its parameters from block runs at each corner. It carries
+mixer, linearised about the periodic steady state of a settled LO-only run
+and characterised from block runs at each corner. It carries
 the IIP3, IF bandwidth, feedthrough and noise figure estimate, and is held
 against the extracted transistors on the subharmonic gain. The controller
 goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
@@ -68,10 +69,9 @@ goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
 ## Results
 
 doc/datasheet.md gives every row at every corner with its view, the enable
-sequence and the model's curves. The figures below come from run 8, which
-was `make signoff`: a whole `signoff run` of each configuration in signoff/.
-Its verdicts were SIGNOFF OPEN for signoff/figduo.toml, whose one open row is
-model_agreement (listed in signoff/pending), and SIGNOFF PASS for
+sequence and the model's curves. The figures below come from run 10, which
+was `signoff run --release` of each configuration in signoff/. Its verdicts
+were SIGNOFF PASS for signoff/figduo.toml and SIGNOFF PASS for
 signoff/figduo_core.toml.
 
 Each figure names its view. "extracted" is the Magic extraction of the drawn
@@ -88,13 +88,13 @@ view_label).
 | Fundamental gain, 12.1 GHz | at least -4 dB | 6.87 dB | slow_cold | extracted | met |
 | Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.71 dB | all | extracted | met, stretch missed by 0.21 dB |
 | 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -58.9 dBm | typical | extracted | met |
-| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 3.20 dBm | slow_hot | model | met |
+| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 2.07 dBm | slow_cold | model | met |
 | IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | extracted | met |
 | Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | extracted | met |
 | Start-up, end of a 100 ns supply ramp to IF common mode within 10 mV, SHM, LO off | at most 1000 ns | 426 ns | slow_cold | extracted | met |
 | Supply power | at most 15 mW | 7.06 mW | typical | extracted | met |
-| Model against transistors, subharmonic gain | at most 1 dB | 1.52 dB | fast_hot | model against extracted | missed at fast_hot and slow_cold (1.44 dB), met at the other three (0.04 to 0.62 dB) |
-| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.3 dB | slow_hot | model | stretch missed at slow_hot, 15.2 to 18.3 dB elsewhere |
+| Model against transistors, subharmonic gain | at most 1 dB | 0.089 dB | slow_hot | model against extracted | met |
+| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.7 dB | slow_hot | model | stretch missed at slow_hot, 16.2 to 19.7 dB elsewhere |
 | Controller bench mismatches | 0 | 0 | | RTL (Icarus) | met |
 | Unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
 | Controller setup slack, slow and fast, 5% derate | at least 0 ns | 18.9 ns | | routed (OpenROAD) | met |
@@ -121,6 +121,7 @@ The project's own rows, from the same run, are all met:
 | I/Q pair: amplitude of Q against I, either mode | within 1 dB | 0.33 dB | fast_cold, SHM | I/Q pair, extracted cores |
 | I/Q pair: supply power, SHM | at most 30 mW | 14.5 mW | typical | I/Q pair, extracted cores |
 | I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.85 uA | fast_hot | I/Q pair, extracted cores |
+| Model's frozen points against the steady-state pin currents | at most 5 % | 3.67 % | slow_cold | model against extracted |
 
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
@@ -180,15 +181,33 @@ off.
 
 ## Run time
 
-Run 8 (`make signoff`, both configurations) took 10 min 17 s of wall time on
-8 cores and 75.7 CPU minutes (user plus system). CI (`.ci/run` on a clean
-clone, which also installs the tools, builds the layout and runs the tests)
-printed 10.7 min of wall time and 77.6 CPU minutes. The benches on the extracted
-core run on a netlist whose identical parallel fingers are merged into m=
-devices (36 where Magic writes 138), which is the same circuit and halves
-their CPU time (doc/notes.md, Merged extraction). conv_shm, conv_fm, startup
-and the model's transistor reference run on the trapezoidal rule where it
-agreed with gear at every corner (doc/notes.md, Integration of the transient
-benches). The CPU time of each bench was not timed again after these changes;
-.ci/run prints the whole run's wall and CPU time.
+Run 10 (`signoff run --release` of both configurations, one after the other)
+took 13 min 51 s of wall time on 8 cores and 99.4 CPU minutes (user plus
+system), against 75.7 CPU minutes for run 8 before the model was rebuilt. The
+benches on the extracted core run on a netlist whose identical parallel
+fingers are merged into m= devices (36 where Magic writes 138), which is the
+same circuit and halves their CPU time (doc/notes.md, Merged extraction).
+conv_shm, conv_fm, startup and the model's transistor reference and steady
+state run on the trapezoidal rule where it agreed with gear at every corner
+(doc/notes.md, Integration of the transient benches). The CPU time of each
+bench was not timed one by one; .ci/run prints the whole run's wall and CPU
+time, against a budget of 150 CPU minutes.
 
+## Release 1.0
+
+Release 1.0 is the annotated tag v1.0. `signoff run --release` ended SIGNOFF PASS
+on signoff/figduo.toml and on signoff/figduo_core.toml (run 10, on the
+circuits, benches and model of that release; the commits after it changed
+documents and the plot scripts only): every binding row of the specification holds at every corner on the
+extracted core, the model or the RTL, and every planted fault is caught.
+
+| Stretch row | Goal | Figure (run 10) |
+|---|---|---|
+| Subharmonic DSB noise figure, estimate | at most 20 dB | 20.7 dB at slow_hot, missed |
+| Subharmonic gain spread over the corners | at most 2.5 dB | 2.71 dB, missed (the 4 dB row is met) |
+
+Not yet done in 1.0:
+- The lowest x/y reads 0.146 V at the fast_cold crossing with wcs passives and a 45 uA reference (`make crossings`, outside CI), against 0.15 V. signoff/pending lists it as crossings_xy.
+- signoff labels every row "schematic" in its own tables, also the rows on the extracted core (view_label in signoff/pending). This README and the datasheet give the view of each figure.
+- The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
+- Outside CI, `make model-check` reads the model's IIP3 and IF response against transistor runs. The differences are recorded in Model check against the transistors and gate nothing.

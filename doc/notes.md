@@ -1169,12 +1169,13 @@ least 42 dB above the ninth-order bins.
 
 ### What the comparison shows
 
-The model's IIP3 reads 1.5 to 1.6 dB above the transistors at typical and
-slow_cold and 0.3 dB below them at slow_hot. Its IF response falls faster
-than the transistors' at every corner: from 100 to 250 MHz the model loses
-2.60 dB at typical against 2.03 dB on the transistors, and 3.81 dB against
-2.83 dB at slow_hot, so the model's 3 dB IF bandwidth reads low. At slow_cold
-the model's gain at 100 MHz is 1.43 dB below the transistors, as the
-model_agreement row records. The transistors' products are not symmetric,
-which a memoryless model cannot show: at slow_hot the upper product at 120 MHz
-stood about 1.6 dB above the lower one (attempt 2's run over 100 to 300 ns).
+On the model rebuilt on the periodic steady state (`make model-check`, Model
+check against the transistors), the model's IIP3 reads 0.77 dB below the
+transistors at typical, 0.94 dB below at slow_cold and 0.10 dB above at
+slow_hot, so the IIP3 row is judged on a figure that is low at the slow_cold
+corner where it binds. Its IF gain at 100, 250 and 500 MHz lies within 0.10 dB
+of the transistors at all three corners. The first cut of the comparison ran
+on the earlier model, whose IIP3 read 1.5 to 1.6 dB high and whose IF gain
+fell too fast. The transistors' products are not symmetric, which a
+memoryless model cannot show: at slow_hot the upper product at 120 MHz stood
+about 1.6 dB above the lower one.
