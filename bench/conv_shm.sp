@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn)
+save v(loadp) v(loadn) v(if_p) v(if_n) v(x1.outp) v(x1.outn) v(rf) v(rfsrc) v(lo) v(losrc)
 tran 2p 70n 49.5n 2p
 write conv_shm.raw
 .endc

@@ -51,6 +51,20 @@ def db(ratio):
     return 10.0 * math.log10(ratio)
 
 
+def reflection(source_tone, port_tone):
+    """Reflection at a port fed from a source of the reference impedance, from the tones of the
+    source's open-circuit voltage and of the port voltage."""
+    if abs(source_tone) == 0:
+        raise ValueError("the source carries no tone, so the port has no reflection")
+    # The port voltage is the incident wave (half the open-circuit source) plus the reflected one
+    return (2.0 * port_tone - source_tone) / source_tone
+
+
+def return_loss_db(gamma):
+    """Return loss of a reflection coefficient, in dB; a perfect match has no finite figure and fails."""
+    return -db(abs(gamma) ** 2)
+
+
 def conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm):
     """Differential IF power over available RF power, in dB."""
     # A differential tone below what the transient resolves is a dead IF, not a low gain

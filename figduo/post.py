@@ -49,12 +49,23 @@ def conversion(arguments):
         lo_powers.append(gain.tone_power(spectrum.tone(time, load, arguments.f_lo, stop - window, stop), arguments.rl))
         lo2_powers.append(gain.tone_power(spectrum.tone(time, load, 2 * arguments.f_lo, stop - window, stop), arguments.rl))
 
+    # Large-signal reflection at the RF carrier and at the LO, from the run's own port voltages
+    return_losses = {}
+    for port, frequency in (("rf", arguments.f_rf), ("lo", arguments.f_lo)):
+        source = spectrum.tone(time, plot[f"v({port}src)"], frequency, stop - window, stop)
+        voltage = spectrum.tone(time, plot[f"v({port})"], frequency, stop - window, stop)
+        gamma = gain.reflection(source, voltage)
+        print(f"  {port}: |Gamma| {abs(gamma):.4f} at {np.degrees(np.angle(gamma)):.1f} deg, {frequency / 1e9:g} GHz", file=sys.stderr)
+        return_losses[port] = gain.return_loss_db(gamma)
+
     # Print only once every figure is computed
     _say("gain_db", last)
     _say("buffer_offset_mv", 1e3 * buffer_offset(plot, stop - window, stop))
     _say("settle_db", abs(last - before))
     _say("lo_at_if_dbm", gain.dbm(max(lo_powers)))
     _say("lo2_at_if_dbm", gain.dbm(max(lo2_powers)))
+    _say("rf_return_loss_db", return_losses["rf"])
+    _say("lo_return_loss_db", return_losses["lo"])
 
 
 def two_tones(arguments):
@@ -342,6 +353,7 @@ def main(argv=None):
     command.add_argument("--prf-dbm", type=float, default=-40.0)
     command.add_argument("--rl", type=float, default=50.0)
     command.add_argument("--f-lo", type=float, default=12e9)
+    command.add_argument("--f-rf", type=float, required=True)
     command.set_defaults(run=conversion)
 
     command = commands.add_parser("two_tone")

@@ -49,12 +49,56 @@ def test_tone_of_known_amplitude(name, cases):
 def test_gain_of_known_tone(cases):
     # 10 mV per side differential in 50 ohm against -40 dBm available
     expected = 10 * math.log10(2 * 0.010 ** 2 / (2 * 50) / 1e-7)
-    result = post(cases, "conversion", "--raw", "tone_known.raw")
+    result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", "tone_known.raw")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert abs(values["gain_db"] - expected) < 0.05
     assert abs(values["buffer_offset_mv"] - 50.0) < 0.5
     assert values["settle_db"] < 0.01
+
+
+@pytest.mark.parametrize(
+    "name, f_rf, rf_db, lo_db",
+    [
+        # |Gamma| 1/3 and 0.5; the reverse order 1/3 at 180 deg and 0.2; FM 0.25 and 0.1
+        ("tone_known.raw", "24.1e9", 9.5424, 6.0206),
+        ("tone_reversed.raw", "24.1e9", 9.5424, 13.9794),
+        ("ports_fm.raw", "12.1e9", 12.0412, 20.0),
+    ],
+)
+def test_return_loss_of_known_ports(name, f_rf, rf_db, lo_db, cases):
+    result = post(cases, "conversion", "--f-rf", f_rf, "--raw", name)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["rf_return_loss_db"] - rf_db) < 0.05
+    assert abs(values["lo_return_loss_db"] - lo_db) < 0.05
+
+
+def test_reflection_sign_and_factor_of_two():
+    source = 0.4 * np.exp(0.7j)
+    # An open port doubles the incident wave, a short takes the port to zero
+    assert abs(gain.reflection(source, source) - 1) < 1e-12
+    assert abs(gain.reflection(source, 0) + 1) < 1e-12
+    assert abs(gain.reflection(source, source / 2)) < 1e-12
+    with pytest.raises(ValueError):
+        gain.return_loss_db(0)
+    with pytest.raises(ValueError):
+        gain.reflection(0, source)
+
+
+def test_conversion_without_a_port_vector_fails(cases):
+    result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", "ports_missing.raw")
+    assert failed(result), result.stdout
+    assert "v(losrc)" in result.stderr
+
+
+def test_settling_of_a_drifting_if_tone(cases):
+    # 9 mV then 10 mV per side: the last window reads 10 mV and the two differ by 20 log(10/9)
+    result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", "if_drift.raw")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert abs(values["settle_db"] - 20 * math.log10(10 / 9)) < 0.02
+    assert abs(values["gain_db"] - 10 * math.log10(2 * 0.010 ** 2 / (2 * 50) / 1e-7)) < 0.05
 
 
 def test_swapped_side_reads_as_common_mode(cases):
@@ -70,7 +114,7 @@ def test_swapped_side_reads_as_common_mode(cases):
 def test_buffer_offset_takes_the_worse_side_in_both_orders(cases):
     # 20 mV and 50 mV offsets, n side worse in one case and p side in the other
     for name in ("tone_known.raw", "tone_reversed.raw"):
-        result = post(cases, "conversion", "--raw", name)
+        result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", name)
         assert result.returncode == 0, result.stderr
         assert abs(figures(result.stdout)["buffer_offset_mv"] - 50.0) < 0.5
 
@@ -80,7 +124,7 @@ def test_lo_and_2lo_take_the_worse_load_in_both_orders(cases):
     lo_dbm = 10 * math.log10(0.004 ** 2 / (2 * 50) / 1e-3)
     lo2_dbm = 10 * math.log10(0.006 ** 2 / (2 * 50) / 1e-3)
     for name in ("tone_known.raw", "tone_reversed.raw"):
-        result = post(cases, "conversion", "--raw", name)
+        result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", name)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
         assert abs(values["lo_at_if_dbm"] - lo_dbm) < 0.2
@@ -117,7 +161,7 @@ def test_window_outside_waveform_fails(cases):
 def test_truncated_raw_file_fails(cases):
     with pytest.raises(raw.RawError, match="truncated"):
         raw.read_one(os.path.join(cases, "truncated.raw"))
-    result = post(cases, "conversion", "--raw", "truncated.raw")
+    result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", "truncated.raw")
     assert result.returncode != 0
     assert "gain_db" not in result.stdout
 
@@ -323,13 +367,13 @@ def failed(result):
 def test_if_tone_of_zero_power_fails_the_conversion_post(cases):
     # LO and 2LO on both loads but no IF, then one side's sign swapped so that the IF is common mode
     for name in ("if_dead.raw", "if_swapped.raw"):
-        result = post(cases, "conversion", "--raw", name)
+        result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", name)
         assert failed(result), result.stdout
         assert "differential IF tone" in result.stderr
 
 
 def test_flat_if_fails_the_conversion_post(cases):
-    result = post(cases, "conversion", "--raw", "if_flat.raw")
+    result = post(cases, "conversion", "--f-rf", "24.1e9", "--raw", "if_flat.raw")
     assert failed(result), result.stdout
     assert "flat" in result.stderr
 

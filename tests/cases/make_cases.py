@@ -97,6 +97,18 @@ def if_outputs(time, sign_n, lo2_p, lo2_n, amplitude=AMPLITUDE):
     return 0.5 + tone + lo + lo2_p * lo2, 0.5 + sign_n * tone + lo + lo2_n * lo2
 
 
+def ports(time, gamma_rf, gamma_lo, f_rf=24.1e9):
+    """Source and port voltages of RF and LO ports that reflect gamma_rf and gamma_lo."""
+    vectors = {}
+    for port, frequency, gamma, other in (("rf", f_rf, gamma_rf, 2 * F_LO), ("lo", F_LO, gamma_lo, 2 * F_LO)):
+        source = 0.4 * np.exp(2j * np.pi * frequency * time + 0.7j)
+        # A tone at another frequency on the port, as the 2LO leaks back to the RF pins
+        leak = 0.02 * np.cos(2 * np.pi * other * time)
+        vectors[f"v({port}src)"] = source.real
+        vectors[f"v({port})"] = (0.5 * (1 + gamma) * source).real + leak
+    return vectors
+
+
 def mode_change_run(levels, fm_on=300e-9):
     """Enables of one FM to SHM to FM sequence and an IF tone whose amplitude steps at given times."""
     rng = np.random.default_rng(11)
@@ -278,11 +290,13 @@ def write_all(folder):
     time[-1] = 20e-9
 
     loadp, loadn = if_outputs(time, -1.0, 0.003, 0.006)
+    # RF port at 100 ohm (|Gamma| 1/3), LO port at |Gamma| 0.5
     buffer = {
         "v(if_p)": 0.52 + 0 * time,
         "v(if_n)": 0.52 + 0 * time,
         "v(x1.outp)": 0.50 + 0 * time,
         "v(x1.outn)": 0.47 + 0 * time,
+        **ports(time, 1 / 3, 0.5 * np.exp(1j * np.pi / 3)),
     }
     write_raw(folder, "tone_known.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer})
     write_raw(folder, "tone_known_ascii.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, binary=False)
@@ -292,11 +306,24 @@ def write_all(folder):
     reversed_buffer = dict(buffer)
     reversed_buffer["v(x1.outp)"] = 0.47 + 0 * time
     reversed_buffer["v(x1.outn)"] = 0.50 + 0 * time
+    # Ports the other way: RF at 25 ohm (|Gamma| 1/3 at 180 deg) and LO at |Gamma| 0.2
+    reversed_buffer.update(ports(time, -1 / 3, 0.2j))
     write_raw(folder, "tone_reversed.raw", {"time": time, "v(loadp)": reversedp, "v(loadn)": reversedn, **reversed_buffer})
 
     # One side's sign swapped, so both loads carry the IF in phase
     swappedp, swappedn = if_outputs(time, +1.0, 0.006, 0.003)
     write_raw(folder, "if_swapped.raw", {"time": time, "v(loadp)": swappedp, "v(loadn)": swappedn, **reversed_buffer})
+
+    # IF tone 9 mV per side over the first 10 ns window and 10 mV over the last, a drifting run
+    drift_p, drift_n = if_outputs(time, -1.0, 0.003, 0.006, amplitude=np.where(time < 10e-9, 0.009, 0.010))
+    write_raw(folder, "if_drift.raw", {"time": time, "v(loadp)": drift_p, "v(loadn)": drift_n, **buffer})
+
+    # FM ports: RF at 12.1 GHz beside the 12 GHz LO, and a run that lost its LO source vector
+    fm_ports = dict(buffer)
+    fm_ports.update(ports(time, 0.25, -0.1, f_rf=12.1e9))
+    write_raw(folder, "ports_fm.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **fm_ports})
+    no_lo_source = {name: vector for name, vector in buffer.items() if name != "v(losrc)"}
+    write_raw(folder, "ports_missing.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **no_lo_source})
 
     write_raw(folder, "truncated.raw", {"time": time, "v(loadp)": loadp, "v(loadn)": loadn, **buffer}, truncate=4000)
 
