@@ -26,6 +26,11 @@ def transistor_gain_db(waveform):
     )
 
 
+def gain_error_db(model_db, transistor_db):
+    """Model minus transistor gain, as a magnitude."""
+    return abs(model_db - transistor_db)
+
+
 def transistor_load_dbm(waveform, frequency):
     """Power of one tone in the worse IF load over the last 10 ns window, as the conversion post reads it."""
     stop = waveform["time"][-1]
@@ -36,19 +41,19 @@ def transistor_load_dbm(waveform, frequency):
     return gain.dbm(max(powers))
 
 
-def feedthrough(model, waveform, f_lo):
-    """Model and transistor LO and 2LO at the IF loads and the RF port, with their differences."""
+def transistor_feedthrough(model, waveform, f_lo):
+    """LO and 2LO of the transistor runs, printed beside the model's steady-state figures without a comparison."""
     figures = {}
     for harmonic, name in ((1, "lo"), (2, "lo2")):
-        pairs = {
-            f"{name}_at_if_dbm": (model.feedthrough_if_dbm("shm", harmonic), transistor_load_dbm(waveform, harmonic * f_lo)),
-            f"{name}_at_rf_dbm": (model.feedthrough_rf_dbm("shm", harmonic), model.steady_tone_dbm("shm", "rf", harmonic, 50.0)),
-        }
-        for figure, (modelled, transistor) in pairs.items():
-            figures[figure] = modelled
-            figures[f"transistor_{figure}"] = transistor
-            figures[f"{figure[:-4]}_difference_db"] = modelled - transistor
+        figures[f"transistor_{name}_at_if_dbm"] = transistor_load_dbm(waveform, harmonic * f_lo)
+        figures[f"transistor_{name}_at_rf_dbm"] = model.steady_tone_dbm("shm", "rf", harmonic, 50.0)
     return figures
+
+
+def mismatch_figures(model):
+    """2LO at the RF port over a 20-sample mismatch run, predicted from the model's sensitivities."""
+    median, worst = model.mismatch_lo2_at_rf_dbm(samples=20)
+    return {"lo2_at_rf_mismatch_median_dbm": median, "lo2_at_rf_mismatch_worst_dbm": worst}
 
 
 def main(argv=None):
@@ -82,6 +87,7 @@ def main(argv=None):
         # Evaluate the model
         model = figduo_model.Model(parameters)
         figures = model.figures()
+        figures.update(mismatch_figures(model))
         for kind in ("rppd", "rsil", "rhigh"):
             ratio = model.resistor_noise_ratio(kind)
             figures[f"{kind}_noise_ratio"] = ratio
@@ -93,8 +99,8 @@ def main(argv=None):
             waveform = characterise.finish_transient(runner, reference)
             reference = None
             figures["transistor_shm_gain_db"] = transistor_gain_db(waveform)
-            figures["shm_gain_error_db"] = abs(figures["shm_gain_db"] - figures["transistor_shm_gain_db"])
-            figures.update(feedthrough(model, waveform, f_lo))
+            figures["shm_gain_error_db"] = gain_error_db(figures["shm_gain_db"], figures["transistor_shm_gain_db"])
+            figures.update(transistor_feedthrough(model, waveform, f_lo))
     except (characterise.SimulationError, figduo_model.ModelError, spectrum.WindowError, ValueError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         return 1
@@ -108,6 +114,7 @@ def main(argv=None):
 
     # The noise figure is an estimate from .noise at frozen LO phases
     print("model: shm_nf_dsb_db is an estimate from .noise at frozen LO phases", flush=True)
+    print("model: the *_steady_dbm figures re-derive the LO-only transistor run and predict nothing", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0

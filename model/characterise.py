@@ -1,6 +1,7 @@
 """FIGDUO block characterisation for the model"""
 
 import json
+import math
 import os
 import subprocess
 import sys
@@ -24,11 +25,17 @@ PERIOD_SAMPLES = 256
 PINS = ("rfp", "rfn", "loip", "loin", "loqp", "loqn", "vb", "vcm", "outp", "outn", "if_p", "if_n", "cms")
 NODES = ("x", "y")
 PORTS = PINS + NODES
+RF_PINS = ("rfp", "rfn")
 
 # Steady state: LO ramp, run length and the tolerance on its last period
 RAMP = 5e-9
 STOP = 36e-9
 SETTLED_V = 1e-3
+
+# Kit mismatch parameters of the thin-oxide NMOS, and the steps of the sensitivity runs
+MISMATCH_LIB = ("ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moslv_mismatch.lib")
+MISMATCH_STEPS = {"delvto": 1e-3, "factuo": 1e-2, "l": 1e-9, "w": 4e-9}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 # AC grids
 SHELL_GRID = "dec 100 1e7 2e11"
@@ -518,6 +525,143 @@ def finish_transient(runner, started):
             "loadn": np.real(plot["v(loadn)"]).tolist()}
 
 
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (1.5u, 0.38p, 3)."""
+    text = text.strip().lower()
+    for suffix, scale in SUFFIXES.items():
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * scale
+    return float(text)
+
+
+def kit_mismatch(pdk_root=None):
+    """sigma scales of the kit's NMOS mismatch: delvto and factuo per sqrt(um2), dw and dl in m."""
+    path = os.path.join(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), *MISMATCH_LIB)
+    values = {}
+    with open(path) as stream:
+        for line in stream:
+            tokens = line.replace("=", " = ").split()
+            if len(tokens) == 4 and tokens[0].lower() == ".param" and tokens[2] == "=":
+                values[tokens[1].lower()] = spice_number(tokens[3])
+    scales = {}
+    for key in ("delvto", "factuo", "dw", "dl"):
+        name = f"sg13g2_lv_nmos_{key}_mm"
+        if name not in values:
+            raise SimulationError(f"{path} gives no {name}")
+        scales[key] = values[name]
+    return scales
+
+
+def bottom_instances(netlist):
+    """sg13_lv_nmos instances of figduo_core with a terminal on rfp or rfn, as the netlist gives them."""
+    with open(netlist) as stream:
+        text = stream.read().replace("\n+", " ")
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "figduo_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += " " + line.lstrip("+ ")
+        elif inside:
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.split()
+        if len(words) < 6 or words[5] != "sg13_lv_nmos":
+            continue
+        drain, gate, source = words[1:4]
+        pins = [node for node in (drain, source) if node in RF_PINS]
+        if not pins:
+            continue
+        if len(pins) != 1:
+            raise SimulationError(f"{words[0]} joins both RF pins")
+        settings = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        for key in ("w", "l"):
+            if key not in settings:
+                raise SimulationError(f"{words[0]} gives no {key}")
+        devices.append({
+            "name": words[0],
+            "pin": pins[0],
+            "drain": drain, "gate": gate, "source": source,
+            "settings": settings,
+            "w": spice_number(settings["w"]),
+            "l": spice_number(settings["l"]),
+            "m": spice_number(settings.get("m", "1")),
+        })
+    if not any(device["pin"] == "rfp" for device in devices) or not any(device["pin"] == "rfn" for device in devices):
+        raise SimulationError(f"{netlist} has no bottom-quad instance on each RF pin")
+    return devices
+
+
+def bottom_mismatch(runner, state, scales=None):
+    """Current of each bottom-quad instance into its RF pin at each phase, nominal and stepped.
+
+    Every terminal is held at its steady-state voltage, so an instance's step moves only its own
+    current, and all instances are stepped together.
+    """
+    scales = scales or kit_mismatch()
+    devices = bottom_instances(runner.netlist)
+    levels, _ = phase_levels(state, PHASES)
+    held = sorted({node for device in devices for node in (device["drain"], device["gate"], device["source"]) if node not in RF_PINS})
+    for node in held:
+        if node not in PORTS:
+            raise SimulationError(f"bottom-quad node {node} is not a port of the steady state")
+
+    body = "".join(f"vn_{node} n_{node} 0 dc {levels[node][0]:.6f}\n" for node in held)
+    for index, device in enumerate(devices):
+        terminals = [f"rf{index}" if node in RF_PINS else f"n_{node}" for node in (device["drain"], device["gate"], device["source"])]
+        settings = " ".join(f"{key}={value}" for key, value in device["settings"].items())
+        body += f"x{index} {' '.join(terminals)} 0 sg13_lv_nmos {settings}\n"
+        body += f"vs{index} rf{index} 0 dc {levels[device['pin']][0]:.6f}\n"
+    currents = " ".join(f"i(vs{index})" for index in range(len(devices)))
+
+    def alter(parameter, offset):
+        lines = ""
+        for index, device in enumerate(devices):
+            nominal = {"delvto": 0.0, "factuo": 1.0, "l": device["l"], "w": device["w"]}[parameter]
+            lines += f"alter @n.x{index}.nsg13_lv_nmos[{parameter}] = {nominal + offset:.9g}\n"
+        return lines
+
+    body += ".control\nset appendwrite\n"
+    for phase in range(PHASES):
+        body += "".join(f"alter vn_{node} dc = {levels[node][phase]:.6f}\n" for node in held)
+        body += "".join(f"alter vs{index} dc = {levels[device['pin']][phase]:.6f}\n" for index, device in enumerate(devices))
+        body += f"op\nwrite mismatch_op.raw {currents}\n"
+        for parameter, step in MISMATCH_STEPS.items():
+            body += alter(parameter, step) + f"op\nwrite mismatch_op.raw {currents}\n" + alter(parameter, 0.0)
+    body += ".endc\n"
+    plots = runner.run("bottom_mismatch", body, ["mismatch_op.raw"])["mismatch_op.raw"]
+    runs = 1 + len(MISMATCH_STEPS)
+    if len(plots) != PHASES * runs:
+        raise SimulationError(f"bottom_mismatch: {len(plots)} of {PHASES * runs} op points")
+
+    def column(offset):
+        return [[float(np.real(plots[phase * runs + offset][f"i(vs{index})"][0])) for index in range(len(devices))] for phase in range(PHASES)]
+
+    # Spread of each parameter on each instance, as the kit's mismatch section draws it
+    entries = []
+    for device in devices:
+        area = device["m"] * device["w"] * device["l"] * 1e12
+        sigma = {
+            "delvto": scales["delvto"] / math.sqrt(area),
+            "factuo": scales["factuo"] / math.sqrt(area),
+            "l": scales["dl"],
+            "w": scales["dw"],
+        }
+        entries.append({"name": device["name"], "pin": device["pin"], "sigma": sigma})
+    return {
+        "devices": entries,
+        "steps": dict(MISMATCH_STEPS),
+        "base": column(0),
+        "stepped": {parameter: column(1 + offset) for offset, parameter in enumerate(MISMATCH_STEPS)},
+    }
+
+
 def characterise(runner, power_dbm=-3.0, f_lo=F_LO):
     """Every block run that the model needs, at the corner of the runner's header."""
     parameters = {"power_dbm": power_dbm, "phases": PHASES, "f_lo": f_lo, "ports": list(PORTS)}
@@ -528,6 +672,7 @@ def characterise(runner, power_dbm=-3.0, f_lo=F_LO):
         parameters[f"{tag}_frozen"] = frozen_core(runner, shm, state)
         parameters[f"{tag}_shell"] = shell(runner, shm, state, f_lo)
     parameters["shm_noise"] = output_noise(runner, parameters["shm_state"])
+    parameters["bottom_mismatch"] = bottom_mismatch(runner, parameters["shm_state"])
     parameters["balun"] = balun(runner)
     parameters["core_sweep"] = core_sweep(runner, parameters["shm_state"], parameters["shm_frozen"], 0.4)
     parameters["buffer_sweep"] = buffer_sweep(runner, parameters["shm_state"], 1.5e-3)

@@ -87,9 +87,23 @@ voltages taken out,
 carries the LO and 2LO harmonics J_p[k] of (2), including the displacement current through
 the core's own capacitance, which the extracted layout makes unequal between the two sides.
 The group's pins then see the surroundings and the core's mean admittance at k f_LO, which give
-the IF load voltages and the RF port voltage. The transistor figures beside them come from the
-model bench's own runs: its conversion transient for the IF loads and the LO-only steady state
-for the RF port.
+the IF load voltages and the RF port voltage. The steady state that (11) starts from is the
+whole-circuit LO-only run, so these figures re-derive that run's own feedthrough (the steady
+state re-derived) and predict nothing about it.
+
+Mismatch. The 2LO at the RF port under mismatch is predicted from sensitivities. Each bottom-quad
+instance d of the core netlist is held at the steady-state voltages of its terminals, and its
+current into the RF pin is read at each phase with the kit's mismatch parameters stepped one at a
+time (threshold delvto, mobility factor factuo, length l, width w). With sigma_dp the kit's
+spread of parameter p on that instance,
+
+    J_r,dp = 2 (d i_d / d p)[2] sigma_dp   on the instance's RF pin r              (13)
+
+goes through the RF group as in (11) to a port voltage u_dp per sigma. The port voltage of one
+mismatch sample is V = V_0 + sum_dp u_dp x_dp, with V_0 the steady-state figure and x_dp
+independent standard normal draws (one draw per instance, as the kit draws them). The median
+and the median worst of 20 samples are taken over fixed-seed draws. Only the bottom quad enters,
+because its sources are the RF pins; the top quad reaches them through the bottom drains.
 
 Noise. ngspice has no periodic noise analysis, so the noise figure is an estimate from
 .noise at frozen LO phases, with x and y held at their steady-state voltage through 1 H. The
@@ -115,6 +129,8 @@ F_IF = 100e6
 TONE_SPACING = 10e6
 
 NODE_HARMONICS = 7
+MISMATCH_SEED = 20261223
+MISMATCH_TRIALS = 4000
 F_CONDUCTANCE = 1e8
 F_CAPACITANCE = 1e10
 
@@ -554,15 +570,48 @@ class Model:
         load_p, load_n = self._loads(mode, frequency, voltages, group)
         return dbm(max(abs(load_p), abs(load_n)) ** 2 / (2 * R_LOAD))
 
+    def rf_port_tone(self, mode, harmonic, injected):
+        """RF port voltage (complex peak) for currents out of the core into the RF pins."""
+        data = self.modes[mode]
+        frequency = harmonic * self.f_lo
+        voltages = self._group_response(mode, frequency, RF_GROUP, injected)
+        transfer = interpolate(data["shell_frequency"], data["rf"], frequency)
+        return complex(np.dot(transfer[[PINS.index(pin) for pin in RF_GROUP]], voltages))
+
     def feedthrough_rf_dbm(self, mode, harmonic):
         """LO (1) or 2LO (2) power delivered to the 50 ohm RF source."""
-        data = self.modes[mode]
-        group = RF_GROUP
-        frequency = harmonic * self.f_lo
-        voltages = self._group_response(mode, frequency, group, self.norton(mode, group, harmonic))
-        transfer = interpolate(data["shell_frequency"], data["rf"], frequency)
-        port = complex(np.dot(transfer[[PINS.index(pin) for pin in group]], voltages))
+        port = self.rf_port_tone(mode, harmonic, self.norton(mode, RF_GROUP, harmonic))
         return dbm(abs(port) ** 2 / (2 * R_SOURCE))
+
+    def mismatch_sensitivities(self):
+        """u_dp of (13): RF port 2LO voltage per sigma of each instance's parameters, SHM."""
+        entry = self.p.get("bottom_mismatch")
+        if not entry:
+            raise ModelError("parameter bottom_mismatch is missing")
+        base = np.asarray(entry["base"], dtype=float)
+        if base.shape != (self.phases, len(entry["devices"])):
+            raise ModelError(f"bottom_mismatch holds {base.shape} currents, not {self.phases} phases of {len(entry['devices'])} instances")
+        columns = []
+        for parameter, step in entry["steps"].items():
+            stepped = np.asarray(entry["stepped"][parameter], dtype=float)
+            if stepped.shape != base.shape:
+                raise ModelError(f"bottom_mismatch {parameter} holds {stepped.shape} currents, not {base.shape}")
+            for index, device in enumerate(entry["devices"]):
+                slope = (stepped[:, index] - base[:, index]) / step
+                injected = np.zeros(len(RF_GROUP), dtype=complex)
+                injected[RF_GROUP.index(device["pin"])] = 2 * fourier(slope, 2) * device["sigma"][parameter]
+                columns.append(self.rf_port_tone("shm", 2, injected))
+        return np.array(columns)
+
+    def mismatch_lo2_at_rf_dbm(self, samples=20, trials=MISMATCH_TRIALS, seed=MISMATCH_SEED):
+        """Median and median worst of `samples` predicted 2LO powers at the RF port, in dBm."""
+        nominal = self.rf_port_tone("shm", 2, self.norton("shm", RF_GROUP, 2))
+        sensitivities = self.mismatch_sensitivities()
+        draws = np.random.default_rng(seed).standard_normal((trials, samples, len(sensitivities)))
+        power = np.abs(nominal + draws @ sensitivities) ** 2 / (2 * R_SOURCE)
+        median = float(np.median(power))
+        worst = float(np.median(np.max(power, axis=1)))
+        return dbm(median), dbm(worst)
 
     def steady_tone_dbm(self, mode, name, harmonic, resistance):
         """Power of one harmonic of a steady-state waveform (rf, loadp or loadn) in a resistance."""
@@ -594,8 +643,8 @@ class Model:
             "shm_nf_dsb_db": self.nf_dsb_db(),
             "steady_error_pct": 100 * max(self.steady_error(mode) for mode in ("shm", "fm")),
             "quasi_static_error_pct": 100 * max(self.modes[mode]["quasi_static"] for mode in ("shm", "fm")),
-            "lo_at_if_dbm": self.feedthrough_if_dbm("shm", 1),
-            "lo2_at_if_dbm": self.feedthrough_if_dbm("shm", 2),
-            "lo_at_rf_dbm": self.feedthrough_rf_dbm("shm", 1),
-            "lo2_at_rf_dbm": self.feedthrough_rf_dbm("shm", 2),
+            "lo_at_if_steady_dbm": self.feedthrough_if_dbm("shm", 1),
+            "lo2_at_if_steady_dbm": self.feedthrough_if_dbm("shm", 2),
+            "lo_at_rf_steady_dbm": self.feedthrough_rf_dbm("shm", 1),
+            "lo2_at_rf_steady_dbm": self.feedthrough_rf_dbm("shm", 2),
         }
