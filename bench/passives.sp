@@ -69,7 +69,8 @@ shell rm -f windings.raw
 * Read the winding Q at the band edges and centre, the LO and both RF frequencies
 foreach frequency 11e9 12e9 12.1e9 17e9 24.1e9 25e9
   ac lin 1 $frequency $frequency
-  let z_balun_lp = winding(v(qbal_rf), v(xqbalun.np), 0)
+  let z_balun_lm = winding(v(qbal_rf), v(xqbalun.nm), v(xqbalun.nmc))
+  let z_balun_lp = winding(v(xqbalun.rin), v(xqbalun.np), 0)
   let z_balun_ls1 = winding(v(qbal_p), v(xqbalun.ns1), 0)
   let z_balun_ls2 = winding(0, v(xqbalun.ns2), v(qbal_n))
   let z_lohybrid_la1 = winding(v(qlo_lo), v(xqlo.na1), v(xqlo.thru))
@@ -96,7 +97,7 @@ foreach frequency 11e9 12e9 12.1e9 17e9 24.1e9 25e9
   let z_rfquad_lb6 = winding(v(xqquad.b5), v(xqquad.rb6), v(xqquad.iso))
   let z_rfquad_lt = winding(v(xqquad.cpl), v(xqquad.rt), v(xqquad.rtc))
   let z_rfquad_lr = winding(v(xqquad.rtc), v(xqquad.rr), v(xqquad.rrc))
-  write windings.raw z_balun_lp z_balun_ls1 z_balun_ls2 z_lohybrid_la1 z_lohybrid_la2 z_lohybrid_lb1 z_lohybrid_lb2 z_lohybrid_lpi z_lohybrid_lsi1 z_lohybrid_lsi2 z_lohybrid_lpq z_lohybrid_lsq1 z_lohybrid_lsq2 z_rfquad_la1 z_rfquad_la2 z_rfquad_la3 z_rfquad_la4 z_rfquad_la5 z_rfquad_la6 z_rfquad_lb1 z_rfquad_lb2 z_rfquad_lb3 z_rfquad_lb4 z_rfquad_lb5 z_rfquad_lb6 z_rfquad_lt z_rfquad_lr
+  write windings.raw z_balun_lm z_balun_lp z_balun_ls1 z_balun_ls2 z_lohybrid_la1 z_lohybrid_la2 z_lohybrid_lb1 z_lohybrid_lb2 z_lohybrid_lpi z_lohybrid_lsi1 z_lohybrid_lsi2 z_lohybrid_lpq z_lohybrid_lsq1 z_lohybrid_lsq2 z_rfquad_la1 z_rfquad_la2 z_rfquad_la3 z_rfquad_la4 z_rfquad_la5 z_rfquad_la6 z_rfquad_lb1 z_rfquad_lb2 z_rfquad_lb3 z_rfquad_lb4 z_rfquad_lb5 z_rfquad_lb6 z_rfquad_lt z_rfquad_lr
 end
 
 * Read the LO swing over the last periods
