@@ -8,7 +8,7 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout extracted plot gm_map crossings logic flow model model-check results model-sweep datasheet-plots clean
+.PHONY: sim iq iq-mode-change test pytest python-packages plot-packages signoff layout extracted plot pins gm_map crossings logic flow model model-check results model-sweep datasheet-plots clean
 
 # Both modes at one corner, figures printed
 sim: extracted
@@ -73,6 +73,10 @@ build/layout/figduo_core_merged.spice: build/layout/figduo_core.gds layout/merge
 # Core layout picture for the documentation
 plot: build/layout/figduo_core.gds
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/figduo_core.gds doc/core_layout.png
+
+# Pin table of the drawn core, from its GDS
+pins: build/layout/figduo_core.gds
+	$(LAYOUT_PYTHON) layout/pins.py --spice circuit/figduo_core.spice --gds build/layout/figduo_core.gds --cell figduo_core --out doc/core_pins.md
 
 # Sizing tables at typical and slow_cold, copied into doc/gm_map
 gm_map:
