@@ -111,7 +111,7 @@ model: extracted
 # Model against the transistors: two-tone IIP3 and IF response at typical, slow_cold and slow_hot,
 # written to doc/model_check.md, outside CI (about 15 min)
 model-check: extracted python-packages
-	$(PYTHON) -m figduo.model_check --signoff $(SIGNOFF) --out doc/model_check.md
+	$(PYTHON) model/model_check.py --signoff $(SIGNOFF) --out doc/model_check.md
 
 # Datasheet tables from the last whole sign-off run; RUN names that run in the text
 results:

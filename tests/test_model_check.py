@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from figduo import model_check, raw, spectrum, two_tone
+from figduo import raw, spectrum, two_tone
+from model import model_check
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
@@ -138,3 +139,33 @@ def test_only_runs_that_printed_figures_count_as_finished():
     ]
     assert model_check.finished_runs("two_tone", lines) == {("typical", -20.0)}
     assert model_check.finished_runs("model", lines) == {("typical", None)}
+
+
+def write_samples(folder, values):
+    for sample, value in enumerate(values, start=1):
+        run = folder / f"typical_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"  progress line\nrf_dbm = {value}\n")
+
+
+def test_leakage_samples_in_order_and_a_missing_one_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_check, "runs_folder", lambda bench: str(tmp_path))
+    write_samples(tmp_path, [-60.0, -55.5, -70.25])
+    assert model_check.leakage_samples("typical", 3) == [-60.0, -55.5, -70.25]
+    with pytest.raises(model_check.CheckError, match="typical_sample_4"):
+        model_check.leakage_samples("typical", 4)
+    (tmp_path / "typical_sample_2" / "post.log").write_text("rf_dbm = -55\nrf_dbm = -56\n")
+    with pytest.raises(model_check.CheckError, match="2 rf_dbm figures"):
+        model_check.leakage_samples("typical", 3)
+
+
+def test_mismatch_comparison_of_known_samples_in_both_orders():
+    samples = [-70.0, -54.0, -66.0, -62.0]
+    for order in (samples, samples[::-1]):
+        result = model_check.mismatch_comparison(order, -63.0, -56.0)
+        assert result["measured"] == {"median": -64.0, "worst": -54.0}
+        assert result["difference"]["median"] == pytest.approx(1.0)
+        assert result["difference"]["worst"] == pytest.approx(-2.0)
+        assert result["agrees"]
+    # A prediction 3.5 dB below the worst sample does not agree
+    assert not model_check.mismatch_comparison(samples, -64.0, -57.5)["agrees"]
