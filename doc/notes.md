@@ -748,6 +748,22 @@ committed.
 | Power floored at 1e-30 W again | test_zero_power_has_no_level |
 | The pair's gains printed as they are computed | test_dead_or_flat_channel_fails_the_pair_post |
 
+Seven slips in the measures of the model and the conversion passed every
+test of release 1.0. Each was made again as a one-line change in the working
+tree, `python3 -m pytest -q -x tests` was run, and the line was restored. The
+return-loss slip was added with its measure. Every one now fails a test.
+
+| Slip | Caught by |
+|---|---|
+| abs() dropped from the model's gain error, so a model 3 dB below the transistors reads -3 dB | test_gain_error_is_a_magnitude_in_both_orders |
+| RF level of the model bench at -30 dBm | test_transistor_gain_of_known_tone_at_the_specified_rf_level |
+| Transistor gain read over the window before the last one | test_transistor_gain_of_known_tone_at_the_specified_rf_level (9 mV, then 10 mV a side) |
+| settle_db printed as 0 | test_settling_of_a_drifting_if_tone |
+| Noise figure with the signal band alone | test_noise_figure_of_a_resistor_matched_to_both_sidebands (F = 2 from a resistor of R_L times the gain) |
+| Noise figure with the image counted twice | test_noise_figure_of_a_resistor_matched_to_both_sidebands |
+| steady_tone_dbm without its factor of 2 | test_steady_tone_of_known_amplitude |
+| Reflection from the port voltage over the source voltage, without the factor of 2 | test_return_loss_of_known_ports, test_reflection_sign_and_factor_of_two |
+
 ### Dead IF
 
 The conversion post used to floor a power of zero at 1e-30 W, so a flat IF
@@ -1018,12 +1034,24 @@ schematic, and the planted crossed-drains fault must reach LVS.
 | conv_shm CPU time | 40 s a corner merged, 84 s finger by finger (trapezoidal rule, 2 ps) | the same runs |
 
 The project row finger_merge holds the device check at every corner (at most
-1%). In the mismatch runs a merged group draws its threshold and mobility
-shifts once, scaled by the kit with 1/sqrt(m w l), so their spread over the
-group is the same as that of its single fingers. The kit's width and length
-draws are not scaled with m, which widens that small term (4 nm on a 2 um
-finger) for a merged group. The mismatch samples of lo2_leak and
-buffer_offset_mismatch are therefore other draws than before.
+1%). It simulates kit devices with and without m=, so it shows the merge on
+the kit's models, not a figure of the extracted core.
+
+### Mismatch of a merged group
+
+The merged netlist is pessimistic in a mismatch run. A merged group draws its
+threshold and mobility shifts once, scaled by the kit with 1/sqrt(m w l), so
+their spread is that of its single fingers. The kit's length draw (2 nm) and
+width draw (4 nm) are not scaled with m, so one merged group shares one
+length draw where its fingers would draw one each. On a 0.13 um channel that
+term is large: a 150-copy deck at 0.13 um reads 4.84 % of current sigma for
+one device with m=8 against 3.41 % for eight separate fingers. The mismatch
+benches (lo2_leak and buffer_offset_mismatch) run on the merged netlist and
+carry that pessimism, up to about 3 dB on the 2LO at the RF port. They are
+not rerun finger by finger, because that doubles their CPU time. The model's
+mismatch prediction draws one set per merged instance, as lo2_leak does, so
+the two are compared on the same statistics (2LO at the RF port under
+mismatch, below).
 
 ## Integration of the transient benches
 
@@ -1054,6 +1082,82 @@ within 0.5%.
 The mode change (4 ps) and the pair's benches (2 ps) were already on the
 trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
 are AC, core_dc a 6 ns run at 10 ps) were left as they are.
+
+## Port match
+
+The conversion benches read the large-signal reflection at rf (at the RF
+carrier) and at lo (at 12 GHz) from each port's voltage and the voltage of
+its 50 ohm source in the run that they already make: Gamma = (2 V - V_s) /
+V_s over the last 10 ns window. At typical the RF port read |Gamma| 0.353 at
+-110 deg in SHM (9.0 dB of return loss, 32-24j ohm) and 0.237 at +59 deg in
+FM (12.5 dB, 58+25j ohm), against the 10 dB rows. The conductance is close to
+20 mS in both bands, so only the reactance had to change, capacitive at
+24.1 GHz and inductive at 12.1 GHz. A series LC ahead of the balun's primary
+(0.323 nH with the balun's flat-Q resistors, and a 265 fF cap_cmim, resonant
+at 17.2 GHz) adds -25 ohm at 12.1 GHz and +24 ohm at 24.1 GHz and passes the
+band centre. Its inductor costs about 0.2 dB of SHM gain, and the better
+match gives most of it back.
+
+| Figure, after the series LC | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| RF return loss, SHM (dB) | 16.4 | 15.2 | 14.6 | 17.2 | 17.4 |
+| RF return loss, FM (dB) | 20.1 | 15.0 | 13.4 | 20.6 | 20.4 |
+| SHM gain (dB), 1.87 / 0.24 / -0.83 / 1.88 / 0.11 before | 1.66 | 0.09 | -0.85 | 1.55 | -0.09 |
+| FM gain (dB), 8.90 / 6.87 / 7.48 / 8.13 / 8.09 before | 8.87 | 6.84 | 7.55 | 7.99 | 8.15 |
+| Highest balun loss, 11 to 25 GHz (dB) | 1.59 | 1.76 | 1.76 | 1.47 | 1.47 |
+
+Runs: `signoff sim signoff/figduo.toml conv_shm --corner typical` and
+`--corner slow_hot,fast_cold,slow_cold,fast_hot`, the same for conv_fm, and
+passives at the five corners, on the extracted core. The SHM spread over
+the five corners is 2.51 dB (2.71 dB before). The balun's winding Q reads
+10.01 to 10.87 with the new inductor among its windings. The I/Q pair's rows
+hold on it (`signoff sim signoff/figduo.toml conv_iq_shm conv_iq_fm --corner
+typical,slow_hot`): amplitude error 0.06 and 0.57 dB in SHM, -0.02 and
+-0.18 dB in FM, phase error 0.53, 0.13, 0.13 and 1.87 deg.
+
+The lo port still reflects |Gamma| 0.59 in SHM and 0.54 in FM at typical
+(4.6 and 5.4 dB), 4.3 to 7.6 dB over the corners.
+
+## Settled power and 2LO leakage
+
+power and lo2_leak started the LO at full amplitude and read before the core
+had settled: power read 7.06 mW over 20-30 ns, and lo2_leak read its 2LO over
+10-12 ns, about 1 dB below the settled figure. Both now ramp the LO over 5 ns.
+power reads the last 10 ns of 40 ns and lo2_leak the last 2 ns of 30 ns.
+
+| Figure, typical | Before | Settled | Run |
+|---|---|---|---|
+| Supply power | 7.06 mW | 7.20 mW | `signoff sim signoff/figduo.toml power --corner typical` |
+| 2LO at the RF port, worst of 20 samples | -58.9 dBm (run 10) | -54.65 dBm (sample 12) | `signoff sim signoff/figduo.toml lo2_leak --corner typical -j 3` |
+
+The settled lo2_leak also carries the balun's new match at 24 GHz. Its 20
+samples took 16.1 CPU minutes on a loaded machine.
+
+## 2LO at the RF port under mismatch
+
+The model's LO and 2LO feedthrough figures start from the settled LO-only
+transistor run, so they re-derive that run and predict nothing; they are now
+named *_steady_dbm. The prediction is made from sensitivities instead (model
+docstring, equation 13). The block run bottom_mismatch holds each of the 8
+merged bottom-quad instances of the extracted core at its steady-state
+terminal voltages at the 32 phases and steps delvto by 1 mV, factuo by 1 %,
+l by 1 nm and w by 4 nm, each on every instance at once, which is exact
+because the terminals are held. The kit's mismatch section gives the spread
+of each (3.9 mV and 0.5 % over sqrt(m w l), 2 nm of length, 4 nm of width).
+The fixed-seed draws over 4000 sets of 20 give the median and the median
+worst of 20.
+
+| 2LO at the RF port, typical | Transistors, lo2_leak | Model | Difference |
+|---|---|---|---|
+| Median of 20 samples | -65.16 dBm | -65.54 dBm | -0.38 dB |
+| Worst of 20 samples | -54.65 dBm | -55.89 dBm | -1.24 dB |
+| Without mismatch | | -69.49 dBm (steady state re-derived) | |
+
+Runs: `signoff sim signoff/figduo.toml model --corner typical` and
+`signoff sim signoff/figduo.toml lo2_leak --corner typical -j 3`. The
+prediction agrees within 3 dB on both figures, so the row
+lo2_at_rf_predicted holds its worst at -38 dBm at typical. The bottom_mismatch
+run adds 160 op points to the model bench, a few CPU seconds.
 
 ## Size history of the blocks
 
