@@ -245,8 +245,9 @@ def write_readme(path, command, inputs, captions):
         f"--corner {','.join(CORNERS)}` and the extracted gains from the same command without",
         "`--schematic`, which simulates the core extracted from the drawn layout (`--out` names the",
         "folder of each file). The model figures come from each corner's parameters of `signoff sim",
-        f"signoff/figduo.toml model --corner {','.join(CORNERS)}`. Note that signoff labels every row",
-        "of values.csv \"schematic\", so the view is taken from the run and not from that column.",
+        f"signoff/figduo.toml model --corner {','.join(CORNERS)}`. signoff labels a row of values.csv",
+        "\"schematic\" whenever the run's netlist holds a block that is not extracted, which is true of every",
+        "whole-circuit run here, so the view is taken from the run and not from that column.",
         "",
     ]
     for name, caption in captions:

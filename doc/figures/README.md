@@ -18,8 +18,9 @@ The schematic gains come from `signoff sim signoff/figduo.toml conv_shm conv_fm 
 --corner typical,slow_cold,slow_hot,fast_cold,fast_hot` and the extracted gains from the same command without
 `--schematic`, which simulates the core extracted from the drawn layout (`--out` names the
 folder of each file). The model figures come from each corner's parameters of `signoff sim
-signoff/figduo.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot`. Note that signoff labels every row
-of values.csv "schematic", so the view is taken from the run and not from that column.
+signoff/figduo.toml model --corner typical,slow_cold,slow_hot,fast_cold,fast_hot`. signoff labels a row of values.csv
+"schematic" whenever the run's netlist holds a block that is not extracted, which is true of every
+whole-circuit run here, so the view is taken from the run and not from that column.
 
 ## gain_corners.png
 
