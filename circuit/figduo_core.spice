@@ -2,14 +2,15 @@
 .subckt figduo_core vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn ifp ifn cms
 
 * Mix RF on LO-I in the bottom quad
-* 2.39 mA core mean with 0.99 V LO-I at vg1 0.42 V, typical
+* Near class B at vg1, 0.83 V of differential LO-I at typical
 XM1 x loip rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM2 y loin rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM3 x loin rfn vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM4 y loip rfn vss sg13_lv_nmos w=20u l=0.13u ng=10
 
 * Mix again on LO-Q in the top quad
-* 14 um passes 0.83 of the x/y current at 12.1 GHz to the load
+* 14 um passes 0.83 of the x/y current at 12.1 GHz to the load.
+* At the LO-Q peaks each device works in deep triode as a switch (VDS 0.255 V, VDSAT 0.395 V).
 XM5 outp loqp x vss sg13_lv_nmos w=14u l=0.13u ng=7
 XM6 outn loqn x vss sg13_lv_nmos w=14u l=0.13u ng=7
 XM7 outp loqn y vss sg13_lv_nmos w=14u l=0.13u ng=7

@@ -12,7 +12,8 @@ Xdiode ibbuf ibbuf vdd vdd sg13_lv_pmos w=25u l=0.3u ng=5
 
 * Feed the rail
 * 73.6:1, 3.3 mA at typical (1.64 mA per buffer and the trip replica)
-* At slow_cold the header sits in triode with VSD 0.04 V and the inverters set the current (0.83 mA per side).
+* At 1.08 V the header sits in triode and the inverters set the current: 0.83 mA per side at
+* slow_cold (VSD 0.04 V) and 1.2 mA at slow_hot.
 Xheader rail ibbuf vdd vdd sg13_lv_pmos w=1840u l=0.3u ng=368
 
 * Hold the rail

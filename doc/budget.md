@@ -9,8 +9,8 @@ the benches named beside it. Figures are from the schematic.
 
 | Block | Device | W / L (um) | Reason |
 |---|---|---|---|
-| figduo_core | M1-M4, bottom quad | 20 / 0.13 | 2.39 mA core mean with 0.99 V of LO-I at vg1 0.42 V, typical (op) |
-| figduo_core | M5-M8, top quad | 14 / 0.13 | 0.83 of the x/y current reaches the load at 12.1 GHz, against 0.76 at 20 um (conv_fm) |
+| figduo_core | M1-M4, bottom quad | 20 / 0.13 | near class B at vg1, driven by 0.83 V of differential LO-I at typical (passives) |
+| figduo_core | M5-M8, top quad | 14 / 0.13 | 0.83 of the x/y current reaches the load at 12.1 GHz, against 0.76 at 20 um (conv_fm); the devices switch as a passive pair in deep triode at the LO-Q peaks (VDS 0.255 V against VDSAT 0.395 V, gm/ID 3.2 at typical) |
 | figduo_core | M11-M12, common-gate pair | 10 / 0.13 | x/y stays at 0.178 V in the fundamental mode at typical; 6 um let it fall to 0.115 V |
 | figduo_core | M9-M10, PMOS load | 96 / 0.5 | 1.25 mA per side with vcm inside 0.25-0.85 V at every corner |
 | figduo_core | R1-R2, sense | rppd 1 / 57 | sense the buffer common mode with no DC in the feedback resistors |
@@ -18,7 +18,7 @@ the benches named beside it. Figures are from the schematic.
 | figduo_tia | Xp | 600 / 0.3, 5 um fingers | gm of the pair 25 mS at 0.83 mA (slow_cold) |
 | figduo_tia | Xrf, Xrfh | rsil 0.5 / 50.5, rhigh 8 / 0.5 | about 810 ohm, leaning against the core over temperature and process |
 | figduo_tia | Xcf | cap_cmim 31.6 x 31.6 | 1.5 pF 2LO filter |
-| figduo_rail | Xheader | 1840 / 0.3 | 73.6 copies of ibias, triode at slow_cold, limits the current elsewhere |
+| figduo_rail | Xheader | 1840 / 0.3 | 73.6 copies of ibias, in triode at both slow corners (0.83 mA per side at slow_cold, 1.2 mA at slow_hot), limits the current at the others |
 | figduo_cmfb | Xtail | 64 / 2 | 80 uA, so vcm follows the LO turning on |
 | figduo_cmfb | Xsense, Xref | 4 / 0.5 | density kept from the 20 uA pair, vcm reaches 0.24 V at slow_cold |
 | figduo_cmfb | Xcomp | cap_cmim 36 x 36 | 1.9 pF, 67.9-73.9 deg over the corners (run 5) |

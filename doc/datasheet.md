@@ -21,23 +21,99 @@ for RF near 12.1 GHz. The 100 MHz IF is differential, and each side drives
  en, mode_fm, clk, rst_n --> figduo_ctrl --> bias_en, shm_en, fm_en
 ```
 
-## Ports
+## Deliverables
 
-| Port | Direction | Level | Function |
+The IP is delivered as three blocks. Each netlist's port order is the order
+of the tables below.
+
+| Block | Source | View |
+|---|---|---|
+| figduo, the mixer | circuit/figduo.spice and the leaf blocks it instantiates (circuit/figduo_*.spice), xschem symbol circuit/figduo.sym | figduo_core drawn (layout/figduo_core.tcl), other blocks as transistor schematics, balun and LO hybrid as lumped models of passives that you draw |
+| figduo_iq, the I/Q pair | circuit/figduo_iq.spice | two figduo channels on one RF and one LO port |
+| figduo_ctrl, the controller | logic/figduo_ctrl.sv | synthesisable SystemVerilog, routed by the kit's stock OpenROAD flow (flow/run_flow.sh) |
+
+### figduo
+
+| Pin | Port | Direction | Level | Function |
+|---|---|---|---|---|
+| 1 | vdd | supply | 1.2 V (1.08 to 1.32 V) | one rail for the core, buffers and bias |
+| 2 | vss | supply | 0 V | ground |
+| 3 | rf | input | 50 ohm | RF, 24.1 GHz (SHM) or 12.1 GHz (FM) |
+| 4 | lo | input | 50 ohm, -3 dBm | 12 GHz LO |
+| 5 | if_p | output | 50 ohm through a DC block | IF, 100 MHz, positive side |
+| 6 | if_n | output | 50 ohm through a DC block | IF, negative side |
+| 7 | ibias | input | 50 uA into the IP, 45 to 55 uA accepted | reference for the replica bias |
+| 8 | bias_en | input | CMOS | 1: bias on, 0: the whole IP off |
+| 9 | shm_en | input | CMOS | 1: subharmonic path (va = vg2) |
+| 10 | fm_en | input | CMOS | 1: fundamental path (vb = vdd) |
+
+The symbol circuit/figduo.sym carries the same pins, and it includes
+circuit/figduo.spice when xschem netlists it. A test netlists a schematic
+that places it and compares the pin order with the netlist
+(tests/test_symbol.py).
+
+### figduo_iq
+
+| Pin | Port | Direction | Level | Function |
+|---|---|---|---|---|
+| 1 | vdd | supply | 1.2 V | both channels |
+| 2 | vss | supply | 0 V | ground |
+| 3 | rf | input | 50 ohm | RF, shared |
+| 4 | lo | input | 50 ohm, 0 dBm | 12 GHz LO, shared; each core sees the single mixer's -3 dBm |
+| 5, 6 | ifi_p, ifi_n | output | 50 ohm each through a DC block | I channel IF |
+| 7, 8 | ifq_p, ifq_n | output | 50 ohm each through a DC block | Q channel IF |
+| 9, 10 | ibias_i, ibias_q | input | 50 uA into each pin | reference of each channel's bias |
+| 11 | bias_en | input | CMOS | as in figduo |
+| 12 | shm_en | input | CMOS | as in figduo |
+| 13 | fm_en | input | CMOS | as in figduo |
+
+### figduo_ctrl
+
+| Order | Port | Direction | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) | one rail for the core, buffers, bias and controller |
-| rf | input | 50 ohm | RF, 24.1 GHz (SHM) or 12.1 GHz (FM) |
-| lo | input | 50 ohm, -3 dBm | 12 GHz LO |
-| if_p, if_n | output | 50 ohm each through a DC block | 100 MHz IF, differential |
-| ibias | input | 50 uA into the IP, 45 to 55 uA accepted | reference for the replica bias |
-| clk | input | CMOS, 40 MHz | controller clock |
-| rst_n | input | CMOS, active low | controller reset, asynchronous assertion |
-| en | input | CMOS | 1: the IP is on |
-| mode_fm | input | CMOS | 1: fundamental mode, 0: subharmonic mode |
+| 1 | clk | input | 40 MHz clock |
+| 2 | rst_n | input | reset, active low, asserted asynchronously |
+| 3 | en | input | 1: the IP is on |
+| 4 | mode_fm | input | 1: fundamental mode, 0: subharmonic mode |
+| 5 | bias_en | output | to the mixer's bias_en |
+| 6 | shm_en | output | to the mixer's shm_en |
+| 7 | fm_en | output | to the mixer's fm_en |
 
-The controller drives the analog block's own enables (bias_en, shm_en and
-fm_en). If you drive them directly instead, keep bias_en low unless shm_en or
-fm_en is high, and use the controller's sequence below for every mode change.
+Wire each controller output to the mixer's enable of the same name, or to
+the pair's, which takes one controller for both channels. The controller runs
+from the same 1.2 V rail. The benches drive the enables through 50 ohm with
+100 ps edges, which the controller's output cells meet. If you drive the
+enables without the controller, keep bias_en low unless shm_en or fm_en is
+high, and follow the controller's sequence below for every mode change.
+
+### What the figures assume
+
+Every figure of this datasheet is taken with the route loads and passive
+values below. They are part of circuit/figduo.spice and of the lumped models,
+and your layout must meet them.
+
+| Net, each line | Route load | Route assumed |
+|---|---|---|
+| loip, loin, loqp, loqn | 7 fF | about 100 um of 2 um Metal5 from each LO balun to the core's pins at its centre line |
+| rfp, rfn | 2.8 fF | about 40 um of 2 um Metal5 from the RF balun to the source tracks |
+| outp, outn | 1.9 fF | about 30 um of 1 um Metal5 from the core's output tracks to the buffer inputs |
+| if_p, if_n | 4.2 fF | about 60 um of 2 um Metal5 from each buffer output to its sense resistor and the IF pin |
+
+The lumped passives are those of circuit/figduo_rfbalun.spice and
+circuit/figduo_lohybrid.spice (circuit/figduo_lohybrid_iq.spice and
+circuit/figduo_rfquad.spice for the pair). Every winding has a Q of 10 to
+10.9 over its band, from a series and a parallel resistor, and every
+capacitor is the kit's cap_cmim.
+
+| Passive | Element | Value |
+|---|---|---|
+| RF balun | series match, inductor and cap_cmim | 0.323 nH, 265 fF (13.24 um square), resonant at 17.2 GHz |
+| RF balun | primary | 0.641 nH, 63 fF to vss at its input |
+| RF balun | secondary halves, centre tap on vss | 0.691 nH each, coupling 0.90 to the primary and 0.744 between the halves |
+LOHYBRID_ROWS
+
+The drawn core's pins, with their layer and position, are in the core pin
+table (doc/core_pins.md, written by `make pins` from the GDS).
 
 ## Modes
 
