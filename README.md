@@ -25,23 +25,54 @@ on each side drive the 50 ohm IF loads.
   ibias -> figduo_bias -> vg1, vg2, ibcm      shm_en, fm_en -> figduo_mode -> va, vb
 ```
 
-## Ports
+## Deliverables and ports
 
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.2 V rail and ground |
-| rf | input | RF from a 50 ohm source |
-| lo | input | 12 GHz LO from a 50 ohm source, -3 dBm |
-| if_p, if_n | output | IF, 50 ohm per side through a DC block |
-| ibias | input | 50 uA bias current into the chip (45 to 55 uA accepted) |
-| clk, rst_n | input | 40 MHz clock and active-low reset of the controller |
-| en | input | high: the IP is on; low: every block is off and the IP draws at most a few uA from vdd |
-| mode_fm | input | high: fundamental mode; low: subharmonic mode |
+The IP is three blocks. Each table gives the ports in the netlist's (or the
+module's) order.
 
-The controller (logic/figduo_ctrl.sv) turns en and mode_fm into the analog
-block's own enables (bias_en, shm_en and fm_en), with make-before-break mode
-changes. doc/datasheet.md gives the sequence and its timing, and the ports
-of the I/Q pair (figduo_iq).
+| Block | Source |
+|---|---|
+| figduo, the mixer | circuit/figduo.spice with its leaf blocks, xschem symbol circuit/figduo.sym |
+| figduo_iq, the I/Q pair | circuit/figduo_iq.spice |
+| figduo_ctrl, the controller | logic/figduo_ctrl.sv |
+
+figduo:
+
+| Pin | Port | Direction | Function |
+|---|---|---|---|
+| 1, 2 | vdd, vss | supply | 1.2 V rail (1.08 to 1.32 V) and ground |
+| 3 | rf | input | RF from a 50 ohm source |
+| 4 | lo | input | 12 GHz LO from a 50 ohm source, -3 dBm |
+| 5, 6 | if_p, if_n | output | IF, 50 ohm per side through a DC block |
+| 7 | ibias | input | 50 uA bias current into the IP (45 to 55 uA accepted) |
+| 8 | bias_en | input | 1: bias on; 0: every block off |
+| 9 | shm_en | input | 1: subharmonic path on |
+| 10 | fm_en | input | 1: fundamental path on |
+
+figduo_iq:
+
+| Pin | Port | Direction | Function |
+|---|---|---|---|
+| 1, 2 | vdd, vss | supply | both channels |
+| 3, 4 | rf, lo | input | shared RF and LO (0 dBm), 50 ohm each |
+| 5, 6 | ifi_p, ifi_n | output | I channel IF |
+| 7, 8 | ifq_p, ifq_n | output | Q channel IF |
+| 9, 10 | ibias_i, ibias_q | input | 50 uA into each channel |
+| 11 to 13 | bias_en, shm_en, fm_en | input | as in figduo |
+
+figduo_ctrl:
+
+| Order | Port | Direction | Function |
+|---|---|---|---|
+| 1, 2 | clk, rst_n | input | 40 MHz clock, active-low reset |
+| 3 | en | input | 1: the IP is on |
+| 4 | mode_fm | input | 1: fundamental mode, 0: subharmonic mode |
+| 5 to 7 | bias_en, shm_en, fm_en | output | to the mixer's enables of the same names |
+
+Wire each controller output to the mixer's (or the pair's) enable of the same
+name. The controller makes its mode changes make-before-break. doc/datasheet.md
+gives the sequence and its timing, the route loads and passive values that
+every figure assumes, and the pin table of the drawn core.
 
 ## Design
 
