@@ -1,11 +1,11 @@
 FIGDUO mode change under the controller
 
 .param alo=0.4472 ramp=20n arf=6.325m
-.param t_reset=1n t_en=2n t_shm=300n t_fm=615n edge=200p
+.param t_reset=1n t_en=2n t_shm=300n t_fm=765n edge=200p
 .include ../circuit/figduo.spice
 
 * Integrate with the trapezoidal rule at reltol 1e-3 and 4 ps for this run alone
-* Gear at 1e-4 holds the step near 1 ps for the whole 766 ns, and gear at 1e-3 damps the 24 GHz tone.
+* Gear at 1e-4 holds the step near 1 ps for the whole 916 ns, and gear at 1e-3 damps the 24 GHz tone.
 .options method=trap reltol=1e-3
 
 * Drive the LO and both RF tones through 50 ohm
@@ -52,8 +52,9 @@ if $shellstatus > 0
 end
 
 * Run FM, SHM and FM again
+* Save from 40 ns, ahead of the bias_en rise at 54 ns, so that the post can time the wake-up.
 save v(loadp) v(loadn) v(vdd) v(bias_en) v(shm_en) v(fm_en) v(x1.va) v(x1.vb) v(x1.vg1) v(x1.vg2)
-tran 4p 766n 330n 4p
+tran 4p 916n 40n 4p
 write mode_change.raw
 .endc
 .end

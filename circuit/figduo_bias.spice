@@ -9,16 +9,19 @@ Xinvn bias_enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.3u
 * Take the reference
 * 50 uA at VGS 0.56 V at slow_cold, so the pin stays 0.52 V below vdd
 * Keep the pair narrow, out of weak inversion, so that the copy holds at fast_cold.
-Xref ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-* 1:1 copy, 48 uA at slow_cold and 54 uA at fast_cold
-Xsink sink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-* series enable, 0.10 V drop at slow_cold
-Xsinken pgate bias_en sink vss sg13_lv_nmos w=4u l=0.3u
+Xref ibias ibias refsource vss sg13_lv_nmos w=4u l=1u ng=1
+* Open the reference in standby with a switch under its source, where the gate sees the whole
+* supply. A switch at the pin would sit 0.56 V up and barely conduct at slow_cold.
+Xrefen refsource bias_en vss vss sg13_lv_nmos w=4u l=0.3u
+* 1:1 copy into the PMOS mirror
+Xsink pgate ibias sink vss sg13_lv_nmos w=4u l=1u ng=1
+* the same switch as the reference's, so that the copy sees the same source drop
+Xsinken sink bias_en vss vss sg13_lv_nmos w=4u l=0.3u
 
 * Sink the buffer rail reference
 * 1:1 copy of ibias, off with bias_en
-Xsinkbuf bufsink ibias vss vss sg13_lv_nmos w=4u l=1u ng=1
-Xsinkbufen ibbuf bias_en bufsink vss sg13_lv_nmos w=4u l=0.3u
+Xsinkbuf ibbuf ibias bufsink vss sg13_lv_nmos w=4u l=1u ng=1
+Xsinkbufen bufsink bias_en vss vss sg13_lv_nmos w=4u l=0.3u
 
 * Mirror to the replicas and the common-mode amplifier
 * 80u per 50 uA gives VDSAT 0.124 V against 0.225 V of VSD on the top branch at slow_cold

@@ -542,3 +542,48 @@ the documents corrected (SR-10).
        corners).
      - ``model_agreement`` at every corner (run 10); the steady-state check
        in the model bench, and its two tests in tests/test_model.py.
+
+Review of release 1.0
+---------------------
+
+Release 1.0 was read and run again at single corners, and the plan after it
+was read against the specification (PL rows). The rows below are those fixed
+so far. Their figures come from ``signoff sim`` runs of single benches, listed
+in doc/notes.md (Wake-up and standby).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-2
+     - The controller left FM 300 ns after bias_en, when the FM gain was
+       still 5.5 dB short at slow_cold, and no bench timed a wake-up from a
+       bias_en edge.
+     - high
+     - The mode change run is saved from 40 ns and its post times FM and SHM
+       from the bias_en rise. BIAS_WAIT is 18 cycles (450 ns), set from the
+       FM wake-up of 375 ns at slow_cold.
+     - Rows ``wake_up_fm``, ``wake_up_shm`` and ``wake_up_fm_settled`` at
+       typical, slow_cold and slow_hot; FM_WAKE_NS in the controller bench.
+   * - RL-5
+     - In standby the ibias pin sank 49.1 to 50.4 uA at every corner,
+       because the reference diode had no enable.
+     - medium
+     - The reference diode and both of its copies return to vss through
+       switches on bias_en under their sources.
+     - Row ``standby_bias_current`` at every corner, beside
+       ``standby_current``.
+   * - PL-2
+     - SHM gain is valid only after BIAS_WAIT and the 250 ns overlap, so a
+       500 ns SHM wake-up cannot be met, and a 4-bit counter wraps above 16
+       cycles.
+     - high
+     - FM is held at 500 ns and SHM at 1 us. The counter width is $clog2 of
+       the longest count.
+     - Rows ``wake_up_fm`` (at most 500 ns) and ``wake_up_shm`` (at most
+       1000 ns).

@@ -29,8 +29,8 @@ def _first_after(times, after, name):
     return float(later[0])
 
 
-def edges(plot):
-    """Enable edges of one FM to SHM to FM sequence, at half the supply."""
+def edges(plot, wake_up=False):
+    """Enable edges of one FM to SHM to FM sequence, at half the supply, from the bias_en rise on for a wake-up."""
     time = plot["time"]
     level = 0.5 * float(np.max(plot["v(vdd)"]))
     shm_up = crossings(time, plot["v(shm_en)"], level, True)
@@ -38,7 +38,12 @@ def edges(plot):
     fm_up = crossings(time, plot["v(fm_en)"], level, True)
     fm_down = crossings(time, plot["v(fm_en)"], level, False)
 
-    sequence = {"shm_on": _first_after(shm_up, time[0], "shm_en rise")}
+    sequence = {}
+    after = time[0]
+    if wake_up:
+        bias_up = crossings(time, plot["v(bias_en)"], level, True)
+        sequence["bias_on"] = after = _first_after(bias_up, time[0], "bias_en rise")
+    sequence["shm_on"] = _first_after(shm_up, after, "shm_en rise")
     sequence["fm_off"] = _first_after(fm_down, sequence["shm_on"], "fm_en fall")
     sequence["fm_on"] = _first_after(fm_up, sequence["fm_off"], "fm_en rise")
     sequence["shm_off"] = _first_after(shm_down, sequence["fm_on"], "shm_en fall")
@@ -71,10 +76,56 @@ def windows(sequence, end, length, delay, margin):
     return starts
 
 
-def measure(plot, f_if, delay, margin, load_resistance, power_dbm, loads=("v(loadp)", "v(loadn)")):
-    """Gains of every window and the steps between them, in dB."""
+def window_gains(plot, f_if, first, last, step, load_resistance, power_dbm, loads):
+    """End times and gains of whole-period windows started every step from first to last, in s and dB.
+
+    A window whose IF tone is too small to resolve reads minus infinity.
+    """
     length = 1.0 / f_if
-    sequence = edges(plot)
+    starts = np.append(np.arange(first, last, step), last)
+    gains = []
+    for start in starts:
+        tone_p = spectrum.tone(plot["time"], plot[loads[0]], f_if, start, start + length)
+        tone_n = spectrum.tone(plot["time"], plot[loads[1]], f_if, start, start + length)
+        try:
+            gains.append(gain.conversion_gain_db(tone_p, tone_n, load_resistance, power_dbm))
+        except ValueError:
+            gains.append(-np.inf)
+    return starts + length, np.array(gains)
+
+
+def settled_from(ends, gains, settled, band, name):
+    """End of the earliest window from which every later window lies within band of settled, in s."""
+    inside = np.abs(np.asarray(gains) - settled) <= band
+    if not inside[-1]:
+        raise SequenceError(f"{name} gain is {gains[-1] - settled:+.2f} dB from its settled value in its last window")
+    outside = np.nonzero(~inside)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    return float(ends[first])
+
+
+def wake_up(plot, sequence, settled, f_if, margin, band, step, load_resistance, power_dbm, loads):
+    """Times from the bias_en rise to FM and to SHM gain within band of their settled gains, in s."""
+    length = 1.0 / f_if
+
+    # FM from bias_en until the controller leaves it
+    ends, gains = window_gains(
+        plot, f_if, sequence["bias_on"], sequence["shm_on"] - margin - length, step, load_resistance, power_dbm, loads
+    )
+    fm_time = settled_from(ends, gains, settled["fm"], band, "FM") - sequence["bias_on"]
+
+    # SHM alone, from fm_en falling until fm_en rises again
+    ends, gains = window_gains(
+        plot, f_if, sequence["fm_off"], sequence["fm_on"] - margin - length, step, load_resistance, power_dbm, loads
+    )
+    shm_time = settled_from(ends, gains, settled["shm"], band, "SHM") - sequence["bias_on"]
+    return fm_time, shm_time
+
+
+def measure(plot, f_if, delay, margin, load_resistance, power_dbm, loads=("v(loadp)", "v(loadn)"), wake=None):
+    """Gains of every window and the steps between them, in dB, and the wake-up times in s if wake holds (band, step)."""
+    length = 1.0 / f_if
+    sequence = edges(plot, wake_up=wake is not None)
     starts = windows(sequence, float(plot["time"][-1]), length, delay, margin)
     gains = {
         name: gain.window_gain_db(
@@ -95,6 +146,15 @@ def measure(plot, f_if, delay, margin, load_resistance, power_dbm, loads=("v(loa
         "shm_settle_db": abs(gains["shm_steady"] - gains["shm_check"]),
     }
     figures["step_db"] = max(figures["fm_step_db"], figures["shm_step_db"])
+
+    # Wake-up against the gains settled later in the same run
+    if wake is not None:
+        band, step = wake
+        settled = {"fm": gains["fm_steady"], "shm": gains["shm_steady"]}
+        fm_time, shm_time = wake_up(plot, sequence, settled, f_if, margin, band, step, load_resistance, power_dbm, loads)
+        figures["fm_first_error_db"] = abs(gains["fm_first"] - gains["fm_steady"])
+        figures["fm_wake_ns"] = 1e9 * fm_time
+        figures["shm_wake_ns"] = 1e9 * shm_time
     return figures, sequence, starts
 
 

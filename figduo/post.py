@@ -269,8 +269,9 @@ def passive_models(arguments):
 
 def mode_changes(arguments):
     plot = raw.read_one(_path(arguments, arguments.raw))
+    wake = (arguments.band, arguments.step) if arguments.wake_up else None
     figures, sequence, starts = mode_change.measure(
-        plot, arguments.f_if, arguments.delay, arguments.margin, arguments.rl, arguments.prf_dbm, arguments.loads
+        plot, arguments.f_if, arguments.delay, arguments.margin, arguments.rl, arguments.prf_dbm, arguments.loads, wake
     )
     print("  enables: " + ", ".join(f"{name} {1e9 * at:.2f} ns" for name, at in sequence.items()), file=sys.stderr)
     print("  windows: " + ", ".join(f"{name} from {1e9 * at:.2f} ns" for name, at in starts.items()), file=sys.stderr)
@@ -380,6 +381,9 @@ def main(argv=None):
     command.add_argument("--margin", type=float, default=1e-9, help="steady window end ahead of the next enable edge, s")
     command.add_argument("--loads", nargs=2, default=["v(loadp)", "v(loadn)"], help="the two IF load vectors")
     command.add_argument("--prefix", default="", help="put before every figure's name")
+    command.add_argument("--wake-up", action="store_true", help="also time FM and SHM from the bias_en rise")
+    command.add_argument("--band", type=float, default=0.5, help="wake-up band around the settled gain, dB")
+    command.add_argument("--step", type=float, default=1e-9, help="start spacing of the wake-up windows, s")
     command.set_defaults(run=mode_changes)
 
     command = commands.add_parser("leakage")

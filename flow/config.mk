@@ -29,6 +29,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # Liberty limits fanout to 8, and that binds the clock net too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Keep CTS from adding dummy loads. Their outputs drive no net, so OpenSTA counts them as drivers
+# without parasitics and the corner timing stops. CTS_ARGS replaces the stock arguments whole.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+                  -sink_clustering_size 8 -dont_use_dummy_load
 
 # Route and finish
 # Decap cells break the kit's M1.b rule, so fill with fill cells alone.

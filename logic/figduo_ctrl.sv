@@ -18,7 +18,12 @@ module figduo_ctrl (
     // V = 0.524 V, I = 45 uA from the bottom replica's mirror. C V / I = 64 ns of slewing,
     // then the 7 kOhm divider source with 5.5 pF (39 ns) for five time constants: 259 ns.
     // vg2 on its 1.1 pF and 100 uA is done in 10 ns, well inside that.
-    localparam int unsigned BIAS_WAIT = 12;  // 300 ns
+    //
+    // The IF takes longer than vg1. Each buffer output charges its 1 nF DC block into 50 ohm
+    // from the buffer's current, and the FM gain is within 0.5 dB of settled only 375 ns after
+    // bias_en at slow_cold (374 ns at typical, 348 ns at slow_hot) in the mode change run.
+    // The wait is set from that figure with 75 ns to spare.
+    localparam int unsigned BIAS_WAIT = 18;  // 450 ns
 
     // va after shm_en: C = 4.5 pF (two 2 pF bypasses, +10 %, and the top-quad gates),
     // V = 0.921 V, I = 100 uA from the top replica's mirror. C V / I = 41 ns of slewing,
@@ -30,7 +35,8 @@ module figduo_ctrl (
     // C V / I = 0.1 ns (0.47 ns edges). Two cycles also cover the pair taking over the current.
     localparam int unsigned FM_OVERLAP = 2;  // 50 ns
 
-    localparam int unsigned COUNT_BITS = 4;
+    // Size the counter for the longest count loaded, BIAS_WAIT - 1
+    localparam int unsigned COUNT_BITS = $clog2(BIAS_WAIT > SHM_OVERLAP ? BIAS_WAIT : SHM_OVERLAP);
 
     logic [1:0] en_sync, mode_sync;
     logic en_s, mode_fm_s;

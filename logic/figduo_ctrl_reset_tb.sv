@@ -101,7 +101,7 @@ module figduo_ctrl_reset_tb;
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
         en = 1'b1;
-        repeat (16) @(negedge clk);
+        repeat (24) @(negedge clk);
         mode_fm = 1'b0;
         repeat (5) @(negedge clk);
         sample("overlap into SHM", 3'b111);

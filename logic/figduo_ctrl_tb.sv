@@ -4,12 +4,14 @@
 module figduo_ctrl_tb;
 
     // Analog settling at slow_cold: vg1 from its C V / I and divider time constant, va from the
-    // mode switch run. These are physical minimums and must not be derived from the RTL's counts.
+    // mode switch run, the FM gain within 0.5 dB from the mode change run. These are physical
+    // minimums and must not be derived from the RTL's counts.
     localparam real VG1_SETTLE_NS = 259.0;
     localparam real VA_SETTLE_NS  = 204.0;
+    localparam real FM_WAKE_NS    = 375.0;
 
     // Sequence counts in clock cycles, for the reference model
-    localparam int MODEL_BIAS_WAIT   = 12;
+    localparam int MODEL_BIAS_WAIT   = 18;
     localparam int MODEL_SHM_OVERLAP = 10;
     localparam int MODEL_FM_OVERLAP  = 2;
 
@@ -149,12 +151,15 @@ module figduo_ctrl_tb;
             if (fm_en !== 1'b1 || shm_en !== 1'b0) fail("power-up not in FM");
         end
 
-        // Enter SHM after vg1 settles
+        // Enter SHM after vg1 and the FM gain settle
         if (shm_en === 1'b1 && prev_shm !== 1'b1) begin
             shm_rise = edge_time;
             if (prev_fm !== 1'b1 || fm_en !== 1'b1) fail("shm_en rose without FM on");
             if (edge_time - bias_rise < VG1_SETTLE_NS)
                 fail($sformatf("shm_en rose %0.1f ns after bias_en, before vg1 settled",
+                               edge_time - bias_rise));
+            if (edge_time - bias_rise < FM_WAKE_NS)
+                fail($sformatf("shm_en rose %0.1f ns after bias_en, before the FM gain settled",
                                edge_time - bias_rise));
         end
 

@@ -269,6 +269,44 @@ def test_mode_change_with_truncated_or_missing_raw_fails(cases):
         assert result.stdout == ""
 
 
+def test_wake_up_times_of_known_size(cases):
+    result = post(cases, "mode_change", "--raw", "wake_up.raw", "--delay", "2e-9", "--wake-up")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # A window across a step reads a mix of both levels, so it may enter the band up to 3 ns early
+    assert 47.0 <= values["fm_wake_ns"] <= 50.5
+    assert 227.0 <= values["shm_wake_ns"] <= 230.5
+    assert abs(values["fm_first_error_db"] - 20 * math.log10(12 / 11.5)) < 0.02
+    # The wake-up leaves the figures of the mode change as they were
+    assert abs(values["shm_step_db"] - 20 * math.log10(6 / 5)) < 0.02
+
+
+def test_wake_up_counts_from_the_last_window_outside_the_band(cases):
+    result = post(cases, "mode_change", "--raw", "wake_up_relapse.raw", "--delay", "2e-9", "--wake-up")
+    assert result.returncode == 0, result.stderr
+    assert 72.0 <= figures(result.stdout)["fm_wake_ns"] <= 75.5
+
+
+def test_settled_from_takes_both_signs_of_the_error():
+    from figduo import mode_change
+
+    ends = np.arange(1.0, 7.0)
+    assert mode_change.settled_from(ends, [-np.inf, 0.1, -0.6, 0.2, 0.1, 0.0], 0.0, 0.5, "FM") == 4.0
+    assert mode_change.settled_from(ends, [-np.inf, 0.1, 0.2, 0.6, -0.1, 0.0], 0.0, 0.5, "FM") == 5.0
+    assert mode_change.settled_from(ends, [0.4, 0.1, 0.2, 0.3, -0.1, 0.0], 0.0, 0.5, "FM") == 1.0
+    with pytest.raises(mode_change.SequenceError):
+        mode_change.settled_from(ends, [0.0, 0.0, 0.0, 0.0, 0.0, 0.7], 0.0, 0.5, "FM")
+
+
+def test_wake_up_not_settled_or_not_seen_fails(cases):
+    unsettled = post(cases, "mode_change", "--raw", "wake_up_unsettled.raw", "--delay", "2e-9", "--wake-up")
+    assert failed(unsettled)
+    assert "FM gain" in unsettled.stderr
+    # A run saved from after bias_en, or without it, has no wake-up to time
+    unseen = post(cases, "mode_change", "--raw", "mode_change_shm_worse.raw", "--delay", "2e-9", "--wake-up")
+    assert failed(unseen)
+
+
 def test_pair_of_known_amplitude_and_phase(cases):
     # Q is 0.9 of I and lags by 87 deg, so -0.915 dB and +3 deg
     result = post(cases, "iq", "--raw", "pair_known.raw")

@@ -97,8 +97,11 @@ def if_outputs(time, sign_n, lo2_p, lo2_n, amplitude=AMPLITUDE):
     return 0.5 + tone + lo + lo2_p * lo2, 0.5 + sign_n * tone + lo + lo2_n * lo2
 
 
-def mode_change_run(levels, fm_on=300e-9):
-    """Enables of one FM to SHM to FM sequence and an IF tone whose amplitude steps at given times."""
+def mode_change_run(levels, fm_on=300e-9, bias_on=None):
+    """Enables of one FM to SHM to FM sequence and an IF tone whose amplitude steps at given times.
+
+    With bias_on, bias_en rises at that time and the sequence wakes from it.
+    """
     rng = np.random.default_rng(11)
     steps = rng.uniform(2e-12, 6e-12, 130000)
     time = np.concatenate(([0.0], np.cumsum(steps)))
@@ -118,7 +121,7 @@ def mode_change_run(levels, fm_on=300e-9):
         amplitude[time >= at] = value
     tone = amplitude * np.cos(2 * np.pi * F_IF * time + 0.3)
     common = 0.02 * np.exp(-time / 50e-9)
-    return {
+    vectors = {
         "time": time,
         "v(loadp)": common + tone,
         "v(loadn)": common - tone,
@@ -126,6 +129,10 @@ def mode_change_run(levels, fm_on=300e-9):
         "v(shm_en)": enable(0.0, [100e-9, 350e-9]),
         "v(fm_en)": enable(1.0, [200e-9, fm_on]),
     }
+    if bias_on is not None:
+        vectors["v(bias_en)"] = enable(0.0, [bias_on])
+        vectors["v(fm_en)"] = enable(0.0, [bias_on, 200e-9, fm_on])
+    return vectors
 
 
 def pair_run(time, q_amplitude, q_phase_deg, q_sign_n=-1.0):
@@ -325,6 +332,18 @@ def write_all(folder):
     write_raw(folder, "mode_change_fm_worse.raw", mode_change_run(fm_larger))
     write_raw(folder, "mode_change_short.raw", mode_change_run(shm_larger, fm_on=225e-9))
     write_raw(folder, "mode_change_truncated.raw", mode_change_run(shm_larger), truncate=8000)
+
+    # Wake-up: bias_en rises at 20 ns, the IF is dead before it, FM 4 mV, then 11.5 mV from 60 ns
+    # (0.37 dB short of its 12 mV), SHM 5 mV and 6 mV from 240 ns. FM is within 0.5 dB from the window
+    # started at 60 ns (50 ns after bias_en at 10 ns windows) and SHM from 240 ns (230 ns).
+    waking = [(0, 0.0), (20e-9, 0.004), (60e-9, 0.0115)] + shm_larger[1:]
+    write_raw(folder, "wake_up.raw", mode_change_run(waking, bias_on=20e-9))
+    # FM leaves the band again from 75 to 85 ns, so it counts from 85 ns (75 ns)
+    relapsing = [(0, 0.0), (20e-9, 0.004), (60e-9, 0.0115), (75e-9, 0.004), (85e-9, 0.012)] + shm_larger[1:]
+    write_raw(folder, "wake_up_relapse.raw", mode_change_run(relapsing, bias_on=20e-9))
+    # FM still 1.6 dB short when the controller leaves it
+    unsettled = [(0, 0.0), (20e-9, 0.004), (60e-9, 0.010)] + shm_larger[1:]
+    write_raw(folder, "wake_up_unsettled.raw", mode_change_run(unsettled, bias_on=20e-9))
 
     swapped_inputs = {"v(x1.outp)": steady + 0.050, "v(x1.outn)": steady - 0.020}
     write_raw(folder, "settle_ripple.raw", {"time": slow, "v(if_p)": steady, "v(if_n)": steady, **swapped_inputs})

@@ -123,6 +123,12 @@ The project's own rows, from the same run, are all met:
 | I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.85 uA | fast_hot | I/Q pair, extracted cores |
 | Model's frozen points against the steady-state pin currents | at most 5 % | 3.67 % | slow_cold | model against extracted |
 
+Four project rows were added after that run: the FM and SHM wake-up from
+bias_en (at most 500 ns and 1 us), the FM gain before the first SHM entry
+(within 0.5 dB of settled) and the ibias current with bias_en low (at most
+1 uA). Their figures so far come from single `signoff sim` runs
+(doc/notes.md, Wake-up and standby), not from a whole run.
+
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
 Four planted faults are caught: a power-down pull-up on the wrong node

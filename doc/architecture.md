@@ -167,7 +167,10 @@ With bias_en low the whole IP is off: vg1 and vg2 at vss, va and vb at vss,
 the error amplifier and its trip replica off with vcm pulled to vdd (load off),
 and the buffers off as above. The bench power_down measures the current into
 the IP's own vdd pin through a 0 V source with the LO on, and prints the ibias
-pin current beside it. Project row: at most 50 uA at every corner.
+pin current beside it. The reference diode and both of its copies return to
+vss through switches on bias_en under their sources, so the pin sinks no
+current in standby and rises to vdd through its source. Project rows: at most
+50 uA into vdd and at most 1 uA into ibias at every corner.
 
 ### Settled conversion runs
 
@@ -194,12 +197,12 @@ both tones at -40 dBm each, LO and loads are those of the conversion benches.
 | rst_n released, en raised | 1, 2 |
 | bias_en and fm_en rise (FM) | 54 |
 | mode_fm falls | 300 |
-| shm_en rises | 354 |
-| fm_en falls (SHM alone) | 604 |
-| mode_fm rises | 615 |
-| fm_en rises | 679 |
-| shm_en falls (FM alone) | 729 |
-| run ends | 766 |
+| shm_en rises | 504 |
+| fm_en falls (SHM alone) | 754 |
+| mode_fm rises | 765 |
+| fm_en rises | 829 |
+| shm_en falls (FM alone) | 879 |
+| run ends | 916 |
 
 The counts are the controller's own. mode_fm falls before BIAS_WAIT ends, so
 shm_en rises at the first edge that the controller allows, and it rises again
@@ -218,8 +221,19 @@ post script finds at half the supply.
 shm_step_db and fm_step_db are the magnitudes of after minus steady, and the
 two project rows hold each below 0.5 dB at typical and slow_cold. The
 settle figures compare each steady window with the window before it, so you
-can check that the reference itself has stopped moving. fm_first_db is printed
-for the start-up and judged by no row.
+can check that the reference itself has stopped moving.
+
+The run is saved from 40 ns, so it also holds the wake-up from the bias_en
+edge with the supply up and the LO on. With `--wake-up` the post script slides
+a 10 ns window in 1 ns steps from the bias_en rise to fm_first and from the
+fall of fm_en to shm_steady. fm_wake_ns and shm_wake_ns are the times from
+bias_en to the end of the first window after which every window of that mode
+reads within 0.5 dB of its steady gain, and fm_first_error_db is fm_first
+against fm_steady. The rows hold FM at most 500 ns, SHM at most 1 us and
+fm_first within 0.5 dB. A row cannot read conv_fm's gain, so fm_steady stands
+in for it (within 0.02 dB of conv_fm at the three corners). The post fails if
+a mode's last window is still outside the band or the bias_en rise is not in
+the raw file.
 
 Each tone converts only weakly in the other mode. On the extracted core at
 typical the 12.1 GHz tone reaches the IF 44 dB below the 24.1 GHz tone in SHM,

@@ -46,7 +46,7 @@ fm_en is high, and use the controller's sequence below for every mode change.
 | Subharmonic | 1 | 0 | 2 x LO + IF (24.1 GHz) | 12 GHz | 100 MHz |
 | Fundamental | 0 | 1 | LO + IF (12.1 GHz) | 12 GHz | 100 MHz |
 | Mode change overlap | 1 | 1 | | | held for the overlap count only |
-| Off | 0 | 0 | | | bias_en low, at most a few uA from vdd |
+| Off | 0 | 0 | | | bias_en low, at most a few uA from vdd and no current into ibias |
 
 ## Enable sequence
 
@@ -56,13 +56,13 @@ flop at the next edge. A change of en or mode_fm therefore takes effect on the
 third rising clk edge after it, when it meets the first flop's setup time: the
 new mode's enable (or bias_en) moves on that edge, and the old mode's enable
 follows after the overlap below. In the mode_change bench mode_fm rises at
-615 ns and fm_en at 679 ns, on the third edge. Every output of the controller
+765 ns and fm_en at 829 ns, on the third edge. Every output of the controller
 is a flop, so the analog enables never glitch.
 
 1. When en rises, bias_en and fm_en rise together. The IP starts in the
    fundamental mode, so the core always has a path for its current.
-2. SHM is entered only after BIAS_WAIT cycles from bias_en, the time that vg1
-   needs to settle at slow_cold.
+2. SHM is entered only after BIAS_WAIT cycles from bias_en, once the FM gain
+   has come within 0.5 dB of its settled value at slow_cold.
 3. To enter SHM (mode_fm low), shm_en rises first. fm_en falls SHM_OVERLAP
    cycles later, once va has charged through the mode switch.
 4. To leave SHM (mode_fm high), fm_en rises first. shm_en falls FM_OVERLAP
@@ -71,7 +71,7 @@ is a flop, so the analog enables never glitch.
 
 | Constant | Cycles | Time at 40 MHz | Covers (slow_cold, cap wcs) |
 |---|---|---|---|
-| BIAS_WAIT | 12 | 300 ns | vg1: 5.5 pF x 0.524 V / 45 uA = 64 ns of slewing, then five 39 ns time constants (259 ns) |
+| BIAS_WAIT | 18 | 450 ns | the IF: FM gain within 0.5 dB 375 ns after bias_en, while the buffers charge their 1 nF DC blocks; vg1 settles in 259 ns (5.5 pF x 0.524 V / 45 uA = 64 ns of slewing, then five 39 ns time constants) |
 | SHM_OVERLAP | 10 | 250 ns | va: 4.5 pF x 0.921 V / 100 uA = 41 ns of slewing, within 5 mV 204 ns after shm_en |
 | FM_OVERLAP | 2 | 50 ns | vb: 0.47 ns edges, and the common-gate pair taking over the current |
 
@@ -86,11 +86,23 @@ blocks into 50 ohm in that time.
 |---|---|---|---|---|---|
 | End of ramp to IF common mode within 10 mV (ns) | 352 | 426 | 336 | 294 | 346 |
 
-These are run 10's figures (extracted core). No bench times
-a start from a bias_en edge on a supply that is already up, nor a start in FM
-or with the LO on. Under the controller the IP starts in FM and enters SHM
-BIAS_WAIT (300 ns) after bias_en, which is shorter than the start-up time, so
-the first SHM entry after power-up can come before the IF has settled.
+These are run 10's figures (extracted core).
+
+The wake-up is timed from a bias_en edge with the supply up and the LO on, in
+the mode_change bench under the controller (extracted core). The IP wakes in
+FM, and each time runs from bias_en to the end of the first 10 ns window after
+which the gain stays within 0.5 dB of its settled value. SHM follows
+BIAS_WAIT and the 250 ns overlap. The times assume 1 nF DC blocks into 50 ohm,
+which the buffers charge at wake-up, so a larger block wakes more slowly.
+
+| Wake-up from bias_en, LO on | typical | slow_cold | slow_hot | Limit |
+|---|---|---|---|---|
+| FM gain within 0.5 dB (ns) | 374 | 375 | 348 | at most 500 |
+| SHM gain within 0.5 dB (ns) | 710 | 710 | 710 | at most 1000 |
+
+These are `signoff sim signoff/figduo.toml mode_change --corner
+typical,slow_cold,slow_hot`, not yet a whole run.
+
 After a mode change the new mode's gain is within 0.5 dB of its steady value
 from 5 ns after the old path's enable falls (mode_change bench). A short SHM
 request during its own overlap is withdrawn cleanly: shm_en falls and fm_en
@@ -99,7 +111,9 @@ stays.
 ## Using the IP
 
 Drive lo with -3 dBm from 50 ohm and rf from 50 ohm. Feed ibias with 50 uA
-from a PMOS mirror at vdd; the pin sits about 0.5 V above vss. Load each IF
+from a PMOS mirror at vdd; the pin sits about 0.5 V above vss. With bias_en
+low the pin sinks no current (at most 0.1 uA), so the source's output rises to
+vdd. Load each IF
 output with 50 ohm through a DC block of at least 1 nF. The IF outputs sit at
 the buffer trip point (0.47 to 0.51 V) and the IP's own loop holds them there
 with the LO on or off.

@@ -508,8 +508,143 @@ times the IF from a bias_en edge on a supply that is already up.
 BIAS_WAIT was worked from vg1 alone (259 ns). The mode change itself is not
 harmed, because SHM runs for 250 ns with FM before fm_en falls. BIAS_WAIT was
 left at 12 cycles, because it guards vg1, which SHM needs. The datasheet
-gives the start-up time with the bench's conditions and states that the
-first SHM entry after power-up can come before the IF has settled.
+gave the start-up time with the bench's conditions and stated that the
+first SHM entry after power-up could come before the IF had settled. The
+wait was later set from the IF (Wake-up and standby).
+
+## Wake-up and standby
+
+The controller wakes the IP in FM, with bias_en and fm_en on the same clock
+edge, and enters SHM BIAS_WAIT cycles later with its 250 ns overlap. Both
+wake-up times are read in the mode change run, which starts from a bias_en
+edge with the supply up and the LO on. The post script slides a 10 ns window
+in 1 ns steps from the bias_en rise to the last window before shm_en rises,
+and from the fall of fm_en to the last window before fm_en rises again. A
+wake-up time ends with the first window after which every window reads the
+gain within 0.5 dB of the same mode's steady gain at the end of the run. A
+row cannot take a figure from another bench, so the FM gain settled after the
+return from SHM stands in for conv_fm's gain. The two agree within 0.02 dB
+(8.911 against 8.930 dB at typical, 6.893 against 6.882 dB at slow_cold,
+7.511 against 7.502 dB at slow_hot).
+
+The deck now saves from 40 ns, so that the bias_en rise at 54 ns is in the
+raw file, and it runs for 916 ns.
+
+| Event in bench/mode_change.sp | Time (ns) |
+|---|---|
+| bias_en and fm_en rise | 54 |
+| mode_fm falls | 300 |
+| shm_en rises, BIAS_WAIT after bias_en | 504 |
+| fm_en falls | 754 |
+| mode_fm rises | 765 |
+| fm_en rises | 829 |
+| shm_en falls | 879 |
+| run ends | 916 |
+
+### FM left before it settled after power-up
+
+With BIAS_WAIT at 12 cycles, shm_en rose 300 ns after bias_en. The FM gain in
+the last window before it read 7.40 dB at typical, 1.40 dB at slow_cold and
+3.14 dB at slow_hot, against 8.87, 6.87 and 7.49 dB at the end of the run.
+The wait had been worked from vg1 alone, which settles in 259 ns. The IF
+takes longer, because each buffer output charges its 1 nF DC block into
+50 ohm from the buffer's current. Between 60 and 250 ns after bias_en the DC
+across the 50 ohm load reads 73 to 89 mV at typical (1.5 to 1.8 mA) and 65 to
+80 mV at slow_cold (1.3 to 1.6 mA). While the output slews, the FM gain stays
+5.2 to 5.7 dB short at slow_cold, and it comes within 0.5 dB only when the
+output reaches the trip point. At typical a slower tail follows (0.62 dB
+short at 360 ns).
+
+The fix sets BIAS_WAIT from the FM wake-up time, which a run with BIAS_WAIT at
+24 cycles read first. BIAS_WAIT is now 18 cycles (450 ns), 75 ns above the
+slowest FM wake-up. The counter width follows the longest count ($clog2 of
+BIAS_WAIT, 5 bits), because 4 bits wrap above 16 cycles. The self-checking
+bench holds its own FM_WAKE_NS of 375 ns and fails if shm_en rises sooner
+after bias_en. The reset test now waits 24 cycles before it asks for SHM, so
+that its overlap sample still falls inside the overlap.
+
+| Attempt | Controller and deck | FM wake-up, typical / slow_cold / slow_hot (ns) | SHM wake-up (ns) | FM before shm_en against settled (dB) |
+|---|---|---|---|---|
+| 1 | BIAS_WAIT 12, 4 bits, 766 ns, saved from 40 ns | not reached before shm_en (354 ns) | | -1.47 / -5.48 / -4.35 |
+| 2 | BIAS_WAIT 24, 5 bits, 1066 ns (t_fm 915 ns) | 379 / 384 / 355 | 860 | -0.04 / -0.01 / -0.02 |
+| 3 | BIAS_WAIT 18, 5 bits, 916 ns (t_fm 765 ns), reference opened in standby | 374 / 375 / 348 | 710 | -0.20 / -0.05 / -0.09 |
+
+Each attempt is `signoff sim signoff/figduo.toml mode_change --corner
+typical,slow_cold,slow_hot -j 3`. Attempts 1 and 2 ran before the reference
+change below, and the times of attempt 2 were read from its raw files with
+`python3 -m figduo.post mode_change --raw mode_change.raw --wake-up`. In
+attempt 2 the FM gain was within 1 dB from 325, 379 and 328 ns and within
+0.1 dB from 514, 428 and 453 ns. In attempt 3 the mode change steps read
+0.025 dB (FM, typical) and 0.046 dB (SHM, slow_hot).
+
+The SHM wake-up is BIAS_WAIT plus the 250 ns overlap plus about 10 ns, so it
+reads 710 ns at the three corners. The fast corners are not run. Their
+buffers carry more current and charge the DC blocks sooner (the startup bench
+reads 291 ns at fast_cold against 416 ns at slow_cold).
+
+The three attempts took 1268, 1620 and 1284 CPU s (user time of the whole
+`signoff sim` at three corners, post included, on a machine shared with other
+runs). Attempt 3 runs 150 ns longer than attempt 1 and cost about the same,
+so the spread of the shared machine is as large as that difference.
+
+### Flow with the wider counter
+
+With the 5-bit counter the flow stopped at its corner timing with "nets
+without parasitics at slow". OpenSTA found one driver without parasitics,
+clkload0/Y, a dummy load that CTS had added to balance the clock tree, whose
+output drives no net. flow/config.mk now passes CTS its stock arguments with
+-dont_use_dummy_load through CTS_ARGS. `signoff sim signoff/figduo.toml flow
+--corner typical` then gave 61 cells, setup slack 18.82 ns (slow), hold slack
+0.108 ns (fast) and no route violations, against 18.9 and 0.104 ns in run 10.
+`signoff sim signoff/figduo.toml logic --corner typical` gave 0 failures and
+0 unknowns, and with tests/faults/shm_overlap_rounded_down.patch applied the
+bench reported 4050 failures.
+
+### Reference current in standby
+
+In standby the ibias pin still sank about 50 uA at every corner, because the
+reference diode Xref in figduo_bias had no enable. A switch at the pin was
+not tried. Its source would sit at the diode's 0.56 V, so at slow_cold its
+gate would see only 0.52 V from the 1.08 V enable, before body effect.
+
+Xref now returns to vss through its own switch Xrefen (4 um, L 0.3 um, gate on
+bias_en), whose gate sees the whole supply. The two copies of the reference,
+Xsink into the PMOS mirror and Xsinkbuf into the rail, had their enables in
+their drains. Both enables moved under the sources, where they match Xrefen,
+so every copy sees the same source drop. With bias_en low the pin rises to
+vdd through the bench's PMOS mirror and its current stops. The mirror gates
+then sit at the pin and each drain at a rail (pgate through Xpoff, ibbuf
+through the rail's Xoff), so no node floats. vg1 and vg2 are still pulled to
+vss.
+
+| Attempt | Reference path | ibias with bias_en low, worst (uA) | vdd with bias_en low, worst (uA) |
+|---|---|---|---|
+| 1 | Xref diode straight to vss, no enable | 50.44 (fast_cold), 49.06 at least | 2.43 (fast_hot) |
+| 2 | Xref and both copies through source switches on bias_en | 0.095 (fast_hot) | 2.41 (fast_hot) |
+
+Both attempts are `signoff sim signoff/figduo.toml power_down` at the five
+corners, and the new row standby_bias_current misses on attempt 1. Attempt 2
+reads ibias 0.94 nA at typical, 1 pA at slow_cold, 5.4 nA at slow_hot,
+0.12 nA at fast_cold and 95 nA at fast_hot, all positive. The I/Q pair's
+power_down_iq reads its two ibias pins together at 2 pA (slow_cold) to
+0.19 uA (fast_hot), and 4.82 uA into its vdd pin at fast_hot.
+
+With the copies' enables under their sources, Xsink no longer loses 0.10 V of
+VDS to its enable, so it copies ibias more closely and the top stack carries a
+little more current. vdd - vg2 with 55 uA fell from 0.160 to 0.156 V at
+slow_cold and from 0.165 to 0.162 V at slow_hot (`signoff sim
+signoff/figduo.toml op --corner slow_cold,slow_hot --at iref=55u`, before and
+after). Every row rerun with the change holds:
+
+| Bench, `signoff sim` run | Worst figure |
+|---|---|
+| op, five corners, `--at iref=45u,50u,55u` | vdd - vg2 0.156 V (slow_cold, 55 uA), x/y 0.181 V (slow_cold, 45 uA), gate peak 1.352 V (fast_cold, 55 uA) |
+| conv_shm and conv_fm, five corners | SHM -0.79 dB (slow_hot) to 1.92 dB (typical), FM 6.88 dB (slow_cold), 2LO at the IF -48.9 dBm (fast_cold, FM) |
+| power, typical | 7.14 mW |
+| startup, five corners | 416 ns (slow_cold) |
+| loop_tia and loop_cm, five corners | 119.6 and 67.7 deg (fast_cold) |
+| lo2_leak, typical, 20 samples | -57.7 dBm (sample 12) |
+| power_down_iq, five corners | 4.82 uA into vdd (fast_hot) |
 
 ## Length of a whole run
 
