@@ -646,6 +646,11 @@ after). Every row rerun with the change holds:
 | lo2_leak, typical, 20 samples | -57.7 dBm (sample 12) |
 | power_down_iq, five corners | 4.82 uA into vdd (fast_hot) |
 
+tests/faults/vg1_divider_swapped.patch was refreshed for the three added lines
+and still applies. With it applied, `signoff sim signoff/figduo.toml model
+--corner slow_cold` read the SHM IIP3 at -11.7 dBm, so shm_iip3 misses as
+before. slow_hot was not run with the fault.
+
 ## Length of a whole run
 
 Run 6 took 38 min 46 s, above the 30 minutes that CI aims at. The mode change
