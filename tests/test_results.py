@@ -107,6 +107,34 @@ def test_spread_row_without_its_goal_fails():
         results.table([SHM_GAIN, SHM_GAIN_HIGH], values, "run 0", [])
 
 
+def write_pair_logs(folder, skip=None):
+    """Post logs of the pair's conversion benches at every corner; slow_hot carries known figures."""
+    for index, corner in enumerate(results.CORNERS):
+        for bench, figures in (
+            ("conv_iq_shm", {"gain_i_db": -5.2498 + index, "gain_q_db": -4.6847, "lo_swing_i_v": 0.78563, "lo_swing_q_v": 0.77163, "supply_mw": 9.7342}),
+            ("conv_iq_fm", {"gain_i_db": 4.091, "gain_q_db": 3.9075}),
+        ):
+            if (bench, corner) == skip:
+                continue
+            if corner == "slow_hot":
+                figures["gain_i_db"] = -5.2498 if bench == "conv_iq_shm" else 4.091
+            run = folder / bench / corner
+            run.mkdir(parents=True)
+            lines = ["  progress: I channel"] + [f"{name} = {value}" for name, value in figures.items()]
+            (run / "post.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_pair_table_fails_on_a_missing_or_doubled_figure(tmp_path):
+    runs = write_pair_logs(tmp_path / "runs", skip=("conv_iq_fm", "fast_cold"))
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.pair_table(str(runs), "run 0")
+    log = runs / "conv_iq_shm" / "typical" / "post.log"
+    log.write_text(log.read_text() + "gain_i_db = 1\n")
+    with pytest.raises(results.ResultsError, match="twice"):
+        results.pair_table(str(runs), "run 0")
+
+
 def test_script_writes_the_table_between_the_markers(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text(
@@ -121,12 +149,17 @@ def test_script_writes_the_table_between_the_markers(tmp_path):
         "phase,slow_cold sample 2,4.8,deg,schematic\n"
     )
     datasheet = tmp_path / "datasheet.md"
-    datasheet.write_text(f"# Datasheet\n\n{results.BEGIN}\nstale table\n{results.END}\n\nText after.\n")
-    command = [sys.executable, SCRIPT, "--values", str(values), "--config", str(config), "--run", "run 0", "--datasheet", str(datasheet)]
+    datasheet.write_text(
+        f"# Datasheet\n\n{results.BEGIN}\nstale table\n{results.END}\n\n"
+        f"Pair.\n\n{results.PAIR_BEGIN}\nstale pair\n{results.PAIR_END}\n\nText after.\n"
+    )
+    runs = write_pair_logs(tmp_path / "runs")
+    command = [sys.executable, SCRIPT, "--values", str(values), "--config", str(config), "--run", "run 0", "--datasheet", str(datasheet), "--runs", str(runs)]
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert finished.returncode == 0, finished.stderr
     page = datasheet.read_text()
-    assert "stale table" not in page and page.endswith("Text after.\n")
+    assert "stale table" not in page and "stale pair" not in page and page.endswith("Text after.\n")
+    assert "| slow_hot | -5.25 / -4.68 | 4.09 / 3.91 | 0.786 / 0.772 | 9.7 |" in page
     assert "| Phase of Q against I plus 90 deg | at least -5 deg, at most 5 deg | extracted core | 0.5 | 4.8 | - | - | - | met |" in page
 
 
