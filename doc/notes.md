@@ -1230,13 +1230,16 @@ carrier) and at lo (at 12 GHz) from each port's voltage and the voltage of
 its 50 ohm source in the run that they already make: Gamma = (2 V - V_s) /
 V_s over the last 10 ns window. At typical the RF port read |Gamma| 0.353 at
 -110 deg in SHM (9.0 dB of return loss, 32-24j ohm) and 0.237 at +59 deg in
-FM (12.5 dB, 58+25j ohm), against the 10 dB rows. The conductance is close to
-20 mS in both bands, so only the reactance had to change, capacitive at
-24.1 GHz and inductive at 12.1 GHz. A series LC ahead of the balun's primary
-(0.323 nH with the balun's flat-Q resistors, and a 265 fF cap_cmim, resonant
-at 17.2 GHz) adds -25 ohm at 12.1 GHz and +24 ohm at 24.1 GHz and passes the
-band centre. Its inductor costs about 0.2 dB of SHM gain, and the better
-match gives most of it back.
+FM (12.5 dB, 58+25j ohm), against the 10 dB rows. The series resistance lies
+near 50 ohm in both bands (32 and 58 ohm, 13.2 and 22.6 dB of return loss
+once the reactance is cancelled), so only the series reactance had to change,
+capacitive at 24.1 GHz and inductive at 12.1 GHz. A series LC ahead of the
+balun's primary (0.323 nH with the balun's flat-Q resistors, and a 265 fF
+cap_cmim, resonant at 17.2 GHz) adds -25 ohm at 12.1 GHz and +24 ohm at
+24.1 GHz and passes the band centre. At 24.1 GHz its inductor (4.9 ohm of
+loss in series with 32 ohm) dissipates 13 %, 0.61 dB, and the better match
+gives back 0.47 dB, so the SHM gain falls by about 0.14 dB by hand and by
+0.21 dB in the run at typical.
 
 | Figure, after the series LC | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
