@@ -587,3 +587,65 @@ in doc/notes.md (Wake-up and standby).
        the longest count.
      - Rows ``wake_up_fm`` (at most 500 ns) and ``wake_up_shm`` (at most
        1000 ns).
+   * - RL-1
+     - The model's LO and 2LO feedthrough re-read the transistor run that it
+       was compared with (2LO at the RF pins 32871 against 32855 uV).
+     - high
+     - The steady-state figures are named ``*_steady_dbm`` and claim no
+       agreement. The model predicts the 2LO at the RF port over the
+       mismatch run from the bottom quad's sensitivities to the kit's
+       mismatch parameters: median -65.54 and worst -55.89 dBm against
+       lo2_leak's -65.16 and -54.65 dBm at typical.
+     - Row ``lo2_at_rf_predicted`` (model, typical); Model check against the
+       transistors, 2LO at the RF port under mismatch; tests of the
+       prediction in tests/test_model.py.
+   * - RL-6
+     - The port table listed en, clk, rst_n and mode_fm, which no mixer
+       netlist has, no pin order or wiring was given, and the LO port
+       reflected 0.51 (SHM) and 0.37 (FM), the RF port 0.27.
+     - medium
+     - Port tables in pin order for figduo, figduo_iq and figduo_ctrl with
+       their wiring, the route loads and passive values, a pin table of the
+       drawn core written from its GDS (``make pins``), an xschem symbol. The
+       conversion runs read the large-signal return loss at rf and lo. A
+       series LC ahead of the RF balun gives 14.6 dB (SHM) and 13.4 dB (FM)
+       at the worst corner.
+     - Rows ``shm_rf_return_loss``, ``fm_rf_return_loss``,
+       ``shm_lo_return_loss`` and ``fm_lo_return_loss`` at every corner;
+       tests/test_symbol.py.
+   * - RL-7
+     - Seven one-line slips in the measures passed all 128 tests.
+     - medium
+     - Known-answer tests for each: a model 3 dB below the transistors, the
+       RF level and window of the model bench, a drifting IF tone, a
+       resistor that makes F = 2 over both sidebands, a steady tone of known
+       amplitude.
+     - pytest; each slip made and restored in the working tree (doc/notes.md,
+       Known-answer tests).
+   * - RL-8
+     - The pending row view_label blamed signoff for labelling rows
+       "schematic", which it does whenever a netlist holds unextracted
+       cells, as every whole-circuit netlist here does.
+     - medium
+     - The row is removed. The documents name the view of each figure, and
+       finger_merge is named a check on kit devices.
+     - Reading.
+   * - RL-9
+     - The merged extraction is pessimistic in mismatch (4.84 % against
+       3.41 % of current sigma for m=8), and lo2_leak and power read before
+       the circuit settled.
+     - low
+     - The note states the pessimism with its figure. power and lo2_leak ramp
+       the LO over 5 ns and read the last 10 ns of 40 ns and the last 2 ns
+       of 30 ns (7.20 mW and -54.65 dBm at typical).
+     - Rows ``supply_power`` and ``lo2_at_rf``.
+   * - RL-10
+     - The top quad works in deep triode at the LO-Q peaks, the rail header
+       is in triode at slow_hot too, the frozen-phase benches froze a 90 deg
+       trajectory, and comments and documents disagreed with the run.
+     - low
+     - The budget states the quads as switches in triode and the header at
+       both slow corners. frozen.inc takes the built lag. The stale comments,
+       the interdigitation text, the datasheet's I/Q table (now generated
+       from the whole run) and the CI time are corrected.
+     - Reading; loop rows on the built trajectory.
