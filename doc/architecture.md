@@ -20,6 +20,7 @@ cut converted at every corner, but its SHM gain ran from 0.70 dB (slow_hot) to
                 centre tap to vss: DC return of the core
  lo (50 ohm) -> figduo_lohybrid -> loip/loin, centre tap vg1 -> bottom quad M1-M4
                 90 deg coupler   -> loqp/loqn, centre tap va  -> top quad M5-M8
+                figduo_lolimit   -> PMOS diodes from loqp/loqn to va (LO-Q limit)
  ibias -> figduo_bias -> vg1 (replica and divider), vg2 (stacked replica), ibcm, ibbuf
  ibbuf -> figduo_rail -> rail (shared buffer supply, held current)
  shm_en, fm_en -> figduo_mode -> va = vg2 or 0, vb = vdd or 0
@@ -42,6 +43,7 @@ cut converted at every corner, but its SHM gain ran from 0.70 dB (slow_hot) to
 | figduo_mode | circuit/figduo_mode.spice | CMOS switches for va and vb | schematic |
 | figduo_rfbalun | circuit/figduo_rfbalun.spice | lumped transformer balun, Q 10 | model |
 | figduo_lohybrid | circuit/figduo_lohybrid.spice | lumped 90 deg coupler and two LO baluns | model |
+| figduo_lolimit | circuit/figduo_lolimit.spice | anti-parallel PMOS diodes from each LO-Q line to va | schematic |
 
 The passive models use ideal L and K with resistors for their Q, because the
 kit has no inductor model for ngspice. Each winding of the RF balun and the RF
@@ -243,6 +245,147 @@ plus system time of one ngspice run at typical.
 | trapezoidal, reltol 1e-3, 3 ps | 757 | 0.034 | 0.056 | 0.76 | 8.62 |
 | trapezoidal, reltol 1e-3, 4 ps (kept) | 627 | 0.036 | 0.054 | 0.73 | 8.62 |
 
+## LO window
+
+The LO port takes -6 to 0 dBm at 12 GHz, so that the PLL buffer that drives it
+can drift by 3 dB either side of the nominal -3 dBm. You can expect every row
+to hold over that range at every corner. The rows at the range ends are these:
+
+| LO power | Rows | Reference current |
+|---|---|---|
+| 0 dBm | top-gate peak at most 1.5 V, lowest x/y and vdd - vg2 at least 0.15 V | 45 and 55 uA |
+| -6 dBm | lowest x/y and vdd - vg2 at least 0.15 V | 50 uA |
+| -6 and 0 dBm | SHM gain at least -8 dB, FM gain at least -4 dB, at typical and slow_hot | 50 uA |
+| -3 dBm | LO-I and LO-Q swing at least 0.6 V, LO-Q change between cap wcs and bcs at most 10% | 50 uA |
+
+The benches set the LO by the open-circuit amplitude of its 50 ohm source
+(`alo`): 0.3166 V is -6 dBm available, 0.4472 V is -3 dBm and 0.6317 V is
+0 dBm.
+
+### Why a linear LO path is too narrow
+
+On the release 1.0 design at fast_cold, 0 dBm of LO put 1.545 V on the top
+gates and took x/y to 0.126 V. Lowering va does not open the window, because
+the top quad is a source follower at the LO-Q crossings: with va 60 mV lower
+the peak reads 1.481 V and x/y 0.091 V, so x/y falls 0.60 V for each volt of
+peak. Two changes widen the window. The gate swings must spread less over
+the corners and cap corners (1.42 today), and they must grow less than the LO
+amplitude at the top of the range.
+
+### Cap corner of the LO-Q branch
+
+The LO-Q secondary (two 2.1 nH halves at k 0.871, 7.86 nH across the pair)
+resonates with the top-gate load at 11.2 GHz. That load is 43.9 fF extracted
+plus 7 fF of route a line, 25.5 fF across the pair. The LO-Q primary, 0.271 nH
+with 0.42 pF of cap_cmim, resonates alone at 15.0 GHz. The coupled pair
+therefore sits on a slope at 12 GHz, where a 10% cap corner moves the
+primary's resonance by 5% and the LO-Q swing by 30% (1.050 V with bcs caps
+against 0.738 V with wcs at fast_cold). The LO-I branch sits on the flat part
+below its own resonance, so it moves by 4%.
+
+The LO-Q branch is therefore re-centred. Its primary capacitor is reduced, or
+removed, so that the branch is tuned mainly by ideal inductance and the MOS
+gate load, which does not follow the cap corner. The coupler's four cap_cmim
+remain. An AC model of the hybrid loaded by the extracted gate load of each
+line reproduces the transient swings within 3% and the phase within 5 deg,
+and is used to choose the points to run. In it, a primary below about 8 um
+moves LO-Q by 0.2% to 9% between wcs and bcs, against 29% as built.
+
+### Phase of LO-Q
+
+LO-Q lags LO-I at the gates by about 155 deg as built. The lag is kept
+between 145 and 170 deg, because the lowest x/y falls where an LO-Q crossing
+meets a peak of the bottom-quad current. At 90 deg every LO-Q crossing falls
+on an LO-I peak, while at 155 deg it is 65 deg away, where the class-B bottom
+quad carries far less. At fast_cold with 0 dBm, transient runs of the hybrid
+variants read the lowest x/y at 0.10 to 0.12 V with a lag near 120 deg and
+0.17 to 0.23 V near 160 deg at the same LO-I swing. With ideal gate drives
+the SHM gain at 155 deg is 1.98 dB against 1.21 dB at 90 deg, so the lag
+costs no gain against quadrature.
+
+The phase comes from the detuning of the two secondaries, and a detuned
+branch is more sensitive to the coupler's capacitors than a centred one.
+The AC model puts the wcs-to-bcs change of LO-Q at 9% to 16% for a lag near
+150 deg, so the limiter below must take the rest.
+
+### Gate limiter
+
+figduo_lolimit holds each LO-Q gate line within va plus or minus |VTP|. Two
+PMOS diodes, each in its own n-well with its bulk on its source, are placed
+in anti-parallel from each line to va. Each line then clips at both ends
+alike, so no even harmonic and no DC reaches va. PMOS is used because the
+well removes the body effect. An NMOS diode from a line to va has its
+source at 0.82 V and starts near 0.68 V above va at fast_cold, which lets
+the peak reach 1.5 V. At L = 0.13 um a PMOS diode carries 4.3 uA/um at
+0.5 V and 13 uA/um at 0.6 V (gm map, typical), so the LO-Q swing is held
+near 1.1 to 1.2 V across the pair and the gate peak near va + 0.6 V, which
+is 1.42 V at fast_cold. The limit at 0 dBm and fast_cold must be at most
+1.35 V across the pair.
+
+A diode limit acts only where the network behind it has a high impedance.
+At the LO-Q gates the secondary's own loss (Q 10, omega L = 593 ohm across
+the pair) is 5.9 kohm in parallel with the transformed source. A 16 um
+diode near 0.6 V has a conductance of about 3 mS, so it takes most of the
+excess swing. At the LO-I gates the secondary (1.02 nH halves, 283 ohm
+across the pair) sits below its resonance with 34 fF across the pair
+(388 ohm). The node is driven from a few hundred ohms, and a diode there
+would need milliamperes. The LO-I branch therefore gets a limiter only
+where the lowest x/y at 0 dBm needs it, as an NMOS diode from each LO-I line
+to vg1 (source at 0.45 V, threshold near 0.4 V). Its swing is set instead by
+the LO-I balun, low enough that LO-I at 0 dBm and fast_cold stays near
+0.9 V across the pair, with at least 0.62 V at -3 dBm at every corner.
+
+The limiter is a transistor block of its own between the hybrid and the
+core. Its devices add about 10 to 20 fF a line to the LO-Q load, and the
+secondaries are set with it in place. In FM va is 0 V, so the limiter holds
+the top gates within plus or minus |VTP| of vss and keeps M5-M8 off.
+
+### LO port match
+
+In a branch-line hybrid the two outputs' reflections meet at the input with
+S21 = -j/sqrt(2) and S31 = -1/sqrt(2), so the input reflection is half the
+difference of the two balun loads, (Gamma_Q - Gamma_I)/2. Equal reflections
+go to the isolated port and its 50 ohm. As built, the LO port reflects
+|Gamma| 0.51 in SHM and 0.37 in FM at typical, so the two loads differ by
+1.0 and 0.74. A return loss of 10 dB in both modes (|Gamma| at most 0.316)
+needs them within 0.63 of each other. The mode moves the LO-Q load, because
+FM holds the top gates at 0 V, where their capacitance is lower. Re-centring
+the LO-Q branch brings its reflection towards that of the LO-I branch. The
+AC model reads |Gamma| 0.05 to 0.30 over the cap corners for the re-centred
+variants, against 0.45 to 0.57 as built. If the re-centred hybrid does not
+also give 10 dB in FM, the LO-I balun is set for it next, since LO-I's load
+does not change with the mode.
+
+The passives bench reads the LO port in both modes from a 12 ns run at
+-3 dBm. It takes the 12 GHz parts of v(lo) and of the source behind the
+50 ohm resistor, and Gamma = (V - 50 I)/(V + 50 I).
+
+### I/Q pair
+
+figduo_lohybrid_iq keeps its release 1.0 design. Its rows (phase, amplitude,
+conversion in both modes) stay as they are.
+
+### Checks of the LO window
+
+| Check | Bench | Where |
+|---|---|---|
+| top-gate peak, x/y, vdd - vg2 at 0 dBm | op, `alo` 0.6317, iref 45 and 55 uA | five corners, 10 runs |
+| x/y and vdd - vg2 at -6 dBm | op, `alo` 0.3166, iref 50 uA | five corners, 5 runs |
+| SHM and FM gain at -6 and 0 dBm | conv_shm and conv_fm | typical and slow_hot, 8 runs |
+| LO-Q at cap wcs and bcs, change in % | passives, the deck switches the kit's cap parameters with the corner's devices | five corners |
+| LO port return loss, SHM and FM | passives | five corners |
+| SHM gain spread over the corners and crossings | make crossings (outside CI) | five corners and eight crossings |
+
+The op runs add about 12.5 CPU minutes (15 runs of about 50 CPU s) and the
+conversion runs about 8 runs of 80 CPU s. The crossings cover both supply
+ends at both temperature ends, with bcs passives under slow devices and wcs
+passives under fast devices. The SHM gain over the five corners and those
+crossings together is budgeted at 4 dB.
+
+The frozen-phase benches (loop_tia, loop_cm, gate_load) hold LO-Q behind
+LO-I by the lag built at the gates, re-measured after this change, in place
+of 90 deg.
+
 ## Layout
 
 layout/figduo_core.tcl draws figduo_core in Magic from the kit's device
@@ -286,6 +429,12 @@ mixer bench in signoff/figduo.toml simulates the extracted core.
 | 2LO at each IF load | at most -40 dBm at every corner | project row |
 | Current into vdd with bias_en low | at most 50 uA at every corner | project row |
 | SHM gain spread over the corners | 3.5 dB schematic, 4 dB extracted | at most 4 dB (2.5 stretch) |
+| SHM gain spread over the corners and the crossings | 4 dB | |
+| LO power over which every row holds | -6 to 0 dBm at every corner | project rows |
+| LO-Q swing, -3 dBm | at least 0.7 V at every corner, at most 1.35 V at 0 dBm and fast_cold | project rows at 0.6 V |
+| LO-I swing, -3 dBm | at least 0.62 V at every corner, near 0.9 V at 0 dBm and fast_cold | project row at 0.6 V |
+| LO-Q change between cap wcs and bcs, same devices | at most 10% | project row |
+| LO port return loss, each mode, -3 dBm | at least 10 dB (0.316) at every corner | |
 
 ## I/Q pair
 
