@@ -87,11 +87,16 @@ gm_map:
 	  } > doc/gm_map/$$corner.txt; \
 	done
 
-# Shortest bench of each block at the crossings of the ranges, outside CI
-CROSSINGS := slow_cold_1v32,fast_hot_1v08,slow_cold_bcs,fast_cold_wcs,slow_hot_bcs,fast_hot_wcs
+# Shortest bench of each block at the crossings of the ranges, outside CI, then the SHM gain
+# spread over the five corners and the crossings together
+CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+CROSSINGS := slow_cold_bcs,slow_hot_bcs,slow_cold_1v32_bcs,slow_hot_1v32_bcs,fast_cold_wcs,fast_hot_wcs,fast_cold_1v08_wcs,fast_hot_1v08_wcs
 crossings: extracted
-	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down conv_shm \
-	  --corner $(CROSSINGS) -j 4 --out build/crossings
+	$(SIGNOFF) sim bench/crossings.toml op startup loop_tia loop_cm passives power_down \
+	  --corner $(CROSSINGS) -j 3 --out build/crossings
+	$(SIGNOFF) sim bench/crossings.toml conv_shm --corner $(CORNERS),$(CROSSINGS) -j 3 --out build/crossings_gain
+	$(PYTHON) -m figduo.spread --values build/crossings_gain/spec/values.csv --row shm_gain \
+	  --cases $(CORNERS),$(CROSSINGS) --budget 4
 
 # Controller bench and reset test in Icarus, then its OpenROAD flow
 logic:

@@ -8,10 +8,14 @@ rrf rf 0 50
 xrfbalun rf rfp rfn 0 figduo_rfbalun
 
 * Hold the gates at the phase in place of the LO hybrid, through the winding resistance
+* LO-Q follows LO-I by the lag built at the gates (lag, in degrees), so each frozen state lies on
+* the trajectory that the circuit visits in SHM (155.7 deg at typical, 149.6 to 157.3 deg over the
+* corners, passives).
+.param lag=156
 bip loip_s 0 v = v(vg1) + agate*cos(phase*pi/180)
 bin loin_s 0 v = v(vg1) - agate*cos(phase*pi/180)
-bqp loqp_s 0 v = v(va) + agate*sin(phase*pi/180)
-bqn loqn_s 0 v = v(va) - agate*sin(phase*pi/180)
+bqp loqp_s 0 v = v(va) + agate*cos((phase - lag)*pi/180)
+bqn loqn_s 0 v = v(va) - agate*cos((phase - lag)*pi/180)
 rip loip_s loip_a 5
 rin loin_s loin_a 5
 rqp loqp_s loqp_a 5

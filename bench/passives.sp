@@ -99,9 +99,35 @@ foreach frequency 11e9 12e9 12.1e9 17e9 24.1e9 25e9
   write windings.raw z_balun_lp z_balun_ls1 z_balun_ls2 z_lohybrid_la1 z_lohybrid_la2 z_lohybrid_lb1 z_lohybrid_lb2 z_lohybrid_lpi z_lohybrid_lsi1 z_lohybrid_lsi2 z_lohybrid_lpq z_lohybrid_lsq1 z_lohybrid_lsq2 z_rfquad_la1 z_rfquad_la2 z_rfquad_la3 z_rfquad_la4 z_rfquad_la5 z_rfquad_la6 z_rfquad_lb1 z_rfquad_lb2 z_rfquad_lb3 z_rfquad_lb4 z_rfquad_lb5 z_rfquad_lb6 z_rfquad_lt z_rfquad_lr
 end
 
-* Read the LO swing over the last periods
-save v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn)
+* Read the LO swing and the LO port over the last periods
+save v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn) v(lo) v(losrc)
 tran 1p 12n 10n 1p
 write swing.raw
+
+* Read the LO port in FM
+alterparam en_shm=0
+alterparam en_fm=1
+reset
+save v(lo) v(losrc)
+tran 1p 12n 10n 1p
+write port_fm.raw
+
+* Read LO-Q in SHM at both cap corners with the corner's own devices
+* The kit sets the cap corner by these two parameters alone, so each run keeps its transistors
+* and resistors. Their values are those of cornerCAP.lib.
+alterparam en_shm=1
+alterparam en_fm=0
+alterparam cap_carea=1.35e-15
+alterparam cap_cpara=0.9
+reset
+save v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn)
+tran 1p 12n 10n 1p
+write swing_bcs.raw
+alterparam cap_carea=1.65e-15
+alterparam cap_cpara=1.1
+reset
+save v(x1.loip) v(x1.loin) v(x1.loqp) v(x1.loqn)
+tran 1p 12n 10n 1p
+write swing_wcs.raw
 .endc
 .end

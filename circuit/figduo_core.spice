@@ -2,7 +2,7 @@
 .subckt figduo_core vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn ifp ifn cms
 
 * Mix RF on LO-I in the bottom quad
-* 2.39 mA core mean with 0.99 V LO-I at vg1 0.42 V, typical
+* Sized for 2.39 mA of core mean with 0.99 V of LO-I at vg1 0.42 V, typical (LO-I is 0.64 V now)
 XM1 x loip rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM2 y loin rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM3 x loin rfn vss sg13_lv_nmos w=20u l=0.13u ng=10

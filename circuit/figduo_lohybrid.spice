@@ -23,33 +23,33 @@ XRISO iso vss vss rppd w=6u l=0.88u b=0
 
 * Drive LO-I through its balun
 * Secondary set on the extracted bottom-quad gate load and its route, 61 and 7 fF a line at 12 GHz.
-* 1.02 nH sits below the 1.4 nH swing peak: the lower LO-I keeps the lowest x/y at 0.16 V at
-* slow_cold, and the lead it gives LO-I is worth more SHM gain than the swing it costs.
+* 0.85 nH sits well below the 1.4 nH swing peak. The low LO-I (0.62 V at fast_cold) holds the
+* lowest x/y at 0 dBm, and the lead it gives LO-I keeps LO-Q about 150 deg behind at the gates.
 LPI thru npi 0.355n
 RPI npi vss 2.676
-LSI1 loip nsi1 1.02n
-RSI1 nsi1 vg1 7.69
-LSI2 vg1 nsi2 1.02n
-RSI2 nsi2 loin 7.69
+LSI1 loip nsi1 0.85n
+RSI1 nsi1 vg1 6.40
+LSI2 vg1 nsi2 0.85n
+RSI2 nsi2 loin 6.40
 KI1 LPI LSI1 0.617
 KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
 XCPI thru vss cap_cmim w=12.09u l=12.09u
 
 * Drive LO-Q through its balun
-* Secondary set on the extracted top-quad gate load and its route, 44 and 7 fF a line in SHM.
-* 2.1 nH puts LO-Q about 150 deg behind LO-I at the gates, where the SHM gain peaks for that x/y.
+* Secondary set on the extracted top-quad gate load (44 fF a line in SHM), its 7 fF route and the
+* limiter. 1.4 nH drives the lines into the limiter with LO-Q about 150 deg behind LO-I.
 LPQ cpl npq 0.271n
 RPQ npq vss 2.04
-LSQ1 loqp nsq1 2.1n
-RSQ1 nsq1 va 15.83
-LSQ2 va nsq2 2.1n
-RSQ2 nsq2 loqn 15.83
+LSQ1 loqp nsq1 1.4n
+RSQ1 nsq1 va 10.54
+LSQ2 va nsq2 1.4n
+RSQ2 nsq2 loqn 10.54
 KQ1 LPQ LSQ1 0.753
 KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871
-* Kept above the centre, so that the top gate peak (va plus LO-Q) stays at 1.49 V at fast_cold
-XCPQ cpl vss cap_cmim w=16.6u l=16.6u
+* Half the area of release 1.0, so that less of the LO-Q tuning follows the cap corner
+XCPQ cpl vss cap_cmim w=8u l=8u
 
 * Bypass each centre tap with two 2 pF (va carries 4.5 pF with the top-quad gates)
 XC1 vg1 vss cap_cmim w=36.5u l=36.5u

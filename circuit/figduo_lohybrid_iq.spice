@@ -2,10 +2,10 @@
 .subckt figduo_lohybrid_iq lo loip loin loqp loqn vg1 va vss
 
 * Each L carries a series R for Q 10 at 12 GHz.
-* The coupler and both primaries are figduo_lohybrid's. Half of each secondary's inductance and
-* series R takes twice the gate load at twice the LO power (0 dBm), and the primary sees the same load.
-* Each line carries two cores and two 7 fF routes where figduo's carries one of each, so the halves
-* give both quads the swings and the LO-I to LO-Q phase of figduo.
+* The coupler and both primaries are those of figduo_lohybrid before its LO-Q limiter. Half of each
+* of its secondaries' inductance and series R takes twice the gate load at twice the LO power
+* (0 dBm), and the primary sees the same load. Each line carries two cores and two 7 fF routes where
+* figduo's carries one of each, so the halves give both quads figduo's release 1.0 swings and phase.
 
 * Split the LO in a lumped branch-line coupler, 35 and 50 ohm arms
 LA1 lo na1 0.469n
@@ -49,7 +49,7 @@ RSQ2 nsq2 loqn 7.92
 KQ1 LPQ LSQ1 0.753
 KQ2 LPQ LSQ2 0.753
 KQS LSQ1 LSQ2 0.871
-* Kept above the centre, so that the top gate peak (va plus LO-Q) stays at 1.49 V at fast_cold
+* Kept above the centre, so that the top gate peak (va plus LO-Q) stays below 1.5 V at fast_cold
 XCPQ cpl vss cap_cmim w=16.6u l=16.6u
 
 * Bypass each centre tap with two 2 pF (va carries 4.5 pF with the top-quad gates)

@@ -172,6 +172,38 @@ def startup(arguments):
     _say("buffer_offset_mv", 1e3 * offset)
 
 
+def port_reflection(plot, frequency, start, stop, resistance):
+    """Reflection coefficient at the LO port from v(lo) and the source voltage behind its resistor."""
+    time = plot["time"]
+    port = spectrum.tone(time, plot["v(lo)"], frequency, start, stop)
+    source = spectrum.tone(time, plot["v(losrc)"], frequency, start, stop)
+    current = (source - port) / resistance
+    incident = port + resistance * current
+    if abs(incident) < gain.RESOLVED_V:
+        raise ValueError(f"the LO source carries {abs(source):.3g} V at {frequency:g} Hz, so the port has no incident wave")
+    # A reflected wave below what a transient resolves is no figure, not a perfect match
+    reflected = port - resistance * current
+    if abs(reflected) < gain.RESOLVED_V:
+        raise ValueError(f"the reflected wave at the LO port is {abs(reflected):.3g} V, below what a transient resolves")
+    return reflected / incident
+
+
+def return_loss_db(reflection):
+    """Return loss of a reflection coefficient; a perfect match has no finite figure and fails."""
+    magnitude = abs(reflection)
+    if not 0.0 < magnitude <= 1.0:
+        raise ValueError(f"a reflection of magnitude {magnitude:g} gives no return loss")
+    return -20.0 * np.log10(magnitude)
+
+
+def cap_change_pct(swing_bcs, swing_wcs):
+    """Change of a swing between the cap corners, in percent of the larger."""
+    larger = max(swing_bcs, swing_wcs)
+    if not larger > 0:
+        raise ValueError("both cap corners read no LO-Q swing")
+    return 100.0 * abs(swing_bcs - swing_wcs) / larger
+
+
 def stack_levels(plot, start):
     """Bias and stack levels from start to the end of a subharmonic run, in V."""
     last = plot["time"] >= start
@@ -246,7 +278,17 @@ def passive_models(arguments):
     quality = winding_q(raw.read(_path(arguments, arguments.windings)))
 
     swing = raw.read_one(_path(arguments, arguments.swing))
-    swing_i, swing_q = lo_swings(swing, swing["time"][-1] - arguments.window)
+    stop = swing["time"][-1]
+    swing_i, swing_q = lo_swings(swing, stop - arguments.window)
+    reflection_shm = port_reflection(swing, arguments.f_lo, stop - arguments.window, stop, arguments.rs)
+
+    # LO port in FM, and LO-Q at both cap corners with the corner's own devices
+    port_fm = raw.read_one(_path(arguments, arguments.port_fm))
+    reflection_fm = port_reflection(port_fm, arguments.f_lo, port_fm["time"][-1] - arguments.window, port_fm["time"][-1], arguments.rs)
+    cap_swings = {}
+    for corner in ("bcs", "wcs"):
+        plot = raw.read_one(_path(arguments, getattr(arguments, f"swing_{corner}")))
+        cap_swings[corner] = lo_swings(plot, plot["time"][-1] - arguments.window)[1]
 
     # Every winding to the log, lowest and highest as figures
     for model, bands in quality.items():
@@ -265,6 +307,11 @@ def passive_models(arguments):
         _say(f"{model}_q_max", max(values))
     _say("lo_swing_i_v", swing_i)
     _say("lo_swing_q_v", swing_q)
+    _say("lo_swing_q_bcs_v", cap_swings["bcs"])
+    _say("lo_swing_q_wcs_v", cap_swings["wcs"])
+    _say("lo_swing_q_cap_pct", cap_change_pct(cap_swings["bcs"], cap_swings["wcs"]))
+    _say("lo_return_loss_shm_db", return_loss_db(reflection_shm))
+    _say("lo_return_loss_fm_db", return_loss_db(reflection_fm))
 
 
 def mode_changes(arguments):
@@ -417,8 +464,13 @@ def main(argv=None):
     command = commands.add_parser("passives")
     command.add_argument("--balun", required=True)
     command.add_argument("--windings", required=True)
-    command.add_argument("--swing", required=True)
+    command.add_argument("--swing", required=True, help="LO run in SHM at the corner: gate voltages, v(lo) and v(losrc)")
+    command.add_argument("--port-fm", required=True, help="LO run in FM: v(lo) and v(losrc)")
+    command.add_argument("--swing-bcs", required=True, help="LO run in SHM with bcs caps")
+    command.add_argument("--swing-wcs", required=True, help="LO run in SHM with wcs caps")
     command.add_argument("--window", type=float, default=1e-9)
+    command.add_argument("--f-lo", type=float, default=12e9)
+    command.add_argument("--rs", type=float, default=50.0, help="LO source resistor, ohm")
     command.set_defaults(run=passive_models)
 
     command = commands.add_parser("loop")

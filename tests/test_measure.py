@@ -459,9 +459,15 @@ def test_operating_point_with_a_bad_run_fails(name, cases):
     assert failed(post(cases, "op", "--raw", name))
 
 
+def passives_run(cases, balun="balun_known.raw", windings="windings_known.raw", swing="swing_known.raw",
+                 port_fm="port_fm_known.raw", bcs="swing_high.raw", wcs="swing_low.raw"):
+    return post(cases, "passives", "--balun", balun, "--windings", windings, "--swing", swing,
+                "--port-fm", port_fm, "--swing-bcs", bcs, "--swing-wcs", wcs)
+
+
 def test_passives_of_known_loss_and_swing(cases):
     # Differential output under a common-mode part, into 280 ohm, from 1 V behind 50 ohm
-    result = post(cases, "passives", "--balun", "balun_known.raw", "--windings", "windings_known.raw", "--swing", "swing_known.raw")
+    result = passives_run(cases)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     for label, loss in zip(("11g", "12g1", "24g1", "25g"), (1.2, 0.8, 1.5, 1.9)):
@@ -477,9 +483,45 @@ def test_passives_of_known_loss_and_swing(cases):
     ("balun_known.raw", "no_such_file.raw"),
 ])
 def test_passives_with_a_bad_run_fails(balun, swing, cases):
-    assert failed(post(cases, "passives", "--balun", balun, "--windings", "windings_known.raw", "--swing", swing))
+    assert failed(passives_run(cases, balun=balun, swing=swing))
+
+
+def test_lo_port_and_cap_corners_of_known_runs(cases):
+    # 0.5 in SHM and 0.5j in FM, LO-Q 1.0 V at bcs and 0.9 V at wcs
+    values = figures(passives_run(cases).stdout)
+    assert abs(values["lo_return_loss_shm_db"] - 6.0206) < 0.01
+    assert abs(values["lo_return_loss_fm_db"] - 6.0206) < 0.01
+    assert abs(values["lo_swing_q_bcs_v"] - 1.0) < 2e-3
+    assert abs(values["lo_swing_q_wcs_v"] - 0.9) < 2e-3
+    assert abs(values["lo_swing_q_cap_pct"] - 10.0) < 0.2
+
+
+def test_cap_change_is_the_same_in_both_orders(cases):
+    values = figures(passives_run(cases, bcs="swing_low.raw", wcs="swing_high.raw").stdout)
+    assert abs(values["lo_swing_q_cap_pct"] - 10.0) < 0.2
+
+
+def test_lo_port_reflection_keeps_its_sign():
+    # 150 ohm and 16.7 ohm both reflect 0.5; a swapped current would read 2 or 0.5 of the wrong sign
+    time = np.arange(0, 2e-9, 0.5e-12)
+    plot = raw.Plot("", "tran", "real", {"time": time, **make_cases.port_run(time, -0.5)})
+    from figduo import post as post_module
+    reflection = post_module.port_reflection(plot, 12e9, 1e-9, 2e-9, 50.0)
+    assert abs(reflection - (-0.5)) < 1e-3
+
+
+@pytest.mark.parametrize("port_fm", ["port_matched.raw", "port_nosource.raw", "no_such_file.raw", "swing_truncated.raw"])
+def test_lo_port_without_a_figure_fails(port_fm, cases):
+    assert failed(passives_run(cases, port_fm=port_fm))
+
+
+@pytest.mark.parametrize("corner", ["bcs", "wcs"])
+def test_missing_cap_corner_run_fails(corner, cases):
+    assert failed(passives_run(cases, **{corner: "no_such_file.raw"}))
+
+
 def passives(cases, windings):
-    return post(cases, "passives", "--balun", "balun_known.raw", "--windings", windings, "--swing", "swing_known.raw")
+    return passives_run(cases, windings=windings)
 
 
 def test_passives_of_known_winding_q(cases):
@@ -501,3 +543,39 @@ def test_passives_with_missing_or_garbled_windings_fail(cases, name):
     result = passives(cases, name)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def spread_table(folder, name, rows):
+    path = os.path.join(folder, name)
+    with open(path, "w") as stream:
+        stream.write("row,where,value,unit,netlist\n")
+        for row, where, value in rows:
+            stream.write(f"{row},{where},{value},dB,schematic\n")
+    return path
+
+
+def spread(*arguments):
+    command = [sys.executable, "-m", "figduo.spread", *arguments]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_spread_over_two_tables_in_both_orders(tmp_path):
+    # 1.5 dB at typical, -2.5 dB at a crossing, 3.0 dB at another: 5.5 dB either way round
+    first = spread_table(str(tmp_path), "a.csv", [("shm_gain", "typical", 1.5), ("other", "typical", 9.0)])
+    second = spread_table(str(tmp_path), "b.csv", [("shm_gain", "slow_hot_bcs", -2.5), ("shm_gain", "fast_cold_wcs", 3.0)])
+    for cases in ("typical,slow_hot_bcs,fast_cold_wcs", "fast_cold_wcs,slow_hot_bcs,typical"):
+        result = spread("--values", first, second, "--row", "shm_gain", "--cases", cases)
+        assert result.returncode == 0, result.stderr
+        assert abs(figures(result.stdout)["shm_gain_spread"] - 5.5) < 1e-9
+
+
+def test_spread_with_a_missing_or_doubled_case_fails(tmp_path):
+    first = spread_table(str(tmp_path), "a.csv", [("shm_gain", "typical", 1.5)])
+    doubled = spread_table(str(tmp_path), "b.csv", [("shm_gain", "typical", 1.0)])
+    for arguments in (
+        ("--values", first, "--row", "shm_gain", "--cases", "typical,slow_hot"),
+        ("--values", first, doubled, "--row", "shm_gain", "--cases", "typical"),
+        ("--values", os.path.join(str(tmp_path), "none.csv"), "--row", "shm_gain", "--cases", "typical"),
+    ):
+        result = spread(*arguments)
+        assert result.returncode != 0 and result.stdout == "" and "error" in result.stderr

@@ -256,8 +256,19 @@ def balun_runs(losses, frequencies=(11e9, 12.1e9, 24.1e9, 25e9), load=280.0):
     return plots
 
 
-def swing_run(time, swing_i, swing_q):
-    """Quad gate voltages over 10 to 12 ns, larger over the first nanosecond."""
+def port_run(time, reflection, amplitude=0.4472):
+    """LO source and port voltages behind 50 ohm for a port of the given reflection coefficient."""
+    lo = 2 * np.pi * F_LO * time
+    # The port carries the incident wave, half the source, times (1 + reflection)
+    port = 0.5 * (1 + reflection)
+    return {
+        "v(losrc)": amplitude * np.sin(lo),
+        "v(lo)": amplitude * (port.real * np.sin(lo) + port.imag * np.cos(lo)),
+    }
+
+
+def swing_run(time, swing_i, swing_q, reflection=0.5):
+    """Quad gate voltages over 10 to 12 ns, larger over the first nanosecond, with the LO port."""
     lo = 2 * np.pi * F_LO * time
     boost = np.where(time < 11e-9, 1.3, 1.0)
     return {
@@ -266,6 +277,7 @@ def swing_run(time, swing_i, swing_q):
         "v(x1.loin)": 0.55 - boost * swing_i / 2 * np.cos(lo),
         "v(x1.loqp)": 0.95 + boost * swing_q / 2 * np.sin(lo),
         "v(x1.loqn)": 0.95 - boost * swing_q / 2 * np.sin(lo),
+        **port_run(time, reflection),
     }
 
 
@@ -383,6 +395,13 @@ def write_all(folder):
     write_plots(folder, "balun_novector.raw", plots)
     write_raw(folder, "swing_known.raw", swing_run(levels, 0.92, 0.71))
     write_raw(folder, "swing_truncated.raw", swing_run(levels, 0.92, 0.71), truncate=4000)
+
+    # LO port: 0.5 in SHM (150 ohm), 0.5j in FM; LO-Q 1.0 V and 0.9 V at the cap corners, in both orders
+    write_raw(folder, "port_fm_known.raw", {"time": levels, **port_run(levels, 0.5j)})
+    write_raw(folder, "port_matched.raw", {"time": levels, **port_run(levels, 0.0)})
+    write_raw(folder, "port_nosource.raw", {"time": levels, **port_run(levels, 0.5, amplitude=0.0)})
+    write_raw(folder, "swing_high.raw", swing_run(levels, 0.92, 1.0))
+    write_raw(folder, "swing_low.raw", swing_run(levels, 0.92, 0.9))
 
     # Dead IF: the LO and 2LO without the IF tone, flat loads, then the pair with Q dead or every load flat
     deadp, deadn = if_outputs(time, -1.0, 0.003, 0.006, amplitude=0.0)

@@ -329,15 +329,16 @@ diode near 0.6 V has a conductance of about 3 mS, so it takes most of the
 excess swing. At the LO-I gates the secondary (1.02 nH halves, 283 ohm
 across the pair) sits below its resonance with 34 fF across the pair
 (388 ohm). The node is driven from a few hundred ohms, and a diode there
-would need milliamperes. The LO-I branch therefore gets a limiter only
-where the lowest x/y at 0 dBm needs it, as an NMOS diode from each LO-I line
-to vg1 (source at 0.45 V, threshold near 0.4 V). Its swing is set instead by
-the LO-I balun, low enough that LO-I at 0 dBm and fast_cold stays near
-0.9 V across the pair, with at least 0.62 V at -3 dBm at every corner.
+would need milliamperes. An NMOS diode from each LO-I line to vg1 was
+tried and loaded the lines more than it limited them, so LO-I has no
+limiter. Its swing is set by the LO-I balun instead, low enough that LO-I at
+0 dBm and fast_cold stays near 0.9 V across the pair (0.864 V), with at
+least 0.6 V at -3 dBm at every corner (0.611 V at fast_hot).
 
 The limiter is a transistor block of its own between the hybrid and the
-core. Its devices add about 10 to 20 fF a line to the LO-Q load, and the
-secondaries are set with it in place. In FM va is 0 V, so the limiter holds
+core, four 24 um PMOS diodes at L = 0.13 um. The secondaries are set with it
+in place: 0.85 nH halves on LO-I and 1.4 nH on LO-Q, with an 8 um LO-Q
+primary capacitor. In FM va is 0 V, so the limiter holds
 the top gates within plus or minus |VTP| of vss and keeps M5-M8 off.
 
 ### LO port match
@@ -359,6 +360,19 @@ does not change with the mode.
 The passives bench reads the LO port in both modes from a 12 ns run at
 -3 dBm. It takes the 12 GHz parts of v(lo) and of the source behind the
 50 ohm resistor, and Gamma = (V - 50 I)/(V + 50 I).
+
+### As built
+
+Every op row holds from -6 to 0 dBm at every corner. At 0 dBm the top-gate
+peak reaches 1.463 V and the lowest x/y 0.179 V, both at slow_cold, and
+every gain row holds at the LO ends. Three rows are missed and pending. LO-Q
+moves 17.8% to 23.3% between the cap corners, because the lag near 155 deg
+that x/y needs comes from a detuned LO-Q branch. The LO port return loss
+reads 4.4 to 7.7 dB in SHM and 5.2 to 10.0 dB in FM for the same reason.
+The lower LO-I costs SHM gain (-2.12 dB at slow_hot against -0.83 dB in
+release 1.0), and the SHM gain still rises about 0.8 dB per dB of LO at
+typical. The figures, their runs and the attempts are in the design notes
+(LO window).
 
 ### I/Q pair
 

@@ -1055,6 +1055,196 @@ The mode change (4 ps) and the pair's benches (2 ps) were already on the
 trapezoidal rule at reltol 1e-3. The frozen-phase benches (loop_tia, loop_cm
 are AC, core_dc a 6 ns run at 10 ps) were left as they are.
 
+## LO window
+
+The LO window was about 3 dB wide. At fast_cold, 0 dBm of LO put 1.545 V on
+the top gates and took the lowest x/y to 0.126 V (`signoff sim
+signoff/figduo.toml op --corner fast_cold --at alo=0.6317`, 55 uA). The LO
+path now limits the LO-Q swing at the top-quad gates (figduo_lolimit), runs
+LO-I lower with more lead, and drives LO-Q harder into the limiter. Every op
+row holds from -6 to 0 dBm at every corner.
+
+### Weighing the hybrid variants
+
+The variants were weighed on scratch copies of the run deck that `signoff
+sim` writes for passives. Each copy swaps in the hybrid and limiter under
+test, switches the kit's cap parameters (cap_carea, cap_cpara) between bcs
+and wcs with the corner's own devices, ramps the LO over 5 ns and reads the
+last nanosecond of a 36 ns run (14 ns where only swings and the port are
+read). The lowest x/y of the 36 ns runs agrees with the op bench within a
+few millivolts. An AC model of the hybrid with linear gate loads (61.3 and
+7 fF a LO-I line, 43.9 and 7 fF a LO-Q line, 12 kohm across each pair) and
+the limiter's devices at their DC bias reproduced the transient swings of the
+kept design within 3% and the phase within 5 deg. It was used to scan about
+2000 variants of the secondaries, primaries and couplings.
+
+Three findings set the design.
+
+1. The lag of LO-Q behind LO-I sets the lowest x/y at 0 dBm far more than
+   either swing. At fast_cold with 0 dBm, variants near 120 deg read 0.10 to
+   0.12 V, and variants near 155 deg read 0.17 to 0.23 V at the same LO-I.
+2. A MOS diode at the gates compresses the swing only a little. 3 dB more
+   LO raised the swing by a factor of 1.21 to 1.40 (1.41 without a limit),
+   because the devices that would clip harder load the lines with as much
+   capacitance as the gates. NMOS diodes from the LO-I lines to vg1 did not
+   limit LO-I even with its secondary at resonance (1.31 to 1.32).
+3. In this hybrid the lag and the cap corner trade against each other. The
+   phase beyond the coupler's 90 deg comes from detuned branches, and a
+   detuned branch moves with the coupler's cap_cmim. In the AC scan at
+   fast_cold, the variants with a lag of 145 to 170 deg, at least 0.7 V of
+   LO-Q and 0.55 V of LO-I moved LO-Q by 11.6% or more between wcs and bcs
+   (38 variants), while variants near 100 deg moved it by 0.02 to 3%.
+
+Scratch runs at fast_cold, 50 uA. Swings are peak differential (V), the lag
+is LO-Q behind LO-I at the gates (deg), and the x/y figures are at 0 dBm.
+
+| Variant | LO-I / LO-Q, -3 dBm, bcs | LO-Q, -3 dBm, wcs | LO-Q change (%) | Lag (deg) | Peak, 0 dBm, bcs (V) | Lowest x/y, 0 dBm, bcs / wcs (V) | LO port, bcs / wcs |
+|---|---|---|---|---|---|---|---|
+| release 1.0 | 0.842 / 1.045 | 0.731 | 30.0 | 148-159 | 1.526 | 0.115 / 0.091 (14 ns) | 0.51 / 0.59 |
+| LO-Q primary 8 um, secondary 1.85 nH, no limiter | 0.646 / 1.418 | 1.221 | 13.9 | 112-113 | 1.798 | 0.137 / 0.094 (14 ns) | 0.01 / 0.29 |
+| same, PMOS limiter 8 um on both pairs | 0.899 / 1.083 | 0.877 | 19.0 | 121-132 | 1.492 | 0.071 / 0.081 (14 ns) | 0.33 / 0.39 |
+| LO-Q 8 um / 1.4 nH, LO-I 0.8 nH, PMOS 16 um on both pairs | 0.673 / 1.082 | 0.923 | 14.7 | 118-126 | 1.475 | 0.120 / 0.114 | 0.19 / 0.38 |
+| release hybrid, NMOS 8 um from LO-I to vg1 | 0.908 / 1.028 | 0.726 | 29.4 | 141-153 | 1.506 | 0.088 / 0.085 | 0.49 / 0.54 |
+| LO-I secondary 1.4 nH, NMOS 16 um from LO-I to vg1 | 0.994 / 0.789 | 0.646 | 18.1 | 99-101 | 1.401 | 0.088 / 0.097 (14 ns) | 0.16 / 0.16 |
+| LO-Q 8 um / 1.4 nH, LO-I 0.8 nH, PMOS 24 um on LO-Q | 0.569 / 0.943 | 0.756 | 19.8 | 151-159 | 1.409 | 0.214 / 0.166 | 0.41 / 0.60 |
+| kept: as above with LO-I 0.85 nH | 0.618 / 0.943 | 0.755 | 20.0 | 148-157 | 1.407 | 0.186 / 0.145 | 0.41 / 0.59 |
+| kept, and NMOS 8 um from LO-I to vg1 | 0.666 / 0.942 | 0.754 | 20.0 | 144-154 | 1.404 | 0.158 / 0.128 | 0.41 / 0.57 |
+
+The kept design gives up the LO-I swing budget of 0.62 V at fast_hot
+(0.611 V, row 0.6 V) and the LO-I swing of release 1.0 (0.83 V at typical
+against 0.64 V now), which costs SHM gain, and it misses the cap-corner row
+and the return-loss rows below.
+
+### Kept LO path
+
+| Part | Release 1.0 | Now | Reason |
+|---|---|---|---|
+| LO-I secondary halves | 1.02 nH | 0.85 nH | lower LO-I with more lead, for x/y at 0 dBm |
+| LO-Q secondary halves | 2.1 nH | 1.4 nH | tuned with the limiter's load, LO-Q about 155 deg behind LO-I |
+| LO-Q primary capacitor | 16.6 um cap_cmim | 8 um | less of the LO-Q tuning on the cap corner |
+| figduo_lolimit | none | four 24 um PMOS diodes, anti-parallel from each LO-Q line to va | holds the gate peak at 0 dBm |
+
+`signoff sim signoff/figduo.toml op` at the five corners (30 runs, every op
+row) gave these figures. The -3 dBm figures of release 1.0 are from
+"Settled operating point and the vg2 drop" above.
+
+| Corner | Lowest x/y, -3 dBm, 45 uA, release 1.0 / now (V) | Lowest x/y, 0 dBm, 45 / 55 uA (V) | Gate peak, 0 dBm, 45 / 55 uA (V) | vdd - vg2, 0 dBm, 55 uA (V) | Lowest x/y, -6 dBm, 50 uA (V) |
+|---|---|---|---|---|---|
+| typical | 0.176 / 0.266 | 0.194 / 0.204 | 1.401 / 1.435 | 0.324 | 0.309 |
+| slow_cold | 0.176 / 0.252 | 0.179 / 0.183 | 1.436 / 1.463 | 0.160 | 0.296 |
+| slow_hot | 0.209 / 0.276 | 0.212 / 0.220 | 1.396 / 1.429 | 0.165 | 0.316 |
+| fast_cold | 0.156 / 0.260 | 0.182 / 0.191 | 1.391 / 1.423 | 0.480 | 0.304 |
+| fast_hot | 0.171 / 0.265 | 0.203 / 0.217 | 1.324 / 1.365 | 0.490 | 0.310 |
+
+The highest gate peak at 0 dBm is now at slow_cold (1.463 V with 55 uA),
+where va is highest (0.92 V), and the lowest x/y at 0 dBm is 0.179 V there.
+The swing and the port from `signoff sim signoff/figduo.toml passives` at
+the five corners:
+
+| Corner | LO-I (V) | LO-Q (V) | LO-Q, bcs / wcs caps (V) | Change (%) | Return loss, SHM / FM (dB) | Lag (deg) |
+|---|---|---|---|---|---|---|
+| typical | 0.640 | 0.866 | 0.970 / 0.770 | 20.7 | 5.5 / 6.6 | 155.7 |
+| slow_cold | 0.640 | 0.786 | 1.024 / 0.786 | 23.3 | 4.7 / 5.4 | 149.6 |
+| slow_hot | 0.638 | 0.750 | 0.959 / 0.750 | 21.8 | 4.4 / 5.2 | 152.0 |
+| fast_cold | 0.618 | 0.943 | 0.943 / 0.754 | 20.1 | 7.7 / 10.0 | 157.3 |
+| fast_hot | 0.611 | 0.861 | 0.861 / 0.708 | 17.8 | 7.7 / 9.7 | 156.9 |
+
+
+Every passives row but three holds. The LO-Q cap change and the LO port
+return loss are missed at every corner, and they are listed in
+signoff/pending with the attempts below.
+
+### LO-Q change between the cap corners
+
+The passives bench now reads LO-Q at cap bcs and at cap wcs with the
+corner's own transistors and resistors. The deck sets the kit's two cap
+parameters (cap_carea 1.35e-15 and 1.65e-15 F/um2, cap_cpara 0.9 and 1.1, as
+in cornerCAP.lib) with `alterparam` and reruns its 12 ns LO run, so no extra
+corner is needed. The change is given in percent of the larger swing, which
+reads 30% for release 1.0 at fast_cold (1.050 and 0.738 V in the review).
+
+| Attempt | Change | LO-Q, bcs / wcs (V) | Cause | Run |
+|---|---|---|---|---|
+| 1. LO-Q primary 16.6 to 8 um, secondary 2.1 to 1.85 nH, no limiter | 13.9% | 1.418 / 1.221 | near the branch's resonance, but the lag fell to 112 deg, and x/y at 0 dBm with it (0.094 V at wcs) | scratch, fast_cold, 14 ns |
+| 2. as 1, LO-Q 1.4 nH, LO-I 0.8 nH, PMOS limiter 16 um on both pairs | 14.7% | 1.082 / 0.923 | the limiter clips bcs only a little harder than wcs, lag 118 to 126 deg, x/y at 0 dBm 0.114 V | scratch, fast_cold, 36 ns |
+| 3. kept: LO-Q 8 um / 1.4 nH, LO-I 0.85 nH, PMOS limiter 24 um on LO-Q | 20.0% | 0.943 / 0.754 | a lag near 155 deg needs the LO-Q branch detuned, and the detuned branch follows the coupler's caps | scratch, fast_cold, 36 ns; passives at fast_cold |
+
+The AC scan found no variant that meets both the 10% row and the x/y row at
+0 dBm (finding 3 above). Two ways remain open. The 60 deg beyond the
+coupler's 90 deg could come from a network without cap_cmim, for example a
+coupler whose outputs are 150 deg apart, or the coupler's four capacitors
+could be split so that part of each is a fixed MOS load. Neither was built.
+
+### LO port return loss
+
+The passives bench reads the LO port at -3 dBm in both modes from the 12 GHz
+parts of v(lo) and of v(losrc), the source behind the 50 ohm resistor rlo:
+I = (v(losrc) - v(lo))/50 and Gamma = (V - 50 I)/(V + 50 I). The scratch
+runs read |Gamma| the same way.
+
+| Attempt | |Gamma| at fast_cold, SHM, bcs / wcs | Cause | Run |
+|---|---|---|---|
+| 1. LO-Q primary 8 um, secondary 1.85 nH, no limiter | 0.01 / 0.29 | LO-Q branch near resonance reflects like LO-I, lag 112 deg | scratch, fast_cold, 14 ns |
+| 2. LO-I secondary at its 1.4 nH resonance, NMOS 16 um from LO-I to vg1 | 0.16 / 0.16 | both branches near resonance, lag 99 to 101 deg, x/y at 0 dBm 0.088 V | scratch, fast_cold, 14 ns |
+| 3. kept | 0.41 / 0.59 | the detuned LO-Q branch reflects far from LO-I, as in release 1.0 (0.51 / 0.59) | scratch, fast_cold, 14 ns; passives at the five corners |
+
+The match and the x/y row at 0 dBm pull the same way as the cap corner and
+the lag: every variant that matched the port had a lag near 100 deg. A
+coupler with a wider output phase would free the balun tuning for the match.
+
+### Gain at the LO ends
+
+`signoff sim signoff/figduo.toml conv_shm conv_fm` (each row at its own
+corners, 18 runs) gave these gains in dB. Release 1.0 is run 10 of the
+README (worst SHM -0.83 dB at slow_hot, worst FM 6.87 dB at slow_cold).
+
+| Corner | SHM, -6 / -3 / 0 dBm | FM, -6 / -3 / 0 dBm |
+|---|---|---|
+| typical | -2.45 / 0.45 / 2.31 | 6.78 / 8.39 / 8.88 |
+| slow_cold | - / -1.30 / - | - / 6.56 / - |
+| slow_hot | -5.06 / -2.12 / -0.24 | 5.90 / 7.28 / 7.36 |
+| fast_cold | - / 0.44 / - | - / 7.31 / - |
+| fast_hot | - / -1.08 / - | - / 7.59 / - |
+
+Every gain row holds at both LO ends, with 2.9 dB of margin on SHM at
+-6 dBm and slow_hot. The SHM spread over the five corners is 2.57 dB
+(2.71 dB in run 10). The lower LO-I costs 1.3 dB of worst SHM gain, and the
+SHM gain still rises 0.8 dB per dB of LO at typical (4.8 dB from -6 to
+0 dBm), so the switching is still short of drive. The FM buffer offset now
+reads 2.92 mV at worst (typical), under 3% of its 100 mV row, and signoff
+took it for a figure without its unit prefix; conv_fm lists it in
+as_printed. All the 2LO and LO rows at the IF hold (2LO -52.9 dBm at worst,
+fast_cold).
+
+### Frozen LO phases on the built trajectory
+
+bench/frozen.inc now holds LO-Q behind LO-I by the lag built at the gates,
+156 deg (155.7 deg at typical in the passives run above), in place of
+90 deg. `signoff sim signoff/figduo.toml loop_tia loop_cm --corner
+typical,slow_cold` reads these margins.
+
+| Corner | Buffer loop margin (deg) | Transimpedance (ohm) | Common-mode loop margin (deg) | Core at 45 deg (mA) |
+|---|---|---|---|---|
+| typical | 128.4 | 308 | 69.2 | 2.45 |
+| slow_cold | 131.8 | 268 | 72.2 | 2.23 |
+
+### CPU of the new rows
+
+The runs of the new rows, one ngspice run on one thread each, read from the
+run folders of the `signoff sim` runs above (seconds from deck to raw file,
+three runs at a time).
+
+| Rows | Bench | Runs | CPU (s) |
+|---|---|---|---|
+| top_gate_peak_lo_0dbm, xy_headroom_lo_0dbm, vg2_headroom_lo_0dbm | op, 0 dBm, 45 and 55 uA, five corners | 10 | 584 |
+| xy_headroom_lo_m6dbm, vg2_headroom_lo_m6dbm | op, -6 dBm, 50 uA, five corners | 5 | 260 |
+| shm_gain_lo_m6dbm, shm_gain_lo_0dbm | conv_shm, typical and slow_hot | 4 | 199 |
+| fm_gain_lo_m6dbm, fm_gain_lo_0dbm | conv_fm, typical and slow_hot | 4 | 196 |
+| lo_q_cap_change, lo_return_loss_shm, lo_return_loss_fm | passives, three more 12 ns runs at each of five corners | 5 | 267 more (360 in all, 92 before) |
+
+The op rows add 14.1 CPU minutes, the conversion rows 6.6 and the passives
+4.5.
+
 ## Size history of the blocks
 
 These figures stood beside the devices in the circuit files, which now give
@@ -1113,6 +1303,15 @@ bias_en, and vg2, which carries va through the mode switch, 24 ns after it
 | Device | Size kept | Figure that set it |
 |---|---|---|
 | XCN1-XCN4 | 19.76 um | At 20.6 um the LO-I swing read 0.88 V at wcs against 1.04 V at bcs, and 8% less area gave 1.01 to 1.09 V over the corners (LO hybrid centred on the cap corners) |
+| LSI1-LSI2 | 0.85 nH | 1.02 nH left the lowest x/y at 0 dBm and fast_cold wcs at 0.128 V with the limiter, 0.85 nH at 0.145 V, with LO-I 0.611 V at fast_hot (LO window) |
+| LSQ1-LSQ2 | 1.4 nH | Tuned with the limiter on the lines, LO-Q 155.7 deg behind LO-I at typical (LO window) |
+| XCPQ | 8 um | 16.6 um moved LO-Q by 30% between the cap corners, 8 um by 18 to 23% with the limiter (LO window) |
+
+### figduo_lolimit
+
+| Device | Size kept | Figure that set it |
+|---|---|---|
+| XUP, XDP, XUN, XDN | 24 um, L 0.13 um | 16 um on LO-Q held the gate peak at 0 dBm and fast_cold at 1.475 V with a lag near 120 deg; 24 um with the retuned secondary gives 1.407 V near 155 deg (LO window) |
 
 ### Benches
 
