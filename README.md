@@ -168,7 +168,7 @@ off.
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
 | `make plot` | remakes doc/core_layout.png from that GDS |
-| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (outside CI, results in doc/notes.md) |
+| `make crossings` | runs the shortest bench of each block at the eight crossings of supply, temperature and passives, then conv_shm there and at the five corners, and prints the SHM gain spread over all of them (outside CI, results in doc/notes.md) |
 | `make gm_map` | remakes the sizing tables in doc/gm_map |
 | `make logic` | runs the controller's self-checking bench and reset test in Icarus |
 | `make flow` | takes the controller through the stock OpenROAD flow and prints its slack and violations |

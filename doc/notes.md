@@ -1192,6 +1192,50 @@ The match and the x/y row at 0 dBm pull the same way as the cap corner and
 the lag: every variant that matched the port had a lag near 100 deg. A
 coupler with a wider output phase would free the balun tuning for the match.
 
+### Crossings of the LO window
+
+bench/crossings.toml now holds eight crossings: slow devices with bcs
+passives and fast devices with wcs passives, each at 1.08 and 1.32 V and at
+-40 and 105 C. `make crossings` runs the shortest bench of each block there,
+then conv_shm at the five corners and the crossings, and prints the SHM gain
+spread over all thirteen. The figures below are from `signoff sim
+bench/crossings.toml conv_shm passives op --corner CROSSINGS -j 3 --out
+build/crossings` at the eight crossings; startup, loop_tia, loop_cm and
+power_down were not rerun there. The five corners are from the conversion
+runs above.
+
+| Crossing | SHM gain, -3 dBm (dB) | LO-I / LO-Q (V) | Lowest x/y, -3 dBm, 45 uA (V) | Gate peak, 0 dBm, 55 uA (V) | Lowest x/y, 0 dBm, 45 uA (V) |
+|---|---|---|---|---|---|
+| slow_cold_bcs | -4.14 | 0.591 / 1.019 | 0.336 | 1.582 | 0.259 |
+| slow_hot_bcs | -4.42 | 0.592 / 0.955 | 0.336 | 1.532 | 0.274 |
+| slow_cold_1v32_bcs | -1.35 | 0.589 / 1.033 | 0.355 | 1.609 | 0.276 |
+| slow_hot_1v32_bcs | -2.46 | 0.590 / 0.966 | 0.357 | 1.563 | 0.294 |
+| fast_cold_wcs | 2.73 | 0.658 / 0.755 | 0.202 | 1.334 | 0.135 |
+| fast_hot_wcs | 0.73 | 0.654 / 0.710 | 0.224 | 1.290 | 0.165 |
+| fast_cold_1v08_wcs | 1.85 | 0.657 / 0.754 | 0.194 | 1.315 | 0.127 |
+| fast_hot_1v08_wcs | -0.03 | 0.654 / 0.705 | 0.215 | 1.271 | 0.157 |
+
+At -3 dBm every crossing holds the x/y, vg2 and peak rows. The case that
+release 1.0 missed, fast_cold_wcs with 45 uA, reads 0.202 V (0.146 V before),
+so crossings_xy is met. The LO window does not hold at the crossings. At
+0 dBm the top-gate peak reaches 1.609 V at slow_cold_1v32_bcs and the lowest
+x/y falls to 0.127 V at fast_cold_1v08_wcs, and LO-I reads 0.589 V under
+slow devices with bcs passives. The cause is the cap corner of the LO-Q
+branch: bcs caps raise LO-Q by about 22% where va is highest, and wcs caps
+lower it where x/y is lowest, as in the three attempts of "LO-Q change
+between the cap corners". It is listed in signoff/pending as
+crossings_lo_window.
+
+The SHM gain over the five corners and the eight crossings spans
+7.16 dB, from -4.42 dB at slow_hot_bcs to 2.73 dB at fast_cold_wcs
+(`python3 -m figduo.spread` on the two runs' values.csv, the last step of
+`make crossings`), against a budget of 4 dB. Release 1.0 read 5.9 dB over its five
+corners and six crossings. The lower LO-I starves the bottom quad under slow
+devices with bcs passives, where the bcs feedback resistor also lowers the
+buffer's transimpedance. There the SHM gain at -6 dBm reads -8.03 dB at
+slow_cold_bcs, 0.03 dB below the specification's limit (-7.44 dB at
+slow_hot_bcs).
+
 ### Gain at the LO ends
 
 `signoff sim signoff/figduo.toml conv_shm conv_fm` (each row at its own
