@@ -1272,6 +1272,13 @@ typical,slow_cold` reads these margins.
 | typical | 128.4 | 308 | 69.2 | 2.45 |
 | slow_cold | 131.8 | 268 | 72.2 | 2.23 |
 
+The core's own rows, on the same trajectory (`signoff sim
+signoff/figduo_core.toml core_dc gate_load --corner typical,slow_cold`),
+read a core current of 2.49 and 2.32 mA (1.2 to 2.8 mA), an output level of
+0.506 and 0.505 V, and gate loads of 61.5 fF (loip) and 42.9 fF (loqp) at
+typical with 0.14 and 0.32 fF of pair imbalance, all within their rows.
+The other corners of these rows were not rerun.
+
 ### CPU of the new rows
 
 The runs of the new rows, one ngspice run on one thread each, read from the
