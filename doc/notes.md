@@ -1279,6 +1279,12 @@ read a core current of 2.49 and 2.32 mA (1.2 to 2.8 mA), an output level of
 typical with 0.14 and 0.32 fF of pair imbalance, all within their rows.
 The other corners of these rows were not rerun.
 
+`signoff sim signoff/figduo.toml power model --corner typical` runs with the
+limiter in the model's block list. It reads 6.24 mW of supply power (7.06 mW
+in run 10, from the lower LO-I), the model within 0.038 dB of the
+transistors, a steady-state miss of 2.88% (row 5%), an IIP3 of 2.42 dBm and
+a noise estimate of 18.9 dB. The model was not rerun at the other corners.
+
 ### CPU of the new rows
 
 The runs of the new rows, one ngspice run on one thread each, read from the
