@@ -2,7 +2,7 @@
 .subckt figduo_core vdd vss rfp rfn loip loin loqp loqn vb vcm outp outn ifp ifn cms
 
 * Mix RF on LO-I in the bottom quad
-* Near class B at vg1, 0.83 V of differential LO-I at typical
+* Near class B at vg1, driven by LO-I of 0.61 to 0.70 V differential over the corners
 XM1 x loip rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM2 y loin rfp vss sg13_lv_nmos w=20u l=0.13u ng=10
 XM3 x loin rfn vss sg13_lv_nmos w=20u l=0.13u ng=10
