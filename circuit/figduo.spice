@@ -4,7 +4,7 @@
 * Feed RF and LO through the passives outside the drawn core
 xrfbalun rf rfp rfn vss figduo_rfbalun
 xlohybrid lo loip loin loqp loqn vg1 va vss figduo_lohybrid
-xlolimit loqp loqn va vss figduo_lolimit
+xlolimit vdd vss loqp loqn va figduo_lolimit
 
 * Bias the core and switch its modes
 xbias vdd vss ibias bias_en vg1 vg2 ibcm ibbuf figduo_bias

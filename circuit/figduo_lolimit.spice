@@ -1,13 +1,16 @@
 * FIGDUO LO-Q gate limiter
-.subckt figduo_lolimit loqp loqn va vss
+.subckt figduo_lolimit vdd vss loqp loqn va
 
 * Clip each top-quad gate line at va plus or minus |VTP|
-* Each device sits in its own n-well with its bulk on its source, so its threshold carries no body
-* effect; an NMOS diode to va (source at 0.82 V) would clip only near 0.68 V above va.
-* 24 um each holds LO-Q near 1.17 V differential at 0 dBm and fast_cold (1.41 V of gate peak).
-XUP va va loqp loqp sg13_lv_pmos w=24u l=0.13u ng=12
-XDP loqp loqp va va sg13_lv_pmos w=24u l=0.13u ng=12
-XUN va va loqn loqn sg13_lv_pmos w=24u l=0.13u ng=12
-XDN loqn loqn va va sg13_lv_pmos w=24u l=0.13u ng=12
+* The n-wells sit on vdd. With a well on its own source, a diode's drain junction is forward
+* biased by the whole line-to-va voltage while its partner conducts, and that p+ / n-well /
+* substrate stack injects into the substrate. On vdd every junction stays within about 0.3 V of
+* forward bias (line peak near 1.4 V at 1.08 V), and the diode that clips above va has its
+* threshold lowered by that forward body bias.
+* 24 um each holds LO-Q near 1.2 V differential at 0 dBm and fast_cold.
+XUP va va loqp vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XDP loqp loqp va vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XUN va va loqn vdd sg13_lv_pmos w=24u l=0.13u ng=12
+XDN loqn loqn va vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 .ends figduo_lolimit
