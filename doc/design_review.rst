@@ -649,3 +649,97 @@ in doc/notes.md (Wake-up and standby).
        the interdigitation text, the datasheet's I/Q table (now generated
        from the whole run) and the CI time are corrected.
      - Reading; loop rows on the built trajectory.
+
+Reading of the LO window plan
+-----------------------------
+
+The changed plan (the LO window and the RF port match in doc/architecture.md)
+was read against the specification alone, and its cases were worked by hand
+at fast_cold and slow_hot. The findings came after the LO window was built,
+so each row says what the built design shows and what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LW-1
+     - The LO-I targets disagree: 0.9 V at 0 dBm and fast_cold leaves about
+       0.59 V at -3 dBm at the lowest corner and 0.45 V at -6 dBm, below the
+       0.6 V swing rows, which the plan never runs at -6 dBm.
+     - high
+     - The LO-I balun is set from the row: LO-I reads at least 0.611 V at
+       -3 dBm over the five corners. The swing rows stay at -3 dBm, where the
+       specification puts the LO. The crossings read 0.589 V at
+       slow_cold_1v32_bcs, and the swings at -6 dBm are not printed by a row.
+     - ``lo_swing_i`` at every corner; ``make crossings`` (crossings_lo_window
+       in signoff/pending).
+   * - LW-2
+     - The limiter is nearly off at -3 dBm, so it cannot bring the LO-Q cap
+       change from the 9 to 16 % of the detuned branch to 10 %.
+     - high
+     - Not fixed. The row reads 17.8 to 23.3 % and is pending with three
+       attempts. The fix named in LW-3 (a phase section in the LO-Q arm with
+       both baluns centred) is the next change.
+     - ``lo_q_cap_change`` (pending).
+   * - LW-3
+     - With the lag made by detuning, the LO port reflects sin(lag - 90 deg)/2,
+       0.41 to 0.49 for 145 to 170 deg, so 10 dB of return loss needs a lag
+       of at most 129 deg, where x/y fails at 0 dBm.
+     - medium
+     - Not built. A matched low-pass section of about 65 deg in the LO-Q arm
+       (0.60 nH and two 169 fF) would give the lag with both baluns centred,
+       and with it the port match and the cap change.
+     - ``shm_lo_return_loss`` and ``fm_lo_return_loss`` on the conversion
+       runs (pending).
+   * - LW-4
+     - A lag of 145 deg leaves x/y near 0.144 V at 0 dBm and fast_cold, and
+       the limiter reduces the lag as it compresses.
+     - medium
+     - The built lag reads 149.6 to 157.3 deg at -3 dBm, and the op rows at
+       0 dBm read x/y at least 0.177 V at the five corners. No row reads the
+       lag at 0 dBm.
+     - ``xy_headroom_lo_0dbm`` at 45 and 55 uA; the crossings miss it
+       (0.127 V at fast_cold_1v08_wcs).
+   * - LW-5
+     - With each diode's well on its own source, the other terminal's p+
+       junction is forward biased by 0.5 to 0.6 V at the clip, and in FM the
+       well goes below the substrate on every cycle.
+     - medium
+     - The wells sit on vdd. In FM every junction of the limiter is reverse
+       biased. In SHM the clipping diode's source rises at most 0.41 V above
+       its well (1.49 V of gate peak against 1.08 V at slow_cold, 0 dBm).
+     - ``top_gate_peak_lo_0dbm`` (1.490 V at slow_cold with 55 uA).
+   * - LW-6
+     - The diode conductance and the 1.35 V ceiling of the plan rest on
+       typical-corner figures and a conductance that the plan's own points
+       do not give.
+     - medium
+     - The plan now names its figures as hand estimates and lets the op rows
+       at 0 dBm judge the limit.
+     - ``top_gate_peak_lo_0dbm`` at every corner.
+   * - LW-7
+     - An NMOS diode from LO-I to vg1 starts near 1.05 V on a line with its
+       body effect and rectifies.
+     - low
+     - It was not built. LO-I has no limiter.
+     - Reading.
+   * - LW-8
+     - Eight conversion runs cost about 33 CPU minutes at gear settings, not
+       10.7.
+     - medium
+     - The conversion benches run on the trapezoidal rule at reltol 1e-3 and
+       2 ps, where the eight runs took 395 CPU s in all (about 50 s each).
+     - CPU of the whole run printed by .ci/run.
+   * - LW-9
+     - The RF match reasoning gave 20 mS of conductance and 0.2 dB of loss,
+       where the series resistance is what matters and the inductor
+       dissipates 0.61 dB.
+     - low
+     - The plan and the notes are corrected (0.14 dB net by hand, 0.21 dB in
+       the run at typical). The result stands.
+     - ``shm_rf_return_loss`` and ``fm_rf_return_loss`` at every corner.

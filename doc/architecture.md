@@ -325,16 +325,19 @@ The AC model puts the wcs-to-bcs change of LO-Q at 9% to 16% for a lag near
 ### Gate limiter
 
 figduo_lolimit holds each LO-Q gate line within va plus or minus |VTP|. Two
-PMOS diodes, each in its own n-well with its bulk on its source, are placed
-in anti-parallel from each line to va. Each line then clips at both ends
-alike, so no even harmonic and no DC reaches va. PMOS is used because the
-well removes the body effect. An NMOS diode from a line to va has its
-source at 0.82 V and starts near 0.68 V above va at fast_cold, which lets
-the peak reach 1.5 V. At L = 0.13 um a PMOS diode carries 4.3 uA/um at
-0.5 V and 13 uA/um at 0.6 V (gm map, typical), so the LO-Q swing is held
-near 1.1 to 1.2 V across the pair and the gate peak near va + 0.6 V, which
-is 1.42 V at fast_cold. The limit at 0 dBm and fast_cold must be at most
-1.35 V across the pair.
+PMOS diodes are placed in anti-parallel from each line to va, so each line
+clips at both ends alike and no even harmonic and no DC reaches va. Their
+n-wells sit on vdd. A well on each diode's own source would remove the body
+effect, but it forward-biases the other terminal's p+ junction by the whole
+line-to-va voltage while the partner diode conducts (0.5 to 0.6 V), and in FM,
+where va is 0 V, it takes the well itself below the substrate on every cycle.
+Either injects into the substrate. With the wells on vdd only the clipping
+diode's source rises above its well, by the gate peak minus vdd (at most
+0.41 V at slow_cold with 0 dBm, 1.49 V against 1.08 V), and in FM every
+junction is reverse biased. That forward body bias lowers the clipping
+diode's threshold. An NMOS diode from a line to va has its source at 0.82 V
+and starts near 0.68 V above va at fast_cold, which lets the peak reach
+1.5 V, so PMOS is used.
 
 A diode limit acts only where the network behind it has a high impedance.
 At the LO-Q gates the secondary's own loss (Q 10, omega L = 593 ohm across
@@ -350,7 +353,9 @@ limiter. Its swing is set by the LO-I balun instead, low enough that LO-I at
 least 0.6 V at -3 dBm at every corner (0.611 V at fast_hot).
 
 The limiter is a transistor block of its own between the hybrid and the
-core, four 24 um PMOS diodes at L = 0.13 um. The secondaries are set with it
+core, four 24 um PMOS diodes at L = 0.13 um. The diode figures above are the
+plan's hand estimates; the op rows at 0 dBm judge the limit (1.490 V of gate
+peak at slow_cold with 55 uA, the worst of the five corners). The secondaries are set with it
 in place: 0.85 nH halves on LO-I and 1.4 nH on LO-Q, with an 8 um LO-Q
 primary capacitor. In FM va is 0 V, so the limiter holds
 the top gates within plus or minus |VTP| of vss and keeps M5-M8 off.
@@ -387,6 +392,27 @@ The lower LO-I costs SHM gain (-2.12 dB at slow_hot against -0.83 dB in
 release 1.0), and the SHM gain still rises about 0.8 dB per dB of LO at
 typical. The figures, their runs and the attempts are in the design notes
 (LO window).
+
+### RF port match
+
+The RF port must return at least 10 dB in both modes at every corner, read
+as the large-signal reflection at the carrier in the conversion runs. With
+the balun alone it read 9.0 dB in SHM (32-24j ohm at 24.1 GHz, typical) and
+12.5 dB in FM (58+25j ohm at 12.1 GHz). The series resistance lies near
+50 ohm in both bands (32 and 58 ohm), so only the series reactance is
+corrected. A series LC ahead of the balun primary, resonant at 17.2 GHz
+between the bands (0.323 nH with the flat Q of the balun's windings and a 265 fF cap_cmim), adds -25 ohm at 12.1 GHz and
++24 ohm at 24.1 GHz and nothing at the band centre. It leaves the 11-25 GHz
+loss below 2 dB. Its inductor dissipates about 0.6 dB at 24.1 GHz, and the
+better match returns about 0.47 dB (0.14 dB net by hand, 0.21 dB in the run
+at typical). The cap corner moves its resonance by about 5 %.
+
+| Figure, series LC on the release 1.0 LO hybrid | Worst over the five corners |
+|---|---|
+| RF return loss, SHM | 14.6 dB (slow_hot) |
+| RF return loss, FM | 13.4 dB (slow_hot) |
+| Balun loss, 11 to 25 GHz | 1.76 dB (slow corners, 25 GHz) |
+| SHM gain | -0.85 dB (slow_hot) |
 
 ### I/Q pair
 
