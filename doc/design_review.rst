@@ -547,9 +547,9 @@ Review of release 1.0
 ---------------------
 
 Release 1.0 was read and run again at single corners, and the plan after it
-was read against the specification (PL rows). The rows below are those fixed
-so far. Their figures come from ``signoff sim`` runs of single benches, listed
-in doc/notes.md (Wake-up and standby).
+was read against the specification (PL rows). Their figures come from
+``signoff sim`` runs of single benches, listed in doc/notes.md, and from
+run 11 where it is named.
 
 .. list-table::
    :header-rows: 1
@@ -649,6 +649,54 @@ in doc/notes.md (Wake-up and standby).
        the interdigitation text, the datasheet's I/Q table (now generated
        from the whole run) and the CI time are corrected.
      - Reading; loop rows on the built trajectory.
+   * - RL-3
+     - The LO range was 3 dB wide at most: at fast_cold with 0 dBm the top-gate
+       peak read 1.545 V and x/y 0.126 V, and -6 dBm cost 2.2 dB of SHM gain.
+     - high
+     - A PMOS gate limiter on LO-Q (wells on vdd) and the hybrid retuned:
+       every op and gain row holds from -6 to 0 dBm at the five corners. The
+       crossings still miss at 0 dBm (listed).
+     - Rows ``top_gate_peak_lo_0dbm``, ``xy_headroom_lo_0dbm`` and
+       ``vg2_headroom_lo_0dbm`` at 45 and 55 uA, ``xy_headroom_lo_m6dbm`` and
+       ``vg2_headroom_lo_m6dbm`` at 50 uA, SHM and FM gain at -6 and 0 dBm at
+       typical and slow_hot; ``make crossings``.
+   * - RL-4
+     - crossings_xy stood pending without three attempts and with the wrong
+       reason: the cap corner moved LO-Q by 30 % at fast_cold.
+     - medium
+     - The case reads 0.202 V on the new LO path, so crossings_xy is met and
+       removed. The cap change has its own row, pending with three attempts.
+       The release is named by its commit and run, not by a tag.
+     - ``lo_q_cap_change``; ``make crossings`` at fast_cold_wcs with 45 uA.
+   * - PL-1
+     - On a linear LO path no top-gate bias meets the peak and x/y rows at
+       0 dBm, because x/y falls 0.60 V per volt of peak.
+     - high
+     - The LO-Q swing is limited at the gates and the LO-I balun shortened,
+       so the swings grow less than the LO amplitude. 3 dB more LO still
+       raises them 1.21 to 1.40 times.
+     - The 0 dBm op rows at every corner.
+   * - PL-3
+     - The buffer's transimpedance budget is not what was built, and raising
+       it at slow_hot costs the 8 MHz of IF bandwidth margin.
+     - medium
+     - The budget states the built figures. The bandwidth is held when the
+       buffers are drawn.
+     - The drawing of the buffers; the model's ``if_bw_mhz`` at every corner.
+   * - PL-4
+     - The op rows at both LO ends on the whole ibias grid cost about 25 CPU
+       minutes.
+     - medium
+     - 0 dBm rows at 45 and 55 uA only, -6 dBm rows at 50 uA: 15 runs,
+       844 CPU s in the runs that built them.
+     - CPU of the whole run printed by .ci/run.
+   * - PL-5
+     - The trip replica sits in figduo_cmfb, apart from the buffers, so
+       "beside the buffers' devices" cannot be drawn with leaf cells.
+     - low
+     - The replica keeps the buffers' finger width, length and orientation
+       in its own cell, with its offset held by the amplifier's own row.
+     - The drawing of the amplifier.
 
 Reading of the LO window plan
 -----------------------------
