@@ -1532,6 +1532,29 @@ in run 10, from the lower LO-I), the model within 0.038 dB of the
 transistors, a steady-state miss of 2.88% (row 5%), an IIP3 of 2.42 dBm and
 a noise estimate of 18.9 dB. The model was not rerun at the other corners.
 
+### Limiter wells
+
+The limiter was built with each diode's n-well on its own source. At the
+clip the partner diode's drain junction is then forward biased by the whole
+line-to-va voltage (0.5 to 0.6 V), and in FM, with va at 0 V, each line takes
+its well below the substrate on every LO cycle. The model carries the drain
+junction, but not the vertical p+ / n-well / substrate device that injects
+into the substrate, so no bench showed it (design review, LW-5). The wells
+now sit on vdd. In FM every junction of the limiter is then reverse biased,
+and in SHM only the clipping diode's source rises above its well, by at most
+0.41 V (1.49 V of gate peak against 1.08 V at slow_cold, 0 dBm).
+
+| Op row at 0 dBm, worst of the five corners | Wells on their sources | Wells on vdd |
+|---|---|---|
+| Top-gate peak | 1.463 V (slow_cold, 55 uA) | 1.490 V (slow_cold, 55 uA) |
+| Lowest x/y | 0.179 V | 0.177 V (slow_cold, 45 uA) |
+| vdd - vg2 | 0.156 V | 0.156 V (slow_cold, 55 uA) |
+
+Run: `signoff sim signoff/figduo.toml op --corner
+fast_cold,slow_cold,fast_hot,slow_hot,typical -j 8`. The -3 and -6 dBm op
+rows also hold (x/y at least 0.258 and 0.303 V). The peak keeps 10 mV of
+margin at slow_cold.
+
 ### CPU of the new rows
 
 The runs of the new rows, one ngspice run on one thread each, read from the
