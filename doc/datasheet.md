@@ -101,16 +101,21 @@ and your layout must meet them.
 
 The lumped passives are those of circuit/figduo_rfbalun.spice and
 circuit/figduo_lohybrid.spice (circuit/figduo_lohybrid_iq.spice and
-circuit/figduo_rfquad.spice for the pair). Every winding has a Q of 10 to
-10.9 over its band, from a series and a parallel resistor, and every
-capacitor is the kit's cap_cmim.
+circuit/figduo_rfquad.spice for the pair). Every winding of the RF balun has a
+Q of 10 to 10.9 over 11 to 25 GHz from a series and a parallel resistor,
+every winding of the LO hybrid a Q of 10 at 12 GHz from a series resistor,
+and every capacitor is the kit's cap_cmim.
 
 | Passive | Element | Value |
 |---|---|---|
 | RF balun | series match, inductor and cap_cmim | 0.323 nH, 265 fF (13.24 um square), resonant at 17.2 GHz |
 | RF balun | primary | 0.641 nH, 63 fF to vss at its input |
 | RF balun | secondary halves, centre tap on vss | 0.691 nH each, coupling 0.90 to the primary and 0.744 between the halves |
-LOHYBRID_ROWS
+| LO hybrid | branch-line coupler | 0.469 nH (35 ohm arms) and 0.663 nH (50 ohm arms), four 19.76 um cap_cmim, isolated port in 50 ohm of rppd |
+| LO hybrid | LO-I balun | primary 0.355 nH with a 12.09 um cap_cmim, secondary halves 0.85 nH, coupling 0.617 and 0.844 |
+| LO hybrid | LO-Q balun | primary 0.271 nH with an 8 um cap_cmim, secondary halves 1.4 nH, coupling 0.753 and 0.871 |
+| LO hybrid | centre taps vg1 and va | two 36.5 um cap_cmim each (about 2 pF apiece) |
+| LO-Q limiter | figduo_lolimit | four 24 um PMOS diodes at L 0.13 um, anti-parallel from each LO-Q line to va, n-wells on vdd |
 
 The drawn core's pins, with their layer and position, are in the core pin
 table (doc/core_pins.md, written by `make pins` from the GDS).
