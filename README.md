@@ -189,7 +189,8 @@ missing and runs the measurement and model tests alone, in under a minute.
 ## Running
 
 You need ngspice 45 with its XSPICE code models and Icarus support, Magic
-and Netgen with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Yosys,
+and Netgen with the IHP SG13G2 kit under $PDK_ROOT, xschem (for the symbol's
+test), Icarus Verilog, Yosys,
 OpenROAD with the OpenROAD flow scripts ($FLOW_HOME), Python 3 with numpy and
 scipy (matplotlib for the datasheet figures), a Python with the klayout module
 ($PYTHON_EXE, for the layout build), and `signoff`, the project's sign-off
@@ -205,12 +206,13 @@ off.
 | `make test` | runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core in Magic into build/layout/figduo_core.gds |
 | `make plot` | remakes doc/core_layout.png from that GDS |
+| `make pins` | rewrites the drawn core's pin table (doc/core_pins.md) from that GDS |
 | `make crossings` | runs the shortest bench of each block at the eight crossings of supply, temperature and passives, then conv_shm there and at the five corners, and prints the SHM gain spread over all of them (outside CI, results in doc/notes.md) |
 | `make gm_map` | remakes the sizing tables in doc/gm_map |
 | `make logic` | runs the controller's self-checking bench and reset test in Icarus |
 | `make flow` | takes the controller through the stock OpenROAD flow and prints its slack and violations |
 | `make model CORNER=slow_hot` | runs the model bench at one corner: block runs, model figures and the transistor reference |
-| `make model-check` | compares the model's IIP3 and IF gain with two-tone and IF response runs on the transistors at typical, slow_cold and slow_hot (outside CI, about 20 min, results in Model check against the transistors) |
+| `make model-check` | compares the model's IIP3 and IF gain with two-tone and IF response runs on the transistors at typical, slow_cold and slow_hot, and its predicted 2LO at the RF port with lo2_leak's 20 mismatch samples at typical (outside CI, about 25 min, results in Model check against the transistors) |
 | `make results RUN="..."` | rewrites the datasheet's results table from the last whole run's values.csv |
 | `make model-sweep` | characterises the model over LO power and LO frequency at typical and slow_hot (outside CI, results in Model sweep) |
 | `make datasheet-plots` | installs matplotlib where it is missing and redraws the datasheet figures from the conversion runs and the model runs (outside CI, captions in Datasheet figures) |
