@@ -23,14 +23,14 @@ XRISO iso vss vss rppd w=6u l=0.88u b=0
 
 * Drive LO-I through its balun
 * Secondary set on the extracted bottom-quad gate load and its route, 61 and 7 fF a line at 12 GHz.
-* 0.85 nH sits well below the 1.4 nH swing peak. The low LO-I (0.62 V at fast_cold) holds the
+* 0.88 nH sits well below the 1.4 nH swing peak. The low LO-I (0.618 V at fast_hot) holds the
 * lowest x/y at 0 dBm, and the lead it gives LO-I keeps LO-Q about 150 deg behind at the gates.
 LPI thru npi 0.355n
 RPI npi vss 2.676
-LSI1 loip nsi1 0.85n
-RSI1 nsi1 vg1 6.40
-LSI2 vg1 nsi2 0.85n
-RSI2 nsi2 loin 6.40
+LSI1 loip nsi1 0.88n
+RSI1 nsi1 vg1 6.62
+LSI2 vg1 nsi2 0.88n
+RSI2 nsi2 loin 6.62
 KI1 LPI LSI1 0.617
 KI2 LPI LSI2 0.617
 KIS LSI1 LSI2 0.844
