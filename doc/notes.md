@@ -1555,6 +1555,25 @@ fast_cold,slow_cold,fast_hot,slow_hot,typical -j 8`. The -3 and -6 dBm op
 rows also hold (x/y at least 0.258 and 0.303 V). The peak keeps 10 mV of
 margin at slow_cold.
 
+### LO-I after the limiter's wells moved
+
+With the limiter's wells on vdd, the whole run 11 (`make signoff` on commit
+3f5f767) read LO-I at 0.598 V (fast_cold) and 0.589 V (fast_hot) at -3 dBm,
+against the 0.6 V row, where the wells on their sources had read 0.611 V. The
+LO-I secondary halves were lengthened from 0.85 to 0.88 nH, with their series
+resistors scaled for Q 10.
+
+| Figure | 0.85 nH (run 11) | 0.88 nH |
+|---|---|---|
+| Lowest LO-I swing, -3 dBm | 0.589 V (fast_hot) | 0.618 V (fast_hot) |
+| Lowest x/y at 0 dBm | 0.177 V (slow_cold, 45 uA) | 0.160 V (slow_cold, 45 uA) |
+| Top-gate peak at 0 dBm | 1.490 V (slow_cold, 55 uA) | 1.489 V (slow_cold, 55 uA) |
+| LO-Q change between the cap corners | 16.8 to 21.8 % | 16.9 to 22.0 % |
+
+Run: `signoff sim signoff/figduo.toml passives op --corner
+fast_hot,fast_cold,slow_cold,typical,slow_hot -j 6`. The higher LO-I takes
+17 mV of x/y at 0 dBm, which leaves 10 mV of margin at slow_cold.
+
 ### CPU of the new rows
 
 The runs of the new rows, one ngspice run on one thread each, read from the
