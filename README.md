@@ -232,21 +232,25 @@ state run on the trapezoidal rule where it agreed with gear at every corner
 bench was not timed one by one; .ci/run prints the whole run's wall and CPU
 time, against a budget of 150 CPU minutes.
 
-## Release 1.0
+## Releases
 
-Release 1.0 is the annotated tag v1.0. `signoff run --release` ended SIGNOFF PASS
-on signoff/figduo.toml and on signoff/figduo_core.toml (run 10, on the
-circuits, benches and model of that release; the commits after it changed
-documents and the plot scripts only): every binding row of the specification holds at every corner on the
-extracted core, the model or the RTL, and every planted fault is caught.
+Release 1.0 is commit 35c2394 of main. Run 10, `signoff run --release` of
+signoff/figduo.toml and signoff/figduo_core.toml on that commit, ended
+SIGNOFF PASS on both: every binding row of the specification held at every
+corner on the extracted core, the model or the RTL, and every planted fault
+was caught. Its stretch misses were the noise figure estimate (20.7 dB at
+slow_hot against 20 dB) and the SHM gain spread (2.71 dB against 2.5 dB).
 
-| Stretch row | Goal | Figure (run 10) |
-|---|---|---|
-| Subharmonic DSB noise figure, estimate | at most 20 dB | 20.7 dB at slow_hot, missed |
-| Subharmonic gain spread over the corners | at most 2.5 dB | 2.71 dB, missed (the 4 dB row is met) |
+Release 1.1 is not cut. It needs every row of the LO window met, and three
+are still missed (signoff/pending, with three attempts each in the design
+notes): the LO-Q change between the cap corners and the LO port's return loss
+in each mode. The crossings of the ranges also miss the LO window
+(crossings_lo_window). The lag of LO-Q near 155 deg that x/y needs at 0 dBm
+comes from a detuned LO-Q balun, which follows the coupler's capacitors and
+reflects far from the LO-I balun. The next change is a phase section in the
+LO-Q arm with both baluns centred (design review, LW-3).
 
-Not yet done in 1.0:
-- The lowest x/y reads 0.146 V at the fast_cold crossing with wcs passives and a 45 uA reference (`make crossings`, outside CI), against 0.15 V. signoff/pending lists it as crossings_xy.
-- signoff labels every row "schematic" in its own tables, also the rows on the extracted core (view_label in signoff/pending). This README and the datasheet give the view of each figure.
-- The noise figure is an estimate from .noise at frozen LO phases, because ngspice has no periodic noise analysis.
-- Outside CI, `make model-check` reads the model's IIP3 and IF response against transistor runs. The differences are recorded in Model check against the transistors and gate nothing.
+Outside CI, `make model-check` reads the model's IIP3, IF response and
+2LO prediction against transistor runs (Model check against the
+transistors), and the noise figure is an estimate from .noise at frozen LO
+phases, because ngspice has no periodic noise analysis.
