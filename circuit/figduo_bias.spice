@@ -28,8 +28,9 @@ Xsinkbufen bufsink bias_en vss vss sg13_lv_nmos w=4u l=0.3u
 Xpdiode pgate pgate vdd vdd sg13_lv_pmos w=80u l=1u ng=20
 * holds pgate at vdd while disabled, leaving 2 nA of supply current at slow_cold
 Xpoff pgate bias_en vdd vdd sg13_lv_pmos w=1u l=0.3u
-* 45 uA into the bottom replica and its divider
-Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=72u l=1u ng=18
+* About 44 uA into the bottom replica and its divider
+* 70u, not 72u, holds the core's frozen-phase current at 2.79 mA at fast_cold on the built LO-Q lag.
+Xpbottom bottom pgate vdd vdd sg13_lv_pmos w=70u l=1u ng=18
 * 100 uA into the top stack, so va settles within 5 mV 204 ns after shm_en at slow_cold
 Xptop top pgate vdd vdd sg13_lv_pmos w=160u l=1u ng=40
 * 19.5 uA at slow_cold, 22.6 uA at fast_cold
