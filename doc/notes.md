@@ -1574,6 +1574,23 @@ Run: `signoff sim signoff/figduo.toml passives op --corner
 fast_hot,fast_cold,slow_cold,typical,slow_hot -j 6`. The higher LO-I takes
 17 mV of x/y at 0 dBm, which leaves 10 mV of margin at slow_cold.
 
+### Core current on the built trajectory
+
+Run 12 (`make signoff` on commit f562987, with the 0.88 nH LO-I halves) read figduo_core's core_current at 2.809 mA at fast_cold against its
+2.8 mA row. The frozen states of core_dc now lie on the built LO-Q lag: at
+LO phase 0, where the bottom quad peaks, LO-Q is near its own peak instead of
+at zero, one top device of each pair is fully on, x/y sits higher and the
+bottom quad draws more (5.42 mA at phase 0). The bottom replica's mirror was
+trimmed from 72 to 70 um (about 44 uA), which lowers vg1 by a few millivolts.
+
+| core_dc, core_ma | fast_cold | typical | slow_hot |
+|---|---|---|---|
+| 72 um (run 12) | 2.809 mA | 2.510 mA | 2.092 mA |
+| 70 um | 2.786 mA | 2.488 mA | 2.073 mA |
+
+Run: `signoff sim signoff/figduo_core.toml core_dc --corner
+fast_cold,typical,slow_hot`. Every other row was rerun in run 13.
+
 ### CPU of the new rows
 
 The runs of the new rows, one ngspice run on one thread each, read from the
