@@ -1558,7 +1558,7 @@ margin at slow_cold.
 ### LO-I after the limiter's wells moved
 
 With the limiter's wells on vdd, the whole run 11 (`make signoff` on commit
-3f5f767) read LO-I at 0.598 V (fast_cold) and 0.589 V (fast_hot) at -3 dBm,
+29378b2) read LO-I at 0.598 V (fast_cold) and 0.589 V (fast_hot) at -3 dBm,
 against the 0.6 V row, where the wells on their sources had read 0.611 V. The
 LO-I secondary halves were lengthened from 0.85 to 0.88 nH, with their series
 resistors scaled for Q 10.
@@ -1576,7 +1576,7 @@ fast_hot,fast_cold,slow_cold,typical,slow_hot -j 6`. The higher LO-I takes
 
 ### Core current on the built trajectory
 
-Run 12 (`make signoff` on commit f562987, with the 0.88 nH LO-I halves) read figduo_core's core_current at 2.809 mA at fast_cold against its
+Run 12 (`make signoff` on commit 947c8fc, with the 0.88 nH LO-I halves) read figduo_core's core_current at 2.809 mA at fast_cold against its
 2.8 mA row. The frozen states of core_dc now lie on the built LO-Q lag: at
 LO phase 0, where the bottom quad peaks, LO-Q is near its own peak instead of
 at zero, one top device of each pair is fully on, x/y sits higher and the
