@@ -100,65 +100,48 @@ goes through the kit's stock OpenROAD flow (flow/run_flow.sh).
 ## Results
 
 doc/datasheet.md gives every row at every corner with its view, the enable
-sequence and the model's curves. The figures below come from run 10, which
-was `signoff run --release` of each configuration in signoff/. Its verdicts
-were SIGNOFF PASS for signoff/figduo.toml and SIGNOFF PASS for
+sequence, the LO range, the port match, the standby currents and the model's
+curves. The figures below come from run 13, which was `make signoff` (a
+`signoff run` of each configuration in signoff/) on commit d297d99. Its
+verdicts were SIGNOFF OPEN for signoff/figduo.toml, with the three rows of
+signoff/pending as the only failures, and SIGNOFF PASS for
 signoff/figduo_core.toml.
 
 Each figure names its view. "extracted" is the Magic extraction of the drawn
 core (capacitance only, identical parallel fingers merged) with every other
-block on kit transistors from its schematic and the balun and LO hybrid as
-lumped models. "model" is model/figduo_model.py, whose parameters come from
-block runs at the same corner. signoff's own table labels every row
-"schematic", which is wrong for these rows (listed in signoff/pending as
-view_label).
+block on kit transistors from its schematic and the balun, LO hybrid and
+other passives as lumped models. "model" is model/figduo_model.py, whose
+parameters come from block runs at the same corner. signoff's own table
+labels a row "schematic" whenever its netlist holds a block that is not
+extracted, which is true of every whole-circuit bench here, so the view is
+given here instead.
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| Subharmonic gain, 24.1 GHz | at least -8 dB | -0.83 dB | slow_hot | extracted | met |
-| Fundamental gain, 12.1 GHz | at least -4 dB | 6.87 dB | slow_cold | extracted | met |
-| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.71 dB | all | extracted | met, stretch missed by 0.21 dB |
-| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -58.9 dBm | typical | extracted | met |
-| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | 2.07 dBm | slow_cold | model | met |
-| IF buffer loop phase margin | at least 50 deg | 119.7 deg | fast_cold | extracted | met |
-| Common-mode loop phase margin | at least 50 deg | 67.9 deg | fast_cold | extracted | met |
-| Start-up, end of a 100 ns supply ramp to IF common mode within 10 mV, SHM, LO off | at most 1000 ns | 426 ns | slow_cold | extracted | met |
-| Supply power | at most 15 mW | 7.06 mW | typical | extracted | met |
-| Model against transistors, subharmonic gain | at most 1 dB | 0.089 dB | slow_hot | model against extracted | met |
-| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 20.7 dB | slow_hot | model | stretch missed at slow_hot, 16.2 to 19.7 dB elsewhere |
-| Controller bench mismatches | 0 | 0 | | RTL (Icarus) | met |
-| Unknown outputs after reset | 0 | 0 | | RTL (Icarus) | met |
-| Controller setup slack, slow and fast, 5% derate | at least 0 ns | 18.9 ns | | routed (OpenROAD) | met |
-| Controller hold slack, slow and fast, 5% derate | at least 0 ns | 0.104 ns | | routed (OpenROAD) | met |
+| Subharmonic gain, 24.1 GHz | at least -8 dB | -1.83 dB | slow_hot | extracted | met |
+| Fundamental gain, 12.1 GHz | at least -4 dB | 6.62 dB | slow_cold | extracted | met |
+| Subharmonic gain spread | at most 4 dB (2.5 dB stretch) | 2.45 dB | all | extracted | met, stretch met |
+| 2LO at the RF port, 20 mismatch samples | at most -38 dBm | -54.26 dBm | typical | extracted | met |
+| Subharmonic IIP3, two tones 10 MHz apart | at least -5 dBm | -0.04 dBm | slow_cold | model | met |
+| IF buffer loop phase margin | at least 50 deg | 117.5 deg | fast_cold | extracted | met |
+| Common-mode loop phase margin | at least 50 deg | 68.2 deg | fast_cold | extracted | met |
+| Start-up, 100 ns supply ramp to IF common mode within 10 mV, SHM, LO off | at most 1000 ns | 420 ns | slow_cold | extracted | met |
+| Supply power | at most 15 mW | 6.46 mW | typical | extracted | met |
+| Model against transistors, subharmonic gain | at most 1 dB | 0.081 dB | slow_hot | model against extracted | met |
+| Subharmonic DSB noise figure (estimate from .noise at frozen LO phases) | at most 20 dB (stretch) | 21.4 dB | slow_hot | model | stretch missed at slow_hot and fast_hot |
+| Controller bench mismatches and unknowns after reset | 0 | 0 | | RTL (Icarus) | met |
+| Controller setup and hold slack, slow and fast, 5% derate | at least 0 ns | 18.8 and 0.108 ns | | routed (OpenROAD) | met |
 | Controller routing violations | 0 | 0 | | routed (OpenROAD) | met |
 
-The project's own rows, from the same run, are all met:
-
-| Row | Limit | Worst | Corner | View |
-|---|---|---|---|---|
-| Gain step after a mode change, controller in the loop | at most 0.5 dB | 0.026 dB | slow_hot, FM | extracted |
-| Current into vdd with bias_en low | at most 50 uA | 2.43 uA | fast_hot | extracted |
-| 2LO in the worse IF load, either mode | at most -40 dBm | -48.9 dBm | fast_cold, FM | extracted |
-| LO in the worse IF load, either mode | at most -40 dBm | -75.8 dBm | fast_cold, FM | extracted |
-| Gain change between the last two windows | at most 0.1 dB | 0.013 dB | slow_hot, FM | extracted |
-| Buffer output minus input DC | at most 100 mV | 7.6 mV | fast_hot, SHM | extracted |
-| Buffer output minus input DC, LO off, 10 mismatch samples | at most 100 mV | 16.6 mV | typical | extracted |
-| Lowest x/y, settled, at 45, 50 and 55 uA of ibias | at least 0.15 V | 0.180 V | slow_cold | extracted |
-| vdd - vg2, at 45, 50 and 55 uA of ibias | at least 0.15 V | 0.160 V | slow_cold | extracted |
-| Top-quad gate peak, at 45, 50 and 55 uA of ibias | at most 1.5 V | 1.35 V | fast_cold | extracted |
-| RF balun loss, 11 to 25 GHz | at most 2 dB | 1.78 dB | fast_cold, 11 GHz | lumped balun |
-| LO swing at the quad gates | at least 0.6 V | 0.733 V | slow_hot, LO-Q | extracted |
-| I/Q pair: phase of Q against I plus 90 deg, either mode | within 5 deg | 2.76 deg | slow_hot, FM | I/Q pair, extracted cores |
-| I/Q pair: amplitude of Q against I, either mode | within 1 dB | 0.33 dB | fast_cold, SHM | I/Q pair, extracted cores |
-| I/Q pair: supply power, SHM | at most 30 mW | 14.5 mW | typical | I/Q pair, extracted cores |
-| I/Q pair: current into vdd with bias_en low | at most 100 uA | 4.85 uA | fast_hot | I/Q pair, extracted cores |
-| Model's frozen points against the steady-state pin currents | at most 5 % | 3.67 % | slow_cold | model against extracted |
-
-Four project rows were added after that run: the FM and SHM wake-up from
-bias_en (at most 500 ns and 1 us), the FM gain before the first SHM entry
-(within 0.5 dB of settled) and the ibias current with bias_en low (at most
-1 uA). Their figures so far come from single `signoff sim` runs
-(doc/notes.md, Wake-up and standby), not from a whole run.
+Every project row of run 13 is met but three: the LO-Q change between the cap
+corners (22.0 % at slow_cold against 10 %) and the LO port's return loss in
+SHM (5.1 dB at slow_hot) and FM (6.9 dB at slow_hot) against 10 dB. Among the
+rows added in this release, the LO window holds from -6 to 0 dBm at every
+corner (top-gate peak 1.489 V, x/y 0.163 V at 0 dBm), the RF port returns at
+least 12.6 dB in both modes, the wake-up takes at most 368 ns in FM and
+710 ns in SHM, the ibias pin sinks at most 0.095 uA in standby, and the
+model's predicted 2LO at the RF port (worst of 20 at typical, -55.78 dBm)
+holds its row.
 
 The drawn core alone (`signoff run signoff/figduo_core.toml`) is DRC clean,
 matches its schematic in LVS, and holds its own bench rows at every corner.
@@ -182,8 +165,7 @@ make pytest
 The first is the whole check, as CI runs it. It installs the Debian tools
 and Python packages that are missing, builds the layout, runs the tests and
 `signoff run` on each configuration in signoff/, and prints signoff/pending
-and its own wall and CPU time. It takes about 11 minutes on 8 cores (Run
-time, below). The second installs numpy, scipy and pytest where they are
+and its own wall and CPU time (Run time, below). The second installs numpy, scipy and pytest where they are
 missing and runs the measurement and model tests alone, in under a minute.
 
 ## Running
@@ -220,17 +202,16 @@ off.
 
 ## Run time
 
-Run 10 (`signoff run --release` of both configurations, one after the other)
-took 13 min 51 s of wall time on 8 cores and 99.4 CPU minutes (user plus
-system), against 75.7 CPU minutes for run 8 before the model was rebuilt. The
-benches on the extracted core run on a netlist whose identical parallel
-fingers are merged into m= devices (36 where Magic writes 138), which is the
-same circuit and halves their CPU time (doc/notes.md, Merged extraction).
-conv_shm, conv_fm, startup and the model's transistor reference and steady
-state run on the trapezoidal rule where it agreed with gear at every corner
-(doc/notes.md, Integration of the transient benches). The CPU time of each
-bench was not timed one by one; .ci/run prints the whole run's wall and CPU
-time, against a budget of 150 CPU minutes.
+Run 13 (`make signoff`, both configurations one after the other) took
+18 min 28 s of wall time on 8 cores and 132.7 CPU minutes (user plus system),
+against 99.4 CPU minutes for run 10. The rows of the LO window added about
+25 CPU minutes (design notes, CPU of the new rows) and the settled 2LO
+leakage about 9 more. That is within the 150 CPU minutes of CI and above its
+120-minute aim. `.ci/run` adds the layout build and the tests, and prints its
+own wall and CPU time on every exit. The benches on the extracted core run on
+a netlist whose identical parallel fingers are merged into m= devices (36
+where Magic writes 138), which is the same circuit and halves their CPU time
+(doc/notes.md, Merged extraction).
 
 ## Releases
 
