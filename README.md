@@ -205,8 +205,9 @@ off.
 Run 13 (`make signoff`, both configurations one after the other) took
 18 min 28 s of wall time on 8 cores and 132.7 CPU minutes (user plus system),
 against 99.4 CPU minutes for run 10. The rows of the LO window added about
-25 CPU minutes (design notes, CPU of the new rows) and the settled 2LO
-leakage about 9 more. That is within the 150 CPU minutes of CI and above its
+25 CPU minutes (design notes, CPU of the new rows), and the settled 2LO
+leakage runs 30 ns a sample in place of 12 ns. The other additions were not
+timed one by one. That is within the 150 CPU minutes of CI and above its
 120-minute aim. `.ci/run` adds the layout build and the tests, and prints its
 own wall and CPU time on every exit. The benches on the extracted core run on
 a netlist whose identical parallel fingers are merged into m= devices (36
